@@ -1,0 +1,117 @@
+"""MOS device with fingers.
+
+One sg13_hv_nmos or sg13_hv_pmos of a given finger width, length and
+finger count, with shared source and drain diffusions, the gate strap on
+top, sources on a Metal2 track below and drains on a Metal2 track above.
+The bulk is tied either by a tap beside the row or by a closed guard ring.
+
+| Port | Layer | Net |
+|---|---|---|
+| D | Metal2 | drain |
+| G | Metal1 | gate |
+| S | Metal2 | source |
+| B | Metal1 | bulk (tap or ring) |
+"""
+
+import re
+
+from daylight_sense_cells.primitives import guard
+from daylight_sense_cells.primitives.draw import Canvas, contact_row, grown, merged_box
+from daylight_sense_cells.primitives.row import Finger, draw_row, implants
+from daylight_sense_cells.tech import MOS_LIMITS, rule, snap, snap_up
+
+PORTS = ("D", "G", "S", "B")
+
+# Space from a row's content to the inner edge of its guard ring. It keeps
+# M1.e between the ring's Metal1 and the row's, and covers the pSD rules of
+# guard.clearance.
+RING_MARGIN = 0.25
+
+
+def size_text(value):
+    """A length in microns as it stands in a cell name: 0.45 -> 0u45."""
+    whole, part = f"{snap(value):.3f}".split(".")
+    part = part.rstrip("0") or "0"
+    return f"{whole}u{part}"
+
+
+def size_value(text):
+    """The inverse of size_text: 0u45 -> 0.45."""
+    whole, part = text.split("u")
+    return float(f"{whole}.{part}")
+
+
+def cell_name(kind, w, l, fingers, ring=False):
+    return f"dsc_{kind}_w{size_text(w)}_l{size_text(l)}_f{fingers}" + ("_ring" if ring else "")
+
+
+NAME = re.compile(r"^dsc_(?P<kind>nmos|pmos)_w(?P<w>\d+u\d+)_l(?P<l>\d+u\d+)_f(?P<fingers>\d+)(?P<ring>_ring)?$")
+
+
+def parse(name):
+    """Parameters of a cell name of this primitive, or None for another name."""
+    found = NAME.match(name)
+    if not found:
+        return None
+    return {"kind": found["kind"], "w": size_value(found["w"]), "l": size_value(found["l"]),
+            "fingers": int(found["fingers"]), "ring": bool(found["ring"])}
+
+
+def bulk_kind(kind):
+    """Guard ring that ties the bulk of a device type."""
+    return "substrate" if kind == "nmos" else "nwell"
+
+
+def draw_tap(canvas, kind, row):
+    """A contacted tap left of the row, P+ for NMOS and N+ for PMOS; returns its box."""
+    width = guard.default_width()
+    implant = width + 2 * rule("pSD.c1")
+    height = snap_up(max(row.w, rule("Act.d") / width, rule("pSD.k") / implant - 2 * rule("pSD.c1")))
+    right = row.device_activ[0] - rule("Act.b")
+    tap = canvas.box("Activ", right - width, 0, right, height)
+    canvas.box("Metal1", *tap)
+    contact_row(canvas, 0, height, right - width + rule("Cnt.c"), vertical=True)
+    if kind == "nmos":
+        canvas.box("pSD", *grown(tap, rule("pSD.c1")))
+    return tap
+
+
+def enclose(canvas, kind, row, ring, label_bulk=True):
+    """Tie the bulk of a drawn row and add ThickGateOx and the well; returns the bulk Metal1 box."""
+    implant_box = implants(canvas, row)
+    content = merged_box(row.content, implant_box)
+    if ring:
+        inner = grown(content, RING_MARGIN)
+        outer = guard.draw_ring(canvas, bulk_kind(kind), inner)
+        width = guard.default_width()
+        bulk = (outer[0], outer[1], outer[2], outer[1] + width)
+        activ = outer
+    else:
+        bulk = draw_tap(canvas, kind, row)
+        activ = merged_box(row.device_activ, bulk)
+        if kind == "pmos":
+            well = grown(activ, rule("NW.c1"))
+            canvas.box("NWell", *well)
+    canvas.box("ThickGateOx", *grown(activ, max(rule("TGO.a"), rule("TGO.c"))))
+    if label_bulk:
+        canvas.port("B", "Metal1", *bulk)
+    return bulk
+
+
+def draw(layout, kind, w, l, fingers, ring=False):
+    """Draw the device as a new cell of the layout; return the cell."""
+    if fingers < 1:
+        raise ValueError("a MOS device needs at least one finger")
+    canvas = Canvas(layout, cell_name(kind, w, l, fingers, ring))
+    row = draw_row(canvas, kind, w, l, [Finger("M", "S", "D", "G")] * fingers, ["S"], ["D"])
+    canvas.port("S", "Metal2", *row.tracks["S"])
+    canvas.port("D", "Metal2", *row.tracks["D"])
+    canvas.port("G", "Metal1", *row.gate_straps["G"])
+    enclose(canvas, kind, row, ring)
+    return canvas.cell
+
+
+def netlist_devices(kind, w, l, fingers, ring=False):
+    """The devices of the cell for its SPICE netlist: one instance with all fingers."""
+    return [{"name": "M1", "d": "D", "g": "G", "s": "S", "b": "B",
+             "model": MOS_LIMITS[kind]["model"], "w": snap(w * fingers), "l": l, "ng": fingers}]
