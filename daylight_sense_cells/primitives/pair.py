@@ -1,0 +1,102 @@
+"""Ratioed pair.
+
+Two devices A and B of one type at a ratio of a:b unit fingers, interleaved
+in common centroid in one row, with dummy fingers at both ends and a guard
+ring that ties the shared bulk. Every unit sits on its own Activ island, so
+all units have the same source and drain diffusions and the ratio is set by
+the unit count alone. The dummies have drain, gate and source on the bulk.
+
+| Port | Layer | Net |
+|---|---|---|
+| DA, DB | Metal2 | drains of A and B |
+| G | Metal1 | common gate |
+| SA, SB | Metal2 | sources of A and B |
+| B | Metal1 | bulk (guard ring) |
+"""
+
+import re
+
+from daylight_sense_cells.primitives import mos
+from daylight_sense_cells.primitives.draw import Canvas
+from daylight_sense_cells.primitives.row import DUMMY, Finger, draw_row
+from daylight_sense_cells.tech import MOS_LIMITS, snap
+
+PORTS = ("DA", "DB", "G", "SA", "SB", "B")
+
+NAME = re.compile(r"^dsc_(?P<kind>n|p)pair_w(?P<w>\d+u\d+)_l(?P<l>\d+u\d+)"
+                  r"_a(?P<units_a>\d+)_b(?P<units_b>\d+)_d(?P<dummies>\d+)$")
+
+
+def cell_name(kind, w, l, units_a, units_b, dummies=1):
+    return (f"dsc_{kind[0]}pair_w{mos.size_text(w)}_l{mos.size_text(l)}"
+            f"_a{units_a}_b{units_b}_d{dummies}")
+
+
+def parse(name):
+    found = NAME.match(name)
+    if not found:
+        return None
+    return {"kind": found["kind"] + "mos", "w": mos.size_value(found["w"]), "l": mos.size_value(found["l"]),
+            "units_a": int(found["units_a"]), "units_b": int(found["units_b"]), "dummies": int(found["dummies"])}
+
+
+def centroid_order(units_a, units_b):
+    """Order a units of A and b units of B in one row around a common centre.
+
+    Each half of the row holds half of each device's units, A spread evenly
+    among B, and the right half mirrors the left. An odd unit goes to the
+    centre. Where both counts are odd no mirror order exists, and the
+    centroids then lie half a unit pitch apart.
+    """
+    if units_a < 1 or units_b < 1:
+        raise ValueError("a pair needs at least one unit of each device")
+    half_a, half_b = units_a // 2, units_b // 2
+    left = ["B"] * (half_a + half_b)
+    for index in range(half_a):
+        left[int((index + 0.5) * len(left) / half_a)] = "A"
+    middle = ["A"] * (units_a % 2) + ["B"] * (units_b % 2)
+    return left + middle + left[::-1]
+
+
+def centroid_offset(order):
+    """Distance between the centroids of A and B, in unit positions."""
+    positions = {name: [index for index, unit in enumerate(order) if unit == name] for name in "AB"}
+    return abs(sum(positions["A"]) / len(positions["A"]) - sum(positions["B"]) / len(positions["B"]))
+
+
+def draw(layout, kind, w, l, units_a, units_b, dummies=1):
+    """Draw the pair as a new cell of the layout; return the cell."""
+    canvas = Canvas(layout, cell_name(kind, w, l, units_a, units_b, dummies))
+    nets = {"A": Finger("A", "SA", "DA", "G"), "B": Finger("B", "SB", "DB", "G")}
+    dummy = Finger(DUMMY, "B", "B", "B")
+    fingers = [dummy] * dummies + [nets[unit] for unit in centroid_order(units_a, units_b)] + [dummy] * dummies
+    row = draw_row(canvas, kind, w, l, fingers, ["SA", "SB"], ["DA", "DB"], share=False, dummy_net="B")
+    for net in ("SA", "SB", "DA", "DB"):
+        canvas.port(net, "Metal2", *row.tracks[net])
+    canvas.port("G", "Metal1", *row.gate_straps["G"])
+    tie_dummies(canvas, kind, row)
+    return canvas.cell
+
+
+def tie_dummies(canvas, kind, row):
+    """Add the guard ring and run each dummy's bar out to the ring's Metal1."""
+    bulk = mos.enclose(canvas, kind, row, ring=True)
+    ring_inner_left = bulk[0] + (bulk[3] - bulk[1])
+    ring_inner_right = bulk[2] - (bulk[3] - bulk[1])
+    middle = (row.device_activ[0] + row.device_activ[2]) / 2
+    for bar in row.dummy_bars:
+        if (bar[0] + bar[2]) / 2 < middle:
+            canvas.box("Metal1", ring_inner_left, bar[1], bar[0], bar[3])
+        else:
+            canvas.box("Metal1", bar[2], bar[1], ring_inner_right, bar[3])
+
+
+def netlist_devices(kind, w, l, units_a, units_b, dummies=1):
+    """One instance per unit; the dummies are shorted to the bulk and left out."""
+    model = MOS_LIMITS[kind]["model"]
+    devices = []
+    for name, count in (("A", units_a), ("B", units_b)):
+        for index in range(count):
+            devices.append({"name": f"{name}{index + 1}", "d": f"D{name}", "g": "G", "s": f"S{name}", "b": "B",
+                            "model": model, "w": snap(w), "l": l, "ng": 1})
+    return devices
