@@ -1,0 +1,66 @@
+# daylight-sense-cells build and checks
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+PRIMITIVES := signoff/primitives.toml
+SENSOR := signoff/sensor.toml
+TOOLS := signoff ngspice klayout magic netgen xschem patch
+
+.PHONY: all tools venv build extract fingers rings pcell-report doc test signoff check clean
+
+all: build
+
+# Stop early, naming every missing tool
+tools:
+	@missing=""; for tool in $(TOOLS); do command -v $$tool >/dev/null 2>&1 || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then echo "missing tools:$$missing (see README, section Tools)"; exit 1; fi; \
+	echo "tools found: $(TOOLS)"
+
+# Install the Python dependencies into a project venv
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check \
+	  $$($(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
+	touch $@
+
+venv: $(VENV)/installed
+
+# Draw every layout and write every netlist
+build: tools venv
+	$(PY) -m daylight_sense_cells.build $(PRIMITIVES)
+
+# Extract the primitives with signoff's extractor
+extract: build
+	signoff extract $(PRIMITIVES)
+
+# Compare finger counts of extracted and generated netlists
+fingers: extract
+	$(PY) -m daylight_sense_cells.checks.fingers $(PRIMITIVES)
+
+# Check that every guard ring is closed
+rings: build
+	$(PY) -m daylight_sense_cells.checks.ring_closure build/gds
+
+# Compare the MOS devices with the kit's PCells
+pcell-report: build
+	mkdir -p build/doc
+	$(PY) -m daylight_sense_cells.checks.pcell_compare $(PRIMITIVES) --report build/doc/pcell_comparison.rst
+
+# Regenerate the committed reports
+doc: pcell-report
+	cp build/doc/pcell_comparison.rst doc/pcell_comparison.rst
+
+test: build
+	$(PY) -m pytest -v tests
+
+# Run both sign-off configurations; the verdict is the last line of each
+signoff: build pcell-report
+	signoff run $(PRIMITIVES)
+	signoff run $(SENSOR)
+
+check: test fingers rings signoff
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,209 @@
+Design review table
+===================
+
+This table tracks the findings of the design review of the sensor plan, as
+the document "Design review of the sensor plan" reports them. The review ran
+once, before any design work, from the requirements and the plan alone. It
+reported twelve faults, each shown on a concrete case with small kit
+simulations. The plan was fixed afterwards, and the fixed plan is "Peak
+current sensor and layout primitives on SG13G2". Each row gives one finding,
+the fix that plan adopted and the test, bench or sign-off row that covers it.
+
+Reading the table
+-----------------
+
+The failing case restates the fault with the figures that matter. Every
+finding is serious except finding 12, which the review marks minor. The fix
+column gives the change in the fixed plan and the section of that plan where
+you find it. The last column names the covering check. Row names such as
+``sense_stage_ratio`` are rows of the locked limits in
+``signoff/primitives.limits.toml`` and ``signoff/sensor.limits.toml``, and
+corner names such as ss_cold are the corners defined there.
+
+Where the covering check does not exist yet, the last column says which part
+of the work brings it. In release 1, part 1 only one covering check comes
+with the project, the finger-count test for finding 7. Every other check in
+the table is still to come.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covering test or run
+   * - 1
+     - The swapping integrator moves VSENSE the same way in both halves of a
+       peak period. At ss_cold a strong landing moves it by 0.8 V to 1.3 V
+       per half period, so VSENSE sits on a rail and the last two peak
+       periods read about 0 mV at every corner.
+     - serious
+     - The integrator capacitor is reset to VMID at the start of every ctrl
+       period. The step is the change over the peak's first half period
+       minus the change over the same half of a quiet period. See "Track and
+       hold, integrator" and "Benches and figures".
+     - The peak bench (row ``sense_step``) and one hand calculation of
+       g_m·ΔVG·T_eff/C_int against the simulated step. The integrator gain
+       comes with the sizing code in release 2, part 1. The peak bench and
+       the comparison come with the whole schematic in the later release 2
+       parts.
+   * - 2
+     - At 1 µA and tt, codes 2 to 7 all keep VG in the window, but peak runs
+       started one code either side of the settled code test codes 2 and 3
+       only. The top code, where a 10 % peak moves VG by 3.0 mV at ss_cold,
+       was never run, and peak_mc was pinned to a low code.
+     - serious
+     - Run A starts at c_hi + 1 and lands at c_hi. Run B starts at c_lo - 1
+       and lands at c_lo. peak_mc is pinned to c_hi of the typical corner.
+       See "Benches and figures".
+     - The peak and peak_mc benches (rows ``sense_step`` and
+       ``sense_step_mc_mean``) come with the whole schematic in the later
+       release 2 parts. The sizing table of c_lo and c_hi, compared with a
+       transistor-level DC sweep, comes with release 2, part 1.
+   * - 3
+     - At the top landing VG is about 1.3 V at ss_cold, beyond the reach of
+       the PMOS input half, so only half of a shared 4 nA tail works. g_m is
+       then 20 nS, and with 500 µs peak edges the step is 27 mV to 36 mV.
+     - serious
+     - Each input half of the transconductor has its own 4 nA tail, C_int is
+       1.0 pF and the budget uses T_eff = 0.75 ms. The NMOS half alone gives
+       g_m of 38 nS or more at ss_cold. See "Track and hold, integrator".
+     - An integrator bench at VG = 1.3 V and ss_cold with the PMOS half off
+       comes with the track and hold and integrator in the later release 2
+       parts. Peak run A at ss_cold (row ``sense_step``) comes with the
+       whole schematic in the same parts.
+   * - 4
+     - The track-and-hold offset enters the two halves with opposite signs,
+       and the transconductor offset adds to both. At tt on the weak landing
+       the Monte Carlo mean of the step is 42 mV and the mean minus 2σ is
+       negative.
+     - serious
+     - The live VG passes through a buffer matched to OP2, so the offsets of
+       the two paths cancel. The step subtracts the quiet half period. The
+       transconductor is sized for a σ of 1.2 mV or less. See "Track and
+       hold, integrator".
+     - Rows ``sense_step_mc_mean`` and ``sense_step_mc_sigma`` and the goal
+       ``sense_step_mc_mean_minus_2sigma`` of 50 mV or more. They come with
+       the peak_mc bench in the later release 2 parts.
+   * - 5
+     - The kit's rhigh model narrows the drawn width twice by 0.04 µm. The
+       planned 13.2 mm at w = 0.5 µm gives 42.7 MΩ instead of 36 MΩ, so I_B
+       is 0.84 nA at tt and 0.45 nA at wcs and -40 °C, below the 0.5 nA
+       limit.
+     - serious
+     - The sizing counts squares on the effective width (about 11.3 mm plus
+       the bend terms). Its test compares the result with a one-point
+       simulation of the kit's rhigh. See "Bias current".
+     - The sizing test and row ``bias_current`` at ss_cold come with the
+       sizing code and the bias bench in release 2, part 1. Row
+       ``rhigh_value`` comes with the rhigh bench in release 1, part 3.
+   * - 6
+     - An off hv NMOS leaks 0.02 fA to 2 fA at ss and -40 °C, and its drain
+       capacitance grows with its leakage, so a start-up armed by leakage
+       needs seconds instead of 20 ms. A gate-biased arming device that
+       passes enough at -40 °C passes 1.6 nA to 3.4 nA at ff and 100 °C,
+       more than the recharge from a 1.9 nA core can overpower.
+     - serious
+     - The start-up uses a biased arming device, a recharge mirror of k·I_B
+       with k = 4, an extracted start-up node of 2 fF or less and a 0.3 V
+       trigger swing, with the window stated as targets. The first bias
+       study has to show the window closed before the block is drawn. See
+       "Start-up".
+     - Row ``bias_startup`` at ss_cold and ss_cold_fast_passives for both
+       supplies, and row ``bias_current`` at ff_hot with the injection
+       switch probed off. The start-up window study and the bias and startup
+       benches come with release 2, part 1.
+   * - 7
+     - signoff's LVS merges fingers and accepts a 1 % width difference. A
+       finger dropped from stage 7 or above changes the width by 0.78 % or
+       less. A patch that edits the finger parameter also changes the
+       reference netlist, so LVS stays clean.
+     - serious
+     - The patch removes the finger in the drawing code only, on a stage of
+       50 fingers or fewer, so the width changes by 2 % or more. The
+       finger-count test is a second fault entry on the same patch. See
+       "Planted faults".
+     - The finger-count test (``daylight_sense_cells/checks/fingers.py``
+       with ``tests/test_fingers.py``) comes with release 1, part 1. It is
+       the project's own check because signoff's LVS, run on a scratch copy
+       with ng=3 drawn as 4 fingers and ng=1 drawn as 3, passed. The planted
+       fault sense_finger_dropped, with its entries on lvs and on the
+       finger-count test, comes with release 1, part 2.
+   * - 8
+     - With the pair at 1:1 the closed loop drives VG to a rail, and VIN -
+       VOUT becomes the on-voltage of the pinned stage. That is 10.2 mV to
+       14.7 mV at ss and ff at 2.0 V, inside the 10 mV to 30 mV row, so the
+       fault passes.
+     - serious
+     - The offset is measured open loop on the amplifier, as in the thesis's
+       Figure 6.5 set-up, where the output crosses VDD/2. See "Benches and
+       figures".
+     - The planted fault pair_one_to_one, expected to fail row
+       ``amp_offset`` at every corner. It comes with the amplifier and its
+       offset bench in the later release 2 parts.
+   * - 9
+     - With hv devices only, a 1/0.45 µm NMOS at 0.6 V sinks 7.8 nA at ss
+       and -40 °C while a PMOS of the same size sources 61 µA. A
+       cross-coupled shifter never flips, and no clock reaches the sensor at
+       ss_cold.
+     - serious
+     - The level shifter uses pull-ups current-limited by bias mirrors and a
+       Schmitt trigger for the slow edge. See "Blocks".
+     - A level shifter transient at ss, -40 °C and VDDL 0.6 V with VDD at
+       2.0 V and 3.3 V, and at ff, 100 °C and VDDL 1.2 V, comes with the
+       level shifter in the later release 2 parts. Every sensor transient at
+       ss_cold (rows ``sense_step`` and ``stage_selection``) comes with the
+       whole schematic in the same parts.
+   * - 10
+     - Stage 0 (W/L 0.25) carries at most 271 nA at 20 mV and 2.0 V, so the
+       sense-array ratio cannot be taken at 1 µA and 20 mV. Forcing both
+       gives a ratio of 1, an error of -50 %.
+     - serious
+     - Adjacent stages are driven from one gate voltage at V_DS = 20 mV, at
+       V_SG = 1.6 V and at 15 nA per square, with the bulk switch in place.
+       See "Benches and figures".
+     - Row ``sense_stage_ratio``, from the sense_array bench in release 1,
+       part 2.
+   * - 11
+     - The plan's simulation table counted 8 supply runs where the rows
+       imply 30 and a 120 ms stage run where its definition gives 168 ms,
+       and it listed no range, drift or fault runs. Its own column summed to
+       89 minutes. At the inverter-chain rate of 42 s per simulated
+       millisecond the sensor runs would take hours, past the 30-minute
+       bench time-out.
+     - serious
+     - Every run the locked rows imply is listed, stretch rows included. The
+       stage bench ramps at one octave per two decisions (40 ms). The supply
+       stretch row runs at 3.3 V and both temperature ends. The first
+       extracted transient of the sensor is timed before any bench length is
+       fixed. See "Simulation budget".
+     - The bench wall-time table in the design document and the CI time on
+       a 2-core machine. The benches and their lengths come with the later
+       release 2 parts. The first timed transient of the extracted sensor,
+       which gives the measured wall times, comes with release 3.
+   * - 12
+     - The common-gate branches draw from VIN and VOUT, so a supply figure
+       from VDD and VDDL alone misses part of the sensor's current.
+     - minor
+     - idd_na is the current into VIN, VDD and VDDL minus the current
+       leaving VOUT. See "Blocks" and "Benches and figures".
+     - The supply bench (rows ``supply_current`` and
+       ``supply_current_all_corners``), compared once with the sum of the
+       block currents. It comes with the whole schematic in the later
+       release 2 parts.
+
+How the table is kept
+---------------------
+
+When the test, bench or fault entry that covers a finding lands, you update
+the last column of its row to name it in place of the part that brings it.
+If a covering test fails, the finding goes on ``signoff/pending``.
+
+The plan states one such case in advance. If no candidate arming device
+closes the start-up window of finding 6, the ``bias_startup`` row stays on
+the pending list with the best figure after three recorded attempts.

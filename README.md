@@ -1,0 +1,84 @@
+# daylight-sense-cells
+
+daylight-sense-cells is a library of layout primitives for the SG13G2 3.3 V
+devices (sg13_hv_nmos, sg13_hv_pmos, rhigh and cap_cmim), drawn with
+klayout.db in Python, and the ultra-low-power peak current sensor built from
+them. The sensor sits in series with a harvesting charge pump's output, draws
+under 100 nA and flags 10 % peaks in the pump's current.
+
+Each primitive is a parameterised cell whose name carries its parameters, for
+example `dsc_pmos_w1u0_l0u4_f4` (finger width 1.0 um, length 0.4 um, four
+fingers). The same generator writes the cell's SPICE subcircuit, so layout and
+netlist always agree.
+
+## Tools
+
+You need these tools on your PATH. The `chip` machines of this project provide
+all of them, and `make` stops with a message that names any that are missing.
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off: DRC on the kit's KLayout deck, LVS, extraction, the specification's benches and the planted faults |
+| ngspice | Benches and the project's own simulation tests |
+| KLayout | Drawing (klayout.db), the kit's PCells for the comparison, pictures |
+| Magic, Netgen | Extraction and LVS, run by `signoff` and by the PCell comparison |
+| xschem | Schematics of the sensor's blocks |
+| python3 (3.11 or newer) | The generators and checks, in a venv that `make` creates |
+
+The process kit is read from `$PDK_ROOT/ihp-sg13g2`.
+
+## Getting started
+
+Run these two commands from the repository's root.
+
+    make
+    make check
+
+`make` creates the Python venv `.venv` with numpy, scipy, jinja2, klayout and
+pytest, then draws every layout and writes every netlist into `build/`.
+`make check` runs the tests, the project's own checks (finger count, guard-ring
+closure, PCell comparison) and both sign-off runs, then prints the pending list.
+
+Only a sign-off run whose last line reads `SIGNOFF PASS` is signed off. A run
+that ends in `SIGNOFF OPEN` has failed items, all of which stand in
+`signoff/pending` with their reasons.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `daylight_sense_cells/` | Python package: `tech` (layers and rules), `primitives`, `checks`, `build` |
+| `benches/` | ngspice decks that signoff runs on the extracted netlists |
+| `signoff/` | Sign-off configurations, the locked limits, and `pending` |
+| `tests/` | pytest tests, `cases/` for inputs the project writes, `faults/` for the planted faults |
+| `doc/` | Design review table, PCell comparison report |
+
+## Primitives
+
+| Primitive | Cell name | Ports |
+|---|---|---|
+| MOS with fingers | `dsc_{nmos,pmos}_wW_lL_fN[_ring]` | D, G, S, B |
+| Ratioed pair | `dsc_{n,p}pair_wW_lL_aA_bB_dD` | DA, DB, G, SA, SB, B |
+| Guard rings | drawn inside the cells above | B |
+
+Sizes are written with `u` for the decimal point, so `w2u5` is 2.5 um. The
+pair has A and B units of the given unit size, and D dummy fingers at each end.
+
+## Checks the project runs
+
+| Command | What it checks |
+|---|---|
+| `make fingers` | Finger count of each extracted MOS group against the generated netlist, since signoff's LVS judges only the summed width |
+| `make rings` | Every guard ring is one closed loop of Activ, contacts and Metal1 around the devices it guards |
+| `make pcell-report` | W, L and finger count of every MOS device against the kit's SG13_dev PCell, extracted by the same extractor |
+| `make test` | The pytest suite |
+| `make signoff` | `signoff run` on both configurations |
+
+## Sign-off
+
+`signoff/primitives.toml` signs off a fixed set of primitive instances and
+`signoff/sensor.toml` the sensor's blocks. Their limits,
+`signoff/primitives.limits.toml` and `signoff/sensor.limits.toml`, are copies
+of the locked specification and are never edited here. Every row, cell or
+fault of the specification that is not built or not met stands in
+`signoff/pending`, which CI prints.
