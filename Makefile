@@ -28,7 +28,7 @@ venv: $(VENV)/installed
 
 # Draw every layout and write every netlist
 build: tools venv
-	$(PY) -m daylight_sense_cells.build $(PRIMITIVES)
+	$(PY) -m daylight_sense_cells.build --clean $(PRIMITIVES)
 
 # Extract the primitives with signoff's extractor
 extract: build

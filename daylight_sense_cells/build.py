@@ -8,6 +8,7 @@ build/spice/CELL.spice.
 """
 
 import argparse
+import shutil
 import sys
 import tomllib
 from pathlib import Path
@@ -50,8 +51,15 @@ def main(argv=None):
     parser.add_argument("config", help="sign-off configuration that lists the cells")
     parser.add_argument("--out", default="build", help="build folder (default build)")
     parser.add_argument("--cell", action="append", help="build only this cell (may repeat)")
+    parser.add_argument("--clean", action="store_true", help="remove the old layouts and netlists first")
     args = parser.parse_args(argv)
     names = args.cell or listed_cells(args.config)
+
+    # Remove old views so no cell that is no longer listed stays behind
+    if args.clean:
+        for folder in ("gds", "spice"):
+            shutil.rmtree(Path(args.out) / folder, ignore_errors=True)
+
     for name in names:
         gds, _ = build_cell(name, Path(args.out))
         print(f"built {name} -> {gds}")
