@@ -5,9 +5,9 @@ netlist_devices(**parameters) and PORTS. A cell's name carries its
 parameters, so the same name always gives the same cell.
 """
 
-from daylight_sense_cells.primitives import mos, pair
+from daylight_sense_cells.primitives import mirror, mos, pair
 
-GENERATORS = (mos, pair)
+GENERATORS = (mos, pair, mirror)
 
 
 def find(name):

@@ -98,6 +98,19 @@ def enclose(canvas, kind, row, ring, label_bulk=True):
     return bulk
 
 
+def ring_with_dummies(canvas, kind, row):
+    """Add the guard ring and run each dummy's bar out to the ring's Metal1; return the bulk Metal1 box."""
+    bulk = enclose(canvas, kind, row, ring=True)
+    width = bulk[3] - bulk[1]
+    middle = (row.device_activ[0] + row.device_activ[2]) / 2
+    for bar in row.dummy_bars:
+        if (bar[0] + bar[2]) / 2 < middle:
+            canvas.box("Metal1", bulk[0] + width, bar[1], bar[0], bar[3])
+        else:
+            canvas.box("Metal1", bar[2], bar[1], bulk[2] - width, bar[3])
+    return bulk
+
+
 def draw(layout, kind, w, l, fingers, ring=False):
     """Draw the device as a new cell of the layout; return the cell."""
     if fingers < 1:

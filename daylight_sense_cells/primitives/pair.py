@@ -74,21 +74,8 @@ def draw(layout, kind, w, l, units_a, units_b, dummies=1):
     for net in ("SA", "SB", "DA", "DB"):
         canvas.port(net, "Metal2", *row.tracks[net])
     canvas.port("G", "Metal1", *row.gate_straps["G"])
-    tie_dummies(canvas, kind, row)
+    mos.ring_with_dummies(canvas, kind, row)
     return canvas.cell
-
-
-def tie_dummies(canvas, kind, row):
-    """Add the guard ring and run each dummy's bar out to the ring's Metal1."""
-    bulk = mos.enclose(canvas, kind, row, ring=True)
-    ring_inner_left = bulk[0] + (bulk[3] - bulk[1])
-    ring_inner_right = bulk[2] - (bulk[3] - bulk[1])
-    middle = (row.device_activ[0] + row.device_activ[2]) / 2
-    for bar in row.dummy_bars:
-        if (bar[0] + bar[2]) / 2 < middle:
-            canvas.box("Metal1", ring_inner_left, bar[1], bar[0], bar[3])
-        else:
-            canvas.box("Metal1", bar[2], bar[1], ring_inner_right, bar[3])
 
 
 def netlist_devices(kind, w, l, units_a, units_b, dummies=1):

@@ -220,3 +220,24 @@ def implants(canvas, row):
         canvas.box("pSD", *psd)
         box = merged_box(box, psd)
     return box
+
+
+def tie_gate_to_track(canvas, row, gate_net, track_net):
+    """Join a gate strap to an upper track, as a diode connection does.
+
+    The track must be the upper track farthest from the Activ, so the Metal2
+    jog from it to the strap crosses no other track. The jog lands on the
+    strap's middle with a Via1.
+    """
+    strap = row.gate_straps[gate_net]
+    track = row.tracks[track_net]
+    if track[1] < 0:
+        raise ValueError(f"{track_net} is a lower track; a gate can only join an upper one")
+    if any(other[1] > track[1] for other in row.tracks.values()):
+        raise ValueError(f"{track_net} is not the upper track nearest the gate strap")
+    via_half = rule("V1.a") / 2
+    centre_x = snap((strap[0] + strap[2]) / 2)
+    centre_y = snap((strap[1] + strap[3]) / 2)
+    canvas.box("Via1", centre_x - via_half, centre_y - via_half, centre_x + via_half, centre_y + via_half)
+    jog_half = TRACK_WIDTH / 2
+    canvas.box("Metal2", centre_x - jog_half, track[1], centre_x + jog_half, centre_y + via_half + rule("V1.c1"))

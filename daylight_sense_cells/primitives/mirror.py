@@ -1,0 +1,71 @@
+"""Current mirror with dummies.
+
+A diode-connected reference and an output of one type at a ratio of r:o
+units, in common centroid where the ratio allows it, with dummy fingers at
+both ends inside a guard ring. A unit is two fingers with the drain between
+two sources, so every unit starts and ends on the common source and units
+of both devices share their source diffusions in one Activ island.
+
+| Port | Layer | Net |
+|---|---|---|
+| IN | Metal2 | reference drain, joined to the common gate |
+| OUT | Metal2 | output drain |
+| S | Metal2 | common source |
+| B | Metal1 | bulk (guard ring) |
+"""
+
+import re
+
+from daylight_sense_cells.primitives import mos, pair
+from daylight_sense_cells.primitives.draw import Canvas
+from daylight_sense_cells.primitives.row import DUMMY, Finger, draw_row, tie_gate_to_track
+from daylight_sense_cells.tech import MOS_LIMITS, snap
+
+PORTS = ("IN", "OUT", "S", "B")
+
+FINGERS_PER_UNIT = 2
+
+NAME = re.compile(r"^dsc_(?P<kind>n|p)mirror_w(?P<w>\d+u\d+)_l(?P<l>\d+u\d+)"
+                  r"_r(?P<units_ref>\d+)_o(?P<units_out>\d+)_d(?P<dummies>\d+)$")
+
+
+def cell_name(kind, w, l, units_ref, units_out, dummies=1):
+    return (f"dsc_{kind[0]}mirror_w{mos.size_text(w)}_l{mos.size_text(l)}"
+            f"_r{units_ref}_o{units_out}_d{dummies}")
+
+
+def parse(name):
+    found = NAME.match(name)
+    if not found:
+        return None
+    return {"kind": found["kind"] + "mos", "w": mos.size_value(found["w"]), "l": mos.size_value(found["l"]),
+            "units_ref": int(found["units_ref"]), "units_out": int(found["units_out"]),
+            "dummies": int(found["dummies"])}
+
+
+def draw(layout, kind, w, l, units_ref, units_out, dummies=1):
+    """Draw the mirror as a new cell of the layout; return the cell."""
+    canvas = Canvas(layout, cell_name(kind, w, l, units_ref, units_out, dummies))
+    nets = {"A": Finger("REF", "S", "IN", "G"), "B": Finger("OUT", "S", "OUT", "G")}
+    dummy = Finger(DUMMY, "B", "B", "B")
+    fingers = [dummy] * dummies
+    for unit in pair.centroid_order(units_ref, units_out):
+        fingers += [nets[unit]] * FINGERS_PER_UNIT
+    fingers += [dummy] * dummies
+    row = draw_row(canvas, kind, w, l, fingers, ["S"], ["OUT", "IN"], share=True, dummy_net="B")
+    tie_gate_to_track(canvas, row, "G", "IN")
+    for net in ("IN", "OUT", "S"):
+        canvas.port(net, "Metal2", *row.tracks[net])
+    mos.ring_with_dummies(canvas, kind, row)
+    return canvas.cell
+
+
+def netlist_devices(kind, w, l, units_ref, units_out, dummies=1):
+    """One two-finger instance per unit; the dummies are shorted to the bulk and left out."""
+    model = MOS_LIMITS[kind]["model"]
+    devices = []
+    for name, drain, count in (("R", "IN", units_ref), ("O", "OUT", units_out)):
+        for index in range(count):
+            devices.append({"name": f"{name}{index + 1}", "d": drain, "g": "IN", "s": "S", "b": "B",
+                            "model": model, "w": snap(FINGERS_PER_UNIT * w), "l": l, "ng": FINGERS_PER_UNIT})
+    return devices
