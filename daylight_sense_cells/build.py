@@ -42,7 +42,8 @@ def build_cell(name, out):
     gds.parent.mkdir(parents=True, exist_ok=True)
     spice.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))
-    spice.write_text(netlist.subckt(name, module.PORTS, module.netlist_devices(**parameters)))
+    ports = module.ports(**parameters) if hasattr(module, "ports") else module.PORTS
+    spice.write_text(netlist.subckt(name, ports, module.netlist_devices(**parameters)))
     return gds, spice
 
 

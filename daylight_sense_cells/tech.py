@@ -29,6 +29,8 @@ LAYERS = {
     "SalBlock": (28, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
     "NWell": (31, 0),
     "MIM": (36, 0),
     "ThickGateOx": (44, 0),
@@ -110,6 +112,13 @@ RULES = {
     "V1.c1": 0.05,   # min Metal1 endcap enclosure of Via1
     "M2.a": 0.20,    # min Metal2 width
     "M2.b": 0.21,    # min Metal2 space
+    "M2.c1": 0.05,   # min Metal2 endcap enclosure of Via1
+    "V2.a": 0.19,    # Via2 width
+    "V2.b": 0.22,    # min Via2 space
+    "V2.c": 0.005,   # min Metal2 enclosure of Via2
+    "M3.a": 0.20,    # min Metal3 width
+    "M3.b": 0.21,    # min Metal3 space
+    "M3.c1": 0.05,   # min Metal3 endcap enclosure of Via2
     # Latch-up
     "LU.a": 20.0,    # max distance from P+Activ in NWell to an NWell tie
     "LU.b": 20.0,    # max distance from N+Activ in PWell to a substrate tie

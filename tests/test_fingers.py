@@ -77,3 +77,8 @@ def test_numbers_with_suffixes():
     assert spice.value("1meg") == pytest.approx(1e6)
     with pytest.raises(spice.NetlistError):
         spice.value("u2")
+
+
+def test_net_names_ignore_case():
+    text = (CASES / "extracted_f4.spice").read_text().replace("X0 D G S B", "X0 d g s b")
+    assert fingers.compare(CELL, (CASES / "drawn_f4.spice").read_text(), text) == []

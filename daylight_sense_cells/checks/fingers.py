@@ -28,7 +28,8 @@ MESSAGE = "finger count differs"
 
 
 def group_key(device):
-    terminals = device.terminals
+    """Model, length in nm, gate, bulk and the diffusion pair; SPICE net names ignore case."""
+    terminals = {name: net.lower() for name, net in device.terminals.items()}
     length = round(spice.value(device.parameters.get("l", "0")) * 1e9)
     return (device.model, length, terminals["g"], terminals["b"], tuple(sorted((terminals["d"], terminals["s"]))))
 

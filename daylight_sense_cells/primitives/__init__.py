@@ -5,9 +5,9 @@ netlist_devices(**parameters) and PORTS. A cell's name carries its
 parameters, so the same name always gives the same cell.
 """
 
-from daylight_sense_cells.primitives import mirror, mos, pair
+from daylight_sense_cells.primitives import mirror, mos, pair, sense_array
 
-GENERATORS = (mos, pair, mirror)
+GENERATORS = (mos, pair, mirror, sense_array)
 
 
 def find(name):

@@ -46,8 +46,7 @@ class Canvas:
 
     def place(self, child, x=0.0, y=0.0, mirror_x=False):
         """Place another cell with its origin at (x, y)."""
-        rotation = db.Trans.M0 if mirror_x else db.Trans.R0
-        transform = db.Trans(rotation, False, units(x), units(y))
+        transform = db.Trans(0, mirror_x, units(x), units(y))
         self.cell.insert(db.CellInstArray(child.cell_index(), transform))
 
     def bbox(self, layer=None):
@@ -99,3 +98,9 @@ def grown(box, dx, dy=None):
     """A box grown by dx at the sides and dy at top and bottom."""
     dy = dx if dy is None else dy
     return (box[0] - dx, box[1] - dy, box[2] + dx, box[3] + dy)
+
+
+def cut(canvas, layer, x, y):
+    """A square via cut centred at (x, y); the metals around it are the caller's."""
+    half = (rule("V1.a") if layer == "Via1" else rule("V2.a")) / 2
+    return canvas.box(layer, x - half, y - half, x + half, y + half)

@@ -99,12 +99,15 @@ def orient(fingers, share):
     return islands
 
 
-def draw_row(canvas, kind, w, l, fingers, lower_nets, upper_nets, share=True, dummy_net=None):
+def draw_row(canvas, kind, w, l, fingers, lower_nets, upper_nets, share=True, dummy_net=None, local_nets=()):
     """Draw a row of fingers with its tracks and gate straps; return a Row.
 
     lower_nets and upper_nets list, nearest the Activ first, the diffusion
-    nets wired to tracks below and above the row. Dummy fingers carry
-    dummy_net on every terminal and are left to the caller to tie.
+    nets wired to tracks below and above the row. A diffusion of one of the
+    local_nets, the inner node of a series stack, gets neither contact nor
+    strip. Dummy fingers carry dummy_net on every terminal and are left to
+    the caller to tie. The fingers of each gate net must be neighbours, since
+    each gate net has one strap.
     """
     check_size(kind, w, l)
     end = snap(rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f"))        # end diffusion, the models' z1
@@ -135,6 +138,8 @@ def draw_row(canvas, kind, w, l, fingers, lower_nets, upper_nets, share=True, du
     half = rule("Cnt.a") / 2
     contact_low, contact_high = None, None
     for centre, net, _ in diffusions:
+        if net in local_nets:
+            continue
         ys = contact_row(canvas, 0, w, centre - half, vertical=True)
         contact_low, contact_high = ys[0] - half, ys[-1] + half
 
@@ -165,6 +170,8 @@ def draw_row(canvas, kind, w, l, fingers, lower_nets, upper_nets, share=True, du
     strip_half = STRIP_WIDTH / 2
     for centre, net, dummy in diffusions:
         x1, x2 = centre - strip_half, centre + strip_half
+        if net in local_nets:
+            continue
         if dummy:
             canvas.box("Metal1", x1, contact_low - rule("M1.c1"), x2, strap_m1[1])
         elif net in lower_y:
@@ -185,6 +192,10 @@ def draw_row(canvas, kind, w, l, fingers, lower_nets, upper_nets, share=True, du
         by_gate.setdefault((key, finger.device is DUMMY), []).append((x1, x2))
     for (net, dummy), spans in by_gate.items():
         groups = [spans] if not dummy else [[span] for span in spans]
+        others = [finger for x1, x2, finger in row.gates
+                  if spans[0][0] < x1 < spans[-1][1] and (finger.device is DUMMY or finger.gate != net)]
+        if not dummy and others:
+            raise ValueError(f"the fingers of gate {net!r} are not neighbours, so one strap cannot join them")
         for group in groups:
             left, right = group[0][0], group[-1][1]
             for x1, x2 in group:
