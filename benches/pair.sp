@@ -31,9 +31,12 @@ Xa6_b13 0 0 gate sa6_b13 sb6_b13 well dsc_ppair_w2u5_l2u0_a6_b13_d1
 Bthermal thermal 0 V = 1.380649e-23 * (temper + 273.15) / 1.602176634e-19
 
 * Operating point and figures
-* A failed operating point leaves no vectors, so every let and print below
-* stops with an ngspice error instead of a figure.
+* Turn off the transient fallback of op (optran, on by default in ngspice 45),
+* whose short run can end far from the DC solution and still report success.
+* A failed operating point then leaves no vectors, so every let and print
+* below stops with an ngspice error instead of a figure.
 .control
+optran 1 1 1 0 10u 0
 op
 
 * Print the 1:2 pair
