@@ -7,7 +7,7 @@ PRIMITIVES := signoff/primitives.toml
 SENSOR := signoff/sensor.toml
 TOOLS := signoff ngspice klayout magic netgen xschem patch
 
-.PHONY: all tools venv build extract fingers rings pcell-report doc test signoff check clean
+.PHONY: all tools venv build extract fingers rings pcell-report pictures datasheet doc test signoff check clean
 
 all: build
 
@@ -46,6 +46,14 @@ rings: build
 pcell-report: build
 	mkdir -p build/doc
 	$(PY) -m daylight_sense_cells.checks.pcell_compare $(PRIMITIVES) --report build/doc/pcell_comparison.rst
+
+# Draw the pictures of the signed-off cells
+pictures: build
+	$(PY) -m daylight_sense_cells.views.pictures $(PRIMITIVES)
+
+# Write the datasheet from the last sign-off run of the primitives
+datasheet: venv
+	$(PY) -m daylight_sense_cells.views.datasheet $(PRIMITIVES)
 
 # Regenerate the committed reports
 doc: pcell-report

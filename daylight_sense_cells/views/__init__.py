@@ -1,0 +1,1 @@
+"""Views made from the layouts: pictures and datasheets."""
