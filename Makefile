@@ -35,7 +35,7 @@ extract: build
 	signoff extract $(PRIMITIVES)
 
 # Compare finger counts of extracted and generated netlists
-fingers: extract
+fingers: build
 	$(PY) -m daylight_sense_cells.checks.fingers $(PRIMITIVES)
 
 # Check that every guard ring is closed

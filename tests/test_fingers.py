@@ -29,13 +29,13 @@ def test_one_finger_off_fails_either_way(extracted, found):
     passed, message = run("drawn_f4.spice", extracted)
     assert not passed
     assert fingers.MESSAGE in message
-    assert f"netlist 4, layout {found}" in message
+    assert f"netlist groups of 4, layout groups of {found} fingers" in message
 
 
 def test_swapped_roles_fail_too():
     passed, message = run("extracted_f3.spice", "extracted_f4.spice")
     assert not passed
-    assert "netlist 3, layout 4" in message
+    assert "netlist groups of 3, layout groups of 4 fingers" in message
 
 
 def test_shorted_dummy_is_left_out():
@@ -82,3 +82,19 @@ def test_numbers_with_suffixes():
 def test_net_names_ignore_case():
     text = (CASES / "extracted_f4.spice").read_text().replace("X0 D G S B", "X0 d g s b")
     assert fingers.compare(CELL, (CASES / "drawn_f4.spice").read_text(), text) == []
+
+
+def test_internal_nets_compare_by_ports():
+    drawn = (".subckt top A B G\nXM1 A G n1 B sg13_hv_pmos w=2u l=1u ng=2\n"
+             "XM2 n1 G B B sg13_hv_pmos w=3u l=1u ng=3\n.ends\n")
+    found = (".subckt top A B G\n" + "".join(f"X{i} A G a_1# B sg13_hv_pmos w=1u l=1u\n" for i in range(2))
+             + "".join(f"X{i + 2} a_1# G B B sg13_hv_pmos w=1u l=1u\n" for i in range(3)) + ".ends\n")
+    assert fingers.compare("top", drawn, found) == []
+    fewer = found.replace("X4 a_1# G B B sg13_hv_pmos w=1u l=1u\n", "")
+    problems = fingers.compare("top", drawn, fewer)
+    assert problems and "netlist groups of 3, layout groups of 2 fingers" in problems[0]
+
+
+def test_missing_layout_fails(tmp_path):
+    path, reason = fingers.extract_cell(CELL, tmp_path / "absent.gds", tmp_path / "work")
+    assert path is None and "missing" in reason

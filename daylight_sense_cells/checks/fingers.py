@@ -2,29 +2,36 @@
 
 signoff's LVS merges parallel fingers and compares only the summed width
 within 1 %, so a finger lost in the drawing of a wide device passes it. This
-check compares, for every group of parallel MOS devices, the finger count
-of the extracted netlist with the one of the generated netlist.
+check extracts each layout with Magic itself, so it also judges a layout
+that fails LVS, and compares the parallel groups of MOS fingers of the
+extraction with those of the generated netlist.
 
 A group is the devices of one model and length that share gate, bulk and
 the pair of diffusion nets. Each extracted device is one finger; a device
 of the generated netlist counts its ng. Extracted devices with drain, gate
 and source all on the bulk are shorted dummies and are left out, as LVS
-leaves them out.
+leaves them out. An internal net has a name of its own in each netlist, so
+groups are compared by their port nets, with every internal net written
+as *, and the finger counts of the groups under one such key must agree as
+sorted lists.
 
     python3 -m daylight_sense_cells.checks.fingers signoff/primitives.toml
 """
 
 import argparse
 import sys
-from collections import Counter
+from collections import Counter, defaultdict
 from pathlib import Path
 
 from daylight_sense_cells.build import listed_cells
 from daylight_sense_cells.checks import spice
+from daylight_sense_cells.checks.extract import ExtractError, run_magic
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 MESSAGE = "finger count differs"
+
+INTERNAL = "*"
 
 
 def group_key(device):
@@ -41,7 +48,7 @@ def finger_counts(devices, extracted):
         if device.model not in MOS_MODELS:
             continue
         terminals = device.terminals
-        if extracted and terminals["d"] == terminals["g"] == terminals["s"] == terminals["b"]:
+        if extracted and terminals["d"].lower() == terminals["g"].lower() == terminals["s"].lower() == terminals["b"].lower():
             continue
         fingers = 1 if extracted else int(round(spice.value(device.parameters.get("ng", "1"))))
         if fingers < 1:
@@ -50,21 +57,49 @@ def finger_counts(devices, extracted):
     return counts
 
 
+def by_ports(counts, ports):
+    """Sorted finger counts of the groups under each key with internal nets written as *."""
+    known = {port.lower() for port in ports}
+
+    def name(net):
+        return net if net in known else INTERNAL
+
+    grouped = defaultdict(list)
+    for (model, length, gate, bulk, diffusions), fingers in counts.items():
+        key = (model, length, name(gate), name(bulk), tuple(sorted(name(net) for net in diffusions)))
+        grouped[key].append(fingers)
+    return {key: sorted(values) for key, values in grouped.items()}
+
+
+def netlist_groups(cell, text, extracted):
+    subckts = spice.read(text)
+    if cell.lower() not in subckts:
+        raise spice.NetlistError(f"no subcircuit {cell!r}")
+    counts = finger_counts(spice.flatten(subckts, cell), extracted)
+    if not counts:
+        side = "extracted" if extracted else "generated"
+        raise spice.NetlistError(f"the {side} netlist of {cell} has no MOS device")
+    return by_ports(counts, subckts[cell.lower()].ports)
+
+
 def compare(cell, schematic_text, extracted_text):
     """Differences between the two netlists' finger counts, as a list of messages."""
-    drawn = finger_counts(spice.flatten(spice.read(schematic_text), cell), extracted=False)
-    found = finger_counts(spice.flatten(spice.read(extracted_text), cell), extracted=True)
-    if not drawn:
-        raise spice.NetlistError(f"the generated netlist of {cell} has no MOS device")
-    if not found:
-        raise spice.NetlistError(f"the extracted netlist of {cell} has no MOS device")
+    drawn = netlist_groups(cell, schematic_text, extracted=False)
+    found = netlist_groups(cell, extracted_text, extracted=True)
     problems = []
     for key in sorted(set(drawn) | set(found)):
-        if drawn[key] != found[key]:
+        wanted, got = drawn.get(key, []), found.get(key, [])
+        if wanted != got:
             model, length, gate, bulk, diffusions = key
+            missing = sorted((Counter(wanted) - Counter(got)).elements())
+            extra = sorted((Counter(got) - Counter(wanted)).elements())
             problems.append(f"{MESSAGE}: {model} L={length / 1000:g} um gate {gate} between {'/'.join(diffusions)}: "
-                            f"netlist {drawn[key]}, layout {found[key]}")
+                            f"netlist groups of {format_counts(missing)}, layout groups of {format_counts(extra)} fingers")
     return problems
+
+
+def format_counts(values):
+    return ", ".join(str(value) for value in values) if values else "none"
 
 
 def check_cell(cell, schematic, extracted):
@@ -81,19 +116,40 @@ def check_cell(cell, schematic, extracted):
     return True, "finger counts match"
 
 
+def extract_cell(cell, gds, folder):
+    """Extract a layout with Magic into its own folder; return the netlist's path, or None and the reason."""
+    try:
+        text, _ = run_magic(gds, cell, folder)
+    except ExtractError as problem:
+        return None, str(problem)
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        path.write_text(text)
+    return path, ""
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare the finger counts of extracted and generated netlists.")
     parser.add_argument("config", help="sign-off configuration that lists the cells")
     parser.add_argument("--schematic", default="build/spice/{cell}.spice")
-    parser.add_argument("--extracted", default="build/extracted/{cell}.spice")
+    parser.add_argument("--gds", default="build/gds/{cell}.gds")
+    parser.add_argument("--work", default="build/fingers", help="folder for the extractions")
+    parser.add_argument("--extracted", help="read this netlist ({cell} is replaced) instead of extracting")
     args = parser.parse_args(argv)
     cells = listed_cells(args.config)
     failed = 0
     for cell in cells:
-        passed, message = check_cell(cell, args.schematic.format(cell=cell), args.extracted.format(cell=cell))
-        print(f"{'PASS' if passed else 'FAIL'} {cell}: {message}")
+        if args.extracted:
+            extracted, reason = args.extracted.format(cell=cell), ""
+        else:
+            extracted, reason = extract_cell(cell, args.gds.format(cell=cell), Path(args.work) / cell)
+        if extracted is None:
+            passed, message = False, f"cannot extract: {reason}"
+        else:
+            passed, message = check_cell(cell, args.schematic.format(cell=cell), extracted)
+        print(f"{'PASS' if passed else 'FAIL'} {cell}: {message}", flush=True)
         failed += not passed
-    print(f"finger count: {len(cells) - failed} passed, {failed} failed")
+    print(f"finger count: {len(cells) - failed} of {len(cells)} cells match")
     return 1 if failed else 0
 
 

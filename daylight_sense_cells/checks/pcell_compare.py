@@ -33,13 +33,13 @@ from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import klayout.db as db
-
 from daylight_sense_cells import primitives
 from daylight_sense_cells.build import listed_cells
 from daylight_sense_cells.checks import spice
+from daylight_sense_cells.checks.extract import ExtractError, check_layout, run_magic
 from daylight_sense_cells.netlist import microns
 from daylight_sense_cells.primitives.mos import size_text
+from daylight_sense_cells.tech import rule, snap
 
 # Kit PCell that draws each MOS model
 MOS_PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
@@ -48,6 +48,10 @@ MOS_PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 SKIPPED_MODELS = {"rhigh": "resistor", "cap_cmim": "MIM capacitor"}
 
 TOLERANCE = 0.01
+
+# Inner diffusion between two gates in the PCell and in the project's rows,
+# the models' z2. Magic gives each of the two fingers half of it.
+INNER_DIFFUSION = snap(2 * rule("Cnt.f") + rule("Cnt.a"))
 
 # Name, unit and decimals of each compared quantity
 QUANTITIES = (
@@ -65,27 +69,15 @@ DECIMALS = {name: decimals for name, _, decimals in QUANTITIES}
 # Relative difference below which two extracted values count as equal
 EQUAL = 1e-6
 
-KLAYOUT_TIMEOUT = 300
-MAGIC_TIMEOUT = 120
 
 DRAW_SCRIPT = Path(__file__).with_name("pcell_draw.py")
 
 # The S and D labels that pcell_draw.py puts on the PCell's pins
 PCELL_LABELS = {"S": "source", "D": "drain"}
 
-MAGIC_SCRIPT = """\
-gds readonly true
-gds read {{{gds}}}
-load {top}
-extract all
-ext2spice lvs
-ext2spice merge none
-ext2spice
-quit -noprompt
-"""
 
 
-class CompareError(Exception):
+class CompareError(ExtractError):
     """The comparison cannot run: a missing or unreadable input, or a failing tool."""
 
 
@@ -102,6 +94,7 @@ class Finger:
     source_net: str = ""
     drain_net: str = ""
     x: float = 0.0
+    y: float = 0.0
 
     def area(self, role):
         return self.source_area if role == "source" else self.drain_area
@@ -206,15 +199,20 @@ def diffusion_reason(role, ours, pcell):
     unmatched_mine = sorted((Counter(mine) - Counter(theirs)).elements())
     unmatched_theirs = sorted((Counter(theirs) - Counter(mine)).elements())
     shared, ends = pcell_kinds(pcell)
-    pairs = Counter(zip(unmatched_mine, unmatched_theirs))
+    halves = shared["source"] | shared["drain"] | {round(INNER_DIFFUSION / 2, 4)}
+    pcell_ends = ends["source"] | ends["drain"]
     parts = []
-    for (here, there), count in sorted(pairs.items()):
-        if there in ends.get(role, set()) and here in shared.get("source", set()) | shared.get("drain", set()):
+    for (here, there), count in sorted(Counter(zip(unmatched_mine, unmatched_theirs)).items()):
+        if there in shared[role]:
+            if here in pcell_ends:
+                parts.append(f"{count} x {role} diffusion at an island end here, {here:.3f} µm, against {there:.3f} µm "
+                             f"in the PCell as half of a {2 * there:.3f} µm inner diffusion shared by two fingers")
+            else:
+                parts.append(f"{count} x {role} diffusion {here:.3f} µm per finger here against {there:.3f} µm in the "
+                             f"PCell, where it is half of a {2 * there:.3f} µm inner diffusion shared by two fingers")
+        elif here in halves:
             parts.append(f"{count} x {role} diffusion shared with a neighbour here, {here:.3f} µm per finger as half "
                          f"of a {2 * here:.3f} µm inner diffusion, against a {there:.3f} µm end diffusion in the PCell")
-        elif there in shared.get(role, set()):
-            parts.append(f"{count} x {role} diffusion {here:.3f} µm per finger here against {there:.3f} µm in the PCell, "
-                         f"where it is half of a {2 * there:.3f} µm inner diffusion shared by two fingers")
         else:
             parts.append(f"{count} x end {role} diffusion {here:.3f} µm here against {there:.3f} µm in the PCell")
     return "; ".join(parts) if parts else f"{role} diffusion extents agree, the widths differ"
@@ -228,11 +226,9 @@ def pcell_kinds(pcell):
     is an end.
     """
     degrees = net_degrees(pcell)
-    shared, ends = defaultdict(set), defaultdict(set)
-    for finger in pcell.fingers:
+    shared, ends = {"source": set(), "drain": set()}, {"source": set(), "drain": set()}
+    for finger in [finger for finger in pcell.fingers if finger.w > 0]:
         for role in ("source", "drain"):
-            if finger.w <= 0:
-                continue
             extent = round(finger.area(role) / finger.w, 4)
             (shared if degrees[finger.net(role)] == 2 else ends)[role].add(extent)
     return shared, ends
@@ -290,57 +286,11 @@ def failed(rows):
     return any(not row.passed for row in rows)
 
 
+def differs(row):
+    return not row.passed or row.reason != "equal"
+
+
 # Extraction
-
-def check_layout(gds, top):
-    """Refuse a missing or unreadable GDS, or one without the named cell."""
-    path = Path(gds)
-    if not path.is_file():
-        raise CompareError(f"missing layout {gds}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as problem:
-        raise CompareError(f"cannot read layout {gds}: {problem}") from problem
-    if not layout.has_cell(top):
-        raise CompareError(f"layout {gds} has no cell {top}")
-
-
-def magic_rcfile():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CompareError("PDK_ROOT is not set")
-    rcfile = Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    if not rcfile.is_file():
-        raise CompareError("no Magic start-up file for the kit at $PDK_ROOT/ihp-sg13g2/libs.tech/magic")
-    return rcfile
-
-
-def run_magic(gds, top, folder):
-    """Extract one layout with Magic in its own folder; return the SPICE and .ext texts."""
-    check_layout(gds, top)
-    if shutil.which("magic") is None:
-        raise CompareError("magic is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"{top}.spice"
-    netlist.unlink(missing_ok=True)
-    script = folder / "extract.tcl"
-    script.write_text(MAGIC_SCRIPT.format(gds=Path(gds).resolve(), top=top))
-    log = folder / "magic.log"
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), script.name]
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=MAGIC_TIMEOUT)
-    except subprocess.TimeoutExpired as problem:
-        raise CompareError(f"magic did not finish {gds} within {MAGIC_TIMEOUT} s") from problem
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CompareError(f"magic failed on {gds} with exit code {result.returncode}; see {log}")
-    extraction = folder / f"{top}.ext"
-    if not netlist.is_file() or not extraction.is_file():
-        raise CompareError(f"magic wrote no netlist for {gds}; see {log}")
-    return netlist.read_text(), extraction.read_text()
-
 
 def extracted_devices(text, top):
     """The MOS fingers of an extracted netlist; other kit devices are left out."""
@@ -359,7 +309,7 @@ def is_dummy(device):
     return terminals["d"] == terminals["g"] == terminals["s"] == terminals["b"]
 
 
-def finger(device, source_net, x=0.0):
+def finger(device, source_net, position=(0.0, 0.0)):
     """A Finger from an extracted device, with the terminal on source_net as its source."""
     try:
         values = {key: spice.value(device.parameters[key]) for key in ("w", "l", "as", "ad", "ps", "pd")}
@@ -382,7 +332,7 @@ def finger(device, source_net, x=0.0):
     return Finger(w=values["w"] * 1e6, l=values["l"] * 1e6,
                   source_area=areas[0] * 1e12, drain_area=areas[1] * 1e12,
                   source_perimeter=perimeters[0] * 1e6, drain_perimeter=perimeters[1] * 1e6,
-                  source_net=nets[0], drain_net=nets[1], x=x)
+                  source_net=nets[0], drain_net=nets[1], x=position[0], y=position[1])
 
 
 def net_name(name):
@@ -407,7 +357,7 @@ def same_values(first, second):
 
 
 def ext_fingers(text):
-    """Position and signature of each MOS finger in a Magic .ext file, in microns."""
+    """Position (y, x) and signature of each MOS finger in a Magic .ext file, in microns."""
     unit = None
     found = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -428,14 +378,14 @@ def ext_fingers(text):
                 terminals.append((net, area * unit * unit, perimeter * unit))
             key, values = signature(words[2], gate, terminals, float(parameters["w"]) * unit,
                                     float(parameters["l"]) * unit)
-            found.append((float(words[3]) * unit, key, values))
+            found.append(((float(words[4]) * unit, float(words[3]) * unit), key, values))
         except (IndexError, KeyError, ValueError) as problem:
             raise CompareError(f".ext line {number}: cannot read the device: {line.strip()}") from problem
     return found
 
 
 def locate(devices, ext_text, top):
-    """The x position of each extracted finger, from the .ext finger of the same signature.
+    """The position (y, x) of each extracted finger, from the .ext finger of the same signature.
 
     ext2spice numbers fingers in an order of its own, so each finger is
     looked up in the .ext by its nets and sizes. Fingers that agree in both
@@ -443,8 +393,8 @@ def locate(devices, ext_text, top):
     changes no sum.
     """
     free = defaultdict(list)
-    for x, key, values in sorted(ext_fingers(ext_text)):
-        free[key].append((x, values))
+    for position, key, values in sorted(ext_fingers(ext_text)):
+        free[key].append((position, values))
     located = {}
     for device in devices:
         try:
@@ -465,46 +415,91 @@ def finger_key(model, gate, bulk, diffusions):
     return (model, gate, bulk, frozenset(diffusions))
 
 
+def bind_nets(devices, fingers):
+    """The netlist's name of each extracted net, where one can be found.
+
+    A net with a port label carries the netlist's name already. An internal
+    net has a name of Magic's own; it takes a netlist name where exactly one
+    way of matching a finger to a netlist device fits the names known so
+    far, and the search repeats until no name is added.
+    """
+    netlist_nets = {device[terminal] for device in devices for terminal in "dgsb"}
+    bound = {net: net for finger in fingers for net in finger.terminals.values() if net in netlist_nets}
+    changed = True
+    while changed:
+        changed = False
+        for finger in fingers:
+            options = set()
+            for device in devices:
+                if device["model"] != finger.model:
+                    continue
+                for drain, source in ((device["d"], device["s"]), (device["s"], device["d"])):
+                    wanted = {"g": device["g"], "b": device["b"], "d": drain, "s": source}
+                    added = fit(finger.terminals, wanted, bound)
+                    if added is not None:
+                        options.add(tuple(sorted(added.items())))
+            if len(options) == 1 and next(iter(options)):
+                bound.update(dict(next(iter(options))))
+                changed = True
+    return bound
+
+
+def fit(terminals, wanted, bound):
+    """The new names that matching these terminals to wanted nets needs, or None where they clash."""
+    taken = set(bound.values())
+    added = {}
+    for terminal, net in wanted.items():
+        name = terminals[terminal]
+        known = bound.get(name, added.get(name))
+        if known is not None:
+            if known != net:
+                return None
+        elif net in taken or net in added.values():
+            return None
+        else:
+            added[name] = net
+    return added
+
+
 def our_records(cell, devices, text, ext_text):
     """Records of the netlist's MOS devices from the extraction of our cell.
 
     Each extracted finger goes to the netlist device with the same model,
     gate, bulk and diffusion nets; the netlist names the source. Where
     several devices share all nets, as the units of a pair or a mirror do,
-    the fingers are handed out from left to right, ng at a time, in the
-    netlist's order of the devices. Returns the records and the number of
+    the fingers are handed out row by row from the bottom and from left to
+    right in a row, ng at a time, in the netlist's order of the devices. Returns the records and the number of
     shorted dummy fingers left out.
     """
     mos = extracted_devices(text, cell)
     dummies = [device for device in mos if is_dummy(device)]
+    active = [device for device in mos if not is_dummy(device)]
+    if not active:
+        raise CompareError(f"{cell}: the extraction has no MOS device besides shorted dummies")
 
-    # Match each finger to its netlist device by nets
+    # Find each finger's position along the row
+    positions = locate(active, ext_text, cell)
+
+    # Name the internal nets and match each finger to its netlist device
+    bound = bind_nets(devices, active)
     wanted = defaultdict(list)
     for device in devices:
         wanted[finger_key(device["model"], device["g"], device["b"], (device["d"], device["s"]))].append(device)
-    matched = []
-    for device in mos:
-        if is_dummy(device):
-            continue
-        terminals = device.terminals
+    fingers_by_key = defaultdict(list)
+    for device in active:
+        terminals = {terminal: bound.get(net, net) for terminal, net in device.terminals.items()}
         key = finger_key(device.model, terminals["g"], terminals["b"], (terminals["d"], terminals["s"]))
         if key not in wanted or terminals["d"] == terminals["s"]:
             raise CompareError(f"{cell}: extracted {device.model} {device.name} on d={terminals['d']} g={terminals['g']} "
                                f"s={terminals['s']} b={terminals['b']} matches no device of the netlist")
-        matched.append((key, device))
-    if not matched:
-        raise CompareError(f"{cell}: the extraction has no MOS device besides shorted dummies")
-
-    # Find each finger's position along the row
-    positions = locate([device for _, device in matched], ext_text, cell)
-    fingers_by_key = defaultdict(list)
-    for key, device in matched:
-        fingers_by_key[key].append(finger(device, wanted[key][0]["s"], positions[device.name]))
+        named = spice.Device(device.name, device.model, terminals, device.parameters)
+        y, x = positions[device.name]
+        fingers_by_key[key].append(finger(named, wanted[key][0]["s"], (x, y)))
 
     # Hand out the fingers of each group of devices
     records = {}
     for key, group in wanted.items():
-        found = sorted(fingers_by_key[key], key=lambda item: item.x)
+        found = sorted(fingers_by_key[key], key=lambda item: (item.y, item.x))
         if len(group) == 1:
             records[group[0]["name"]] = Record(group[0]["name"], group[0]["model"], found)
             continue
@@ -592,10 +587,7 @@ def draw_pcells(requests, folder):
     environment = dict(os.environ, KLAYOUT_PATH=str(Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"),
                        PYTHONPYCACHEPREFIX=str((folder / "pycache").resolve()))
     command = ["klayout", "-zz", "-r", str(DRAW_SCRIPT), "-rd", f"request_file={request_file.resolve()}"]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=KLAYOUT_TIMEOUT, env=environment)
-    except subprocess.TimeoutExpired as problem:
-        raise CompareError(f"klayout did not draw the PCells within {KLAYOUT_TIMEOUT} s") from problem
+    result = subprocess.run(command, capture_output=True, text=True, env=environment)
     log = folder / "klayout.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -620,6 +612,7 @@ class CellNotes:
     cell: str
     dummies: int = 0
     skipped: list = field(default_factory=list)   # (device name, model)
+    error: str = ""                               # why the cell could not be compared
 
 
 def mos_devices(cell):
@@ -647,7 +640,11 @@ def layout_pattern(config):
 
 
 def run(config, work):
-    """Compare every MOS device of the configuration's cells; returns (device results, cell notes)."""
+    """Compare every MOS device of the configuration's cells; returns (device results, cell notes).
+
+    A cell that cannot be compared gets its reason in its notes and the
+    other cells go on; a failing KLayout run or PCell extraction stops all.
+    """
     try:
         cells = listed_cells(config)
     except (OSError, ValueError, tomllib.TOMLDecodeError) as problem:
@@ -656,22 +653,26 @@ def run(config, work):
     work = Path(work)
 
     # Collect the devices and refuse a missing layout early
-    plan = []
+    plan, notes = [], []
     for cell in cells:
-        try:
-            devices, skipped = mos_devices(cell)
-        except ValueError as problem:
-            raise CompareError(str(problem)) from problem
+        note = CellNotes(cell)
+        notes.append(note)
         gds = pattern.format(cell=cell)
-        if devices:
-            check_layout(gds, cell)
-        plan.append((cell, gds, devices, skipped))
-    if not any(devices for _, _, devices, _ in plan):
+        try:
+            devices, note.skipped = mos_devices(cell)
+            if devices:
+                check_layout(gds, cell)
+        except (ExtractError, ValueError) as problem:
+            note.error = str(problem)
+            print(f"FAIL {cell}: {problem}")
+            continue
+        plan.append((note, gds, devices))
+    if not any(devices for _, _, devices in plan) and not any(note.error for note in notes):
         raise CompareError(f"the cells of {config} have no MOS device to compare")
 
     # Draw each distinct PCell once
     requests = {}
-    for _, _, devices, _ in plan:
+    for _, _, devices in plan:
         for device in devices:
             name = pcell_name(device["model"], device["w"], device["l"], device["ng"])
             requests[name] = {"gds": str((work / "pcell" / name / f"{name}.gds").resolve()), "top": name,
@@ -687,16 +688,20 @@ def run(config, work):
         references[name] = pcell_record(name, request["model"], text)
 
     # Extract our cells and compare device by device
-    results, notes = [], []
-    for cell, gds, devices, skipped in plan:
-        note = CellNotes(cell, skipped=skipped)
-        notes.append(note)
+    results = []
+    for note, gds, devices in plan:
+        cell = note.cell
         if not devices:
             print(f"{cell}: no MOS device, skipped")
             continue
         print(f"extracting {cell}")
-        text, ext_text = run_magic(gds, cell, work / "ours" / cell)
-        records, note.dummies = our_records(cell, devices, text, ext_text)
+        try:
+            text, ext_text = run_magic(gds, cell, work / "ours" / cell)
+            records, note.dummies = our_records(cell, devices, text, ext_text)
+        except ExtractError as problem:
+            note.error = str(problem)
+            print(f"FAIL {cell}: {problem}")
+            continue
         for device, record in zip(devices, records):
             reference = pcell_name(device["model"], device["w"], device["l"], device["ng"])
             rows = compare(record, references[reference])
@@ -730,9 +735,10 @@ def report_text(config, results, notes):
     """The comparison as a reStructuredText page."""
     devices = len(results)
     failing = sum(failed(result.rows) for result in results)
-    listed = sum(1 for result in results for row in result.rows if not row.passed or row.reason != "equal")
+    listed = sum(differs(row) for result in results for row in result.rows)
     dummies = sum(note.dummies for note in notes)
     skipped = [(note.cell, name, model) for note in notes for name, model in note.skipped]
+    broken = [note for note in notes if note.error]
     lines = [
         f".. Generated by ``python3 -m daylight_sense_cells.checks.pcell_compare {config}`` from {config}; "
         "rerun the command instead of editing this page.",
@@ -752,14 +758,19 @@ def report_text(config, results, notes):
         "or pmosHV PCell with the same total w, l and ng in KLayout. Both layouts",
         "are extracted with Magic and the kit's Magic technology, which gives one",
         "device per finger. The fingers of each device are summed: W, AS, AD, PS",
-        "and PD as sums, L as the mean. The pair primitives list one device per",
-        "unit finger, so each unit is compared with a one-finger PCell of the unit",
-        "size, and the shorted dummy fingers are left out.",
+        "and PD as sums, L as the mean. Primitives built of units, such as the",
+        "pair and the mirror, list one device per unit, so each unit is compared",
+        "with a PCell of the unit's size and finger count. Shorted dummy fingers",
+        "are left out. Both layouts are flattened before the extraction.",
         "",
-        "The project's cells label their source and drain nets, and the extracted",
-        "fingers are matched to the netlist by these nets. The PCell draws pins",
-        "without text, so the command labels its first source and drain pin and",
-        "follows the row finger by finger for the other diffusions.",
+        "The project's cells label their ports, and the extracted fingers are",
+        "matched to the netlist by their nets. An internal net without a label",
+        "takes the netlist's name where only one device of the netlist fits the",
+        "finger. Where several devices share all their nets, the fingers go to",
+        "them row by row from the bottom and from left to right in a row. The",
+        "PCell draws pins without text, so the command labels its first source",
+        "and drain pin and follows the row finger by finger for the other",
+        "diffusions.",
         "",
         "The command fails where W or L differ by more than 1 % or the finger",
         "count differs. Differences in AS, AD, PS and PD are listed with a reason",
@@ -790,25 +801,41 @@ def report_text(config, results, notes):
         f"{dummies} shorted dummy fingers and {len(skipped)} devices of other kinds are left out.",
         "",
     ]
-    lines += table(["Cell", "Device", "Model", "PCell", "w", "l", "ng", "Result"],
+    if broken:
+        lines += [f"{len(broken)} cells could not be compared, and the command fails for them. "
+                  "The section Cells not compared gives the reasons.", ""]
+    lines += ["The table gives every compared device with its PCell and the number of",
+              "quantities that differ from the PCell's.", ""]
+    lines += table(["Cell", "Device", "Model", "PCell", "w", "l", "ng", "Differences", "Result"],
                    [[f"``{result.cell}``", result.device["name"], result.device["model"],
                      MOS_PCELLS[result.device["model"]], microns(result.device["w"]), microns(result.device["l"]),
-                     str(result.device["ng"]), "fails" if failed(result.rows) else "agrees"] for result in results],
-                   [30, 8, 14, 9, 7, 7, 5, 8])
-    lines += ["", "Differences", "-----------", "",
-              "The table gives every compared quantity of every device. The difference",
-              "is the project's value minus the PCell's, and in brackets the same in",
-              "percent of the PCell's value.",
-              ""]
+                     str(result.device["ng"]), str(sum(differs(row) for row in result.rows)),
+                     "fails" if failed(result.rows) else "agrees"] for result in results],
+                   [26, 8, 13, 8, 6, 6, 5, 11, 8])
+    lines += ["", "Differences", "-----------", ""]
     rows = []
     for result in results:
         for row in result.rows:
+            if not differs(row):
+                continue
             unit = f" ({UNITS[row.quantity]})" if UNITS[row.quantity] else ""
             reason = row.reason if row.passed else f"fails: {row.reason}"
             rows.append([f"``{result.cell}``", result.device["name"], f"{row.quantity}{unit}",
                          number(row.ours, row.quantity), number(row.pcell, row.quantity), difference_text(row), reason])
-    lines += table(["Cell", "Device", "Quantity", "Ours", "PCell", "Difference", "Reason"], rows,
-                   [24, 7, 10, 9, 9, 14, 27])
+    if rows:
+        lines += ["The table lists every quantity that differs from the PCell's. The",
+                  "difference is the project's value minus the PCell's, and in brackets the",
+                  "same in percent of the PCell's value. Quantities that the table leaves out",
+                  "are equal.", ""]
+        lines += table(["Cell", "Device", "Quantity", "Ours", "PCell", "Difference", "Reason"], rows,
+                       [24, 7, 10, 9, 9, 14, 27])
+    else:
+        lines += ["Every compared quantity of every device equals the PCell's."]
+    if broken:
+        lines += ["", "Cells not compared", "------------------", "",
+                  "The command could not compare these cells. Their devices are missing from",
+                  "the tables above.", ""]
+        lines += table(["Cell", "Reason"], [[f"``{note.cell}``", note.error] for note in broken], [35, 65])
     if skipped:
         lines += ["", "Devices of other kinds", "----------------------", "",
                   "These devices have no MOS PCell and are left out of the comparison.", ""]
@@ -826,7 +853,7 @@ def main(argv=None):
     start = time.monotonic()
     try:
         results, notes = run(args.config, args.work)
-    except CompareError as problem:
+    except ExtractError as problem:
         print(f"pcell comparison cannot run: {problem}")
         return 2
     if args.report:
@@ -834,8 +861,11 @@ def main(argv=None):
         Path(args.report).write_text(report_text(args.config, results, notes))
         print(f"report written to {args.report}")
     failing = sum(failed(result.rows) for result in results)
-    print(f"pcell comparison: {len(results)} devices, {len(results) - failing} agree, {failing} fail "
-          f"({time.monotonic() - start:.1f} s)")
+    broken = [note for note in notes if note.error]
+    print(f"pcell comparison: {len(results)} devices, {len(results) - failing} agree, {failing} fail, "
+          f"{len(broken)} cells not compared ({time.monotonic() - start:.1f} s)")
+    if broken:
+        return 2
     return 1 if failing else 0
 
 
