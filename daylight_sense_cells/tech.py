@@ -46,6 +46,7 @@ LAYERS = {
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
     "Vmim": (129, 0),
+    "PolyRes": (128, 0),
     "prBoundary": (189, 0),
 }
 
@@ -119,6 +120,21 @@ RULES = {
     "M3.a": 0.20,    # min Metal3 width
     "M3.b": 0.21,    # min Metal3 space
     "M3.c1": 0.05,   # min Metal3 endcap enclosure of Via2
+    # Passive devices
+    "Rhi.a":   0.50,    # min GatPoly width of rhigh
+    "Rhi.c":   0.18,    # min pSD and nSD enclosure of GatPoly
+    "Rhi.d":   0.20,    # min and max SalBlock space to Cont
+    "Rhi.e":   0.18,    # min EXTBlock enclosure of GatPoly
+    "Sal.c":   0.20,    # min SalBlock extension over GatPoly
+    "EXTB.c":  0.31,    # min EXTBlock space to pSD
+    "MIM.a":   1.14,    # min MIM width
+    "MIM.b":   0.60,    # min MIM space
+    "MIM.c":   0.60,    # min Metal5 enclosure of MIM
+    "MIM.d":   0.36,    # min MIM enclosure of TopVia1 (Vmim)
+    "MIM.f":   1.30,    # min MIM area per device (um2)
+    "MIM.g":   5625.0,  # max MIM area per device (um2)
+    "TV1.a":   0.42,    # TopVia1 width
+    "TV1.d":   0.42,    # min TopMetal1 enclosure of TopVia1
     # Latch-up
     "LU.a": 20.0,    # max distance from P+Activ in NWell to an NWell tie
     "LU.b": 20.0,    # max distance from N+Activ in PWell to a substrate tie

@@ -63,12 +63,19 @@ def test_missing_file_fails(tmp_path):
     assert "missing" in message
 
 
-def test_netlist_without_devices_fails(tmp_path):
+def test_layout_without_devices_fails(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text(f".subckt {CELL} D G S B\nCw0 D B 1f\n.ends\n")
     passed, message = fingers.check_cell(CELL, CASES / "drawn_f4.spice", empty)
     assert not passed
-    assert "no MOS device" in message
+    assert "netlist groups of 4, layout groups of none" in message
+
+
+def test_cell_without_mos_passes_with_its_reason(tmp_path):
+    resistor = tmp_path / "resistor.spice"
+    resistor.write_text(f".subckt {CELL} D G S B\nXR1 D S B rhigh w=0.5u l=10u b=0\n.ends\n")
+    passed, message = fingers.check_cell(CELL, resistor, resistor)
+    assert passed and "no MOS device" in message
 
 
 def test_numbers_with_suffixes():

@@ -12,16 +12,13 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
 
-from daylight_sense_cells.build import build_cell  # noqa: E402
+from daylight_sense_cells.build import build_cell
 
 BENCH = ROOT / "benches" / "pair.sp"
 

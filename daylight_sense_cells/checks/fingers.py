@@ -76,9 +76,6 @@ def netlist_groups(cell, text, extracted):
     if cell.lower() not in subckts:
         raise spice.NetlistError(f"no subcircuit {cell!r}")
     counts = finger_counts(spice.flatten(subckts, cell), extracted)
-    if not counts:
-        side = "extracted" if extracted else "generated"
-        raise spice.NetlistError(f"the {side} netlist of {cell} has no MOS device")
     return by_ports(counts, subckts[cell.lower()].ports)
 
 
@@ -108,12 +105,16 @@ def check_cell(cell, schematic, extracted):
         if not Path(path).is_file():
             return False, f"missing {path}"
     try:
+        drawn = netlist_groups(cell, Path(schematic).read_text(), extracted=False)
+        found = netlist_groups(cell, Path(extracted).read_text(), extracted=True)
         problems = compare(cell, Path(schematic).read_text(), Path(extracted).read_text())
     except (spice.NetlistError, ValueError, KeyError) as problem:
         return False, f"cannot read the netlists: {problem}"
     if problems:
         return False, "; ".join(problems)
-    return True, "finger counts match"
+    if not drawn and not found:
+        return True, "no MOS device in either netlist, so no finger to count"
+    return True, f"finger counts match in {sum(len(counts) for counts in drawn.values())} groups"
 
 
 def extract_cell(cell, gds, folder):

@@ -5,9 +5,9 @@ netlist_devices(**parameters) and PORTS. A cell's name carries its
 parameters, so the same name always gives the same cell.
 """
 
-from daylight_sense_cells.primitives import mirror, mos, pair, sense_array
+from daylight_sense_cells.primitives import cmim, mirror, mos, pair, rhigh, sense_array
 
-GENERATORS = (mos, pair, mirror, sense_array)
+GENERATORS = (mos, pair, mirror, sense_array, rhigh, cmim)
 
 
 def find(name):

@@ -1,0 +1,98 @@
+"""MIM capacitor array.
+
+Rows by columns of unit cap_cmim, each a MIM rectangle of w by l with its
+own array of Vmim cuts. All units share one Metal5 bottom plate, and one
+TopMetal1 plate over the whole array joins their top plates. The units sit
+MIM.b apart.
+
+The array has no dummy units and no ring. The DRC deck asks for neither, as
+each unit meets MIM.a to MIM.h by itself and the metal outside the MIM stays
+far below the 30 um of Slt.c. The array is one capacitor, so its edge units
+need no dummies to match inner ones: the model's perimeter term counts
+their edges, and the sizing counts that term. Two arrays that must match
+each other should be drawn from the same unit.
+
+| Port | Layer | Net |
+|---|---|---|
+| PLUS | TopMetal1 | top plates (model pin PLUS) |
+| MINUS | Metal5 | shared bottom plate (model pin MINUS) |
+"""
+
+import math
+import re
+
+from daylight_sense_cells.primitives.draw import Canvas, grown
+from daylight_sense_cells.primitives.mos import size_text, size_value
+from daylight_sense_cells.tech import rule, snap
+
+PORTS = ("PLUS", "MINUS")
+
+# Space between Vmim cuts, as the kit's cmim PCell draws them. No rule of
+# the deck names a Vmim space, and TV1.b (0.42 um) is for TopVia1 only.
+VMIM_SPACE = 0.84
+
+NAME = re.compile(r"^dsc_cmim_w(?P<w>\d+u\d+)_l(?P<l>\d+u\d+)_r(?P<rows>\d+)_c(?P<columns>\d+)$")
+
+
+def cell_name(w, l, rows, columns):
+    return f"dsc_cmim_w{size_text(w)}_l{size_text(l)}_r{rows}_c{columns}"
+
+
+def parse(name):
+    found = NAME.match(name)
+    if not found:
+        return None
+    return {"w": size_value(found["w"]), "l": size_value(found["l"]),
+            "rows": int(found["rows"]), "columns": int(found["columns"])}
+
+
+def check_unit(w, l, rows, columns):
+    """Raise ValueError for a unit or an array the rules or the model refuse."""
+    if rows < 1 or columns < 1:
+        raise ValueError("a capacitor array needs at least one row and one column")
+    if min(w, l) < rule("MIM.a"):
+        raise ValueError(f"a unit of {w} x {l} um is narrower than MIM.a ({rule('MIM.a')} um)")
+    if not rule("MIM.f") <= w * l <= rule("MIM.g"):
+        raise ValueError(f"a unit of {w * l:g} um2 lies outside MIM.f and MIM.g")
+
+
+def cut_positions(length):
+    """Lower edges of the Vmim cuts along one side of a unit, centred, MIM.d from its edges at least."""
+    size, space, enclosure = rule("TV1.a"), VMIM_SPACE, rule("MIM.d")
+    count = max(1, math.floor((length - 2 * enclosure + space) / (size + space) + 1e-6))
+    span = count * size + (count - 1) * space
+    start = snap((length - span) / 2)
+    return [snap(start + index * (size + space)) for index in range(count)]
+
+
+def draw(layout, w, l, rows, columns):
+    """Draw the array as a new cell of the layout; return the cell."""
+    check_unit(w, l, rows, columns)
+    canvas = Canvas(layout, cell_name(w, l, rows, columns))
+    pitch_x, pitch_y = snap(w + rule("MIM.b")), snap(l + rule("MIM.b"))
+    size = rule("TV1.a")
+
+    # Draw the units with their cuts
+    for row in range(rows):
+        for column in range(columns):
+            x, y = column * pitch_x, row * pitch_y
+            canvas.box("MIM", x, y, x + w, y + l)
+            for cut_y in cut_positions(l):
+                for cut_x in cut_positions(w):
+                    canvas.box("Vmim", x + cut_x, y + cut_y, x + cut_x + size, y + cut_y + size)
+
+    # Add the plates
+    mim = canvas.bbox("MIM")
+    bottom = canvas.box("Metal5", *grown(mim, rule("MIM.c")))
+    top = canvas.box("TopMetal1", *grown(mim, snap(rule("TV1.d") - rule("MIM.d"))))
+
+    # Label the top plate, and the bottom plate where it shows below the top
+    canvas.port("PLUS", "TopMetal1", *top)
+    canvas.port("MINUS", "Metal5", bottom[0], bottom[1], bottom[2], top[1])
+    return canvas.cell
+
+
+def netlist_devices(w, l, rows, columns):
+    """One cap_cmim per unit, top plate first."""
+    return [{"name": f"C{index + 1}", "pins": ["PLUS", "MINUS"], "model": "cap_cmim",
+             "parameters": {"w": w, "l": l}} for index in range(rows * columns)]
