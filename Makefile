@@ -7,7 +7,7 @@ PRIMITIVES := signoff/primitives.toml
 SENSOR := signoff/sensor.toml
 TOOLS := signoff ngspice klayout magic netgen xschem patch
 
-.PHONY: all tools venv build extract fingers rings pcell-report pictures datasheet doc test signoff check clean
+.PHONY: all tools venv build schematics extract fingers rings pcell-report pictures datasheet doc test signoff check clean
 
 all: build
 
@@ -29,6 +29,22 @@ venv: $(VENV)/installed
 # Draw every layout and write every netlist
 build: tools venv
 	$(PY) -m daylight_sense_cells.build --clean $(PRIMITIVES)
+	$(MAKE) --no-print-directory schematics
+
+# Export the netlist of every block schematic with the kit's xschemrc
+SCHEMATICS := $(wildcard xschem/dsc_*.sch)
+XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+schematics: tools
+	@mkdir -p build/xschem "$$HOME/.xschem"
+	@for schematic in $(SCHEMATICS); do \
+	  name=$$(basename $$schematic .sch); \
+	  xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem -N $$name.spice $$schematic >build/xschem/$$name.xschem.out 2>&1; \
+	  test -s build/xschem/$$name.spice || { echo "xschem wrote no netlist of $$schematic; see build/xschem/$$name.xschem.out"; exit 1; }; \
+	  grep -q "^\.subckt $$name " build/xschem/$$name.spice || { echo "build/xschem/$$name.spice has no .subckt $$name"; exit 1; }; \
+	  echo "exported $$schematic -> build/xschem/$$name.spice"; \
+	done
 
 # Extract the primitives with signoff's extractor
 extract: build

@@ -1,0 +1,34 @@
+* Bias block: start-up from the forced-off state
+*
+* The core starts with its PMOS gates at VDD, its NMOS gates at VSS and the
+* start-up node X at VDD, where the injection switches are off. Only the
+* arming current can then move X. The figure t_ms is the time at which the
+* 1:1 output current first reaches 90 % of its value at the end of the run.
+* inj_pct is the current the two injection switches still pass at the end,
+* in percent of that output current; the design target is 1 % or less.
+
+Vdd vdd 0 {vdd}
+Vibp1 ibp1 0 0.5
+Vibp4 ibp4 0 0.5
+Vibn1 ibn1 0 {vdd - 0.5}
+Vibn4 ibn4 0 {vdd - 0.5}
+Xdut vdd 0 ibp1 ibp4 ibn1 ibn4 vbp vbn vcp vcn dsc_bias
+
+* Force the off state at the start of the run
+.ic v(vbp)={vdd} v(vcp)={vdd} v(vbn)=0 v(vcn)=0 v(xdut.x)={vdd}
++ v(xdut.nb)={vdd} v(xdut.nv)={vdd} v(xdut.na)=0 v(xdut.nw)=0
+
+.control
+save all @n.xdut.xms1.nsg13_hv_pmos[ids] @n.xdut.xms2.nsg13_hv_pmos[ids]
+tran 20u 25m
+meas tran ib_end find i(vibp1) at=25m
+meas tran t_start when i(vibp1)=0.9*ib_end rise=1
+let t_ms = t_start * 1e3
+print t_ms
+let ib_na = ib_end * 1e9
+print ib_na
+let injection = @n.xdut.xms1.nsg13_hv_pmos[ids] + @n.xdut.xms2.nsg13_hv_pmos[ids]
+let inj_pct = abs(injection[length(injection) - 1]) / ib_end * 100
+print inj_pct
+.endc
+.end
