@@ -1,4 +1,4 @@
-"""Tests of the PCell comparison of the MOS primitives"""
+"""Tests of the PCell comparison of the primitives"""
 
 import random
 
@@ -7,7 +7,7 @@ import pytest
 from daylight_sense_cells import build, primitives
 from daylight_sense_cells.checks import extract, pcell_compare, spice
 from daylight_sense_cells.checks.extract import ExtractError
-from daylight_sense_cells.checks.pcell_compare import Finger, Record
+from daylight_sense_cells.checks.pcell_compare import Finger, Part, Record
 
 CELL = "dsc_nmos_w0u3_l0u45_f1"
 MODEL = "sg13_hv_nmos"
@@ -155,7 +155,7 @@ X2 D a_68_n36# S sub sg13_hv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.4
 
 
 def test_our_extraction_matches_the_netlist():
-    devices, _ = pcell_compare.mos_devices(CELL)
+    devices = pcell_compare.netlist_devices(CELL)
     records, dummies = pcell_compare.our_records(CELL, devices, EXTRACTED.format(cell=CELL), EXT)
     assert dummies == 0
     assert records[0].value("W") == pytest.approx(0.3)
@@ -166,13 +166,13 @@ def test_our_extraction_matches_the_netlist():
 @pytest.mark.parametrize("ext", ["", EXT.replace("4080,256", "4080,258"), EXT.replace("w=60", "w=62"),
                                  EXT.replace('"G"', '"G2"')])
 def test_finger_missing_from_the_ext_fails(ext):
-    devices, _ = pcell_compare.mos_devices(CELL)
+    devices = pcell_compare.netlist_devices(CELL)
     with pytest.raises(ExtractError, match="in the .ext"):
         pcell_compare.our_records(CELL, devices, EXTRACTED.format(cell=CELL), ext)
 
 
 def test_garbled_ext_fails():
-    devices, _ = pcell_compare.mos_devices(CELL)
+    devices = pcell_compare.netlist_devices(CELL)
     with pytest.raises(ExtractError, match="cannot read the device"):
         pcell_compare.our_records(CELL, devices, EXTRACTED.format(cell=CELL), EXT.replace("4080,256", "4080,x"))
 
@@ -196,20 +196,20 @@ def test_pcell_without_labels_fails():
     ".subckt {cell} S D G B\nX4 B B B B sg13_hv_nmos ad=0 pd=0 as=0 ps=0 w=0.3u l=0.45u\n.ends\n",
 ])
 def test_extraction_without_device_fails(text):
-    devices, _ = pcell_compare.mos_devices(CELL)
+    devices = pcell_compare.netlist_devices(CELL)
     with pytest.raises(ExtractError, match="no MOS device"):
         pcell_compare.our_records(CELL, devices, text.format(cell=CELL), EXT)
 
 
 def test_garbled_extraction_fails():
-    devices, _ = pcell_compare.mos_devices(CELL)
+    devices = pcell_compare.netlist_devices(CELL)
     garbled = EXTRACTED.format(cell=CELL).replace("w=0.3u", "w=u0.3")
     with pytest.raises(ExtractError):
         pcell_compare.our_records(CELL, devices, garbled, EXT)
 
 
 def test_finger_on_foreign_nets_fails():
-    devices, _ = pcell_compare.mos_devices(CELL)
+    devices = pcell_compare.netlist_devices(CELL)
     with pytest.raises(ExtractError, match="matches no device"):
         pcell_compare.our_records(CELL, devices, EXTRACTED.format(cell=CELL).replace("X0 D G S B", "X0 D G S D"),
                                   EXT.replace('"B" "G"', '"D" "G"'))
@@ -393,25 +393,26 @@ def netlist_of(monkeypatch, devices):
     monkeypatch.setattr(primitives, "find", lambda name: (Module, {}))
 
 
-RESISTOR = {"name": "R1", "model": "rhigh", "w": 1, "l": 10}
+RESISTOR = {"name": "R1", "pins": ["PLUS", "MINUS", "B"], "model": "rhigh", "parameters": {"w": 1, "l": 10, "b": 0}}
 
 
 def test_unknown_model_fails(monkeypatch):
     netlist_of(monkeypatch, [{"name": "Q1", "model": "npn13G2", "d": "C", "g": "B", "s": "E", "b": "S",
                               "w": 1, "l": 1, "ng": 1}])
     with pytest.raises(ExtractError, match="npn13G2"):
-        pcell_compare.mos_devices("dsc_anything")
+        pcell_compare.netlist_devices("dsc_anything")
 
 
-def test_other_kit_device_is_skipped(monkeypatch):
+def test_resistors_are_compared_too(monkeypatch):
     netlist_of(monkeypatch, [RESISTOR])
-    assert pcell_compare.mos_devices("dsc_anything") == ([], [("R1", "rhigh")])
+    assert pcell_compare.netlist_devices("dsc_anything") == [RESISTOR]
+    assert pcell_compare.pcell_name(RESISTOR) == "ref_rhigh_w1u0_l10u0_b0_ps0u18"
 
 
-def test_configuration_without_mos_devices_fails(tmp_path, monkeypatch):
-    netlist_of(monkeypatch, [RESISTOR])
+def test_configuration_without_devices_fails(tmp_path, monkeypatch):
+    netlist_of(monkeypatch, [])
     config = config_file(tmp_path, ["dsc_anything"], f"{tmp_path}/{{cell}}.gds")
-    with pytest.raises(ExtractError, match="no MOS device to compare"):
+    with pytest.raises(ExtractError, match="no device to compare"):
         pcell_compare.run(config, tmp_path / "work")
 
 
@@ -432,6 +433,221 @@ def test_report_lists_differences_failures_and_broken_cells():
     assert "   * - ``dsc_c``\n     - missing layout build/gds/dsc_c.gds\n" in text
 
 
+# Resistors and capacitors
+
+RHIGH = "dsc_rhigh_w0u5_l99u73_b112"
+SHORT_RHIGH = "dsc_rhigh_w0u5_l10u0_b0"
+CMIM = "dsc_cmim_w5u0_l5u0_r2_c2"
+
+
+def resistor(w=0.5, l=11401.65, area=0.43, perimeter=3.72):
+    return Part("R1", "rhigh", w, l, area, perimeter, ("PLUS", "MINUS", "B"))
+
+
+def capacitor(w=5.0, l=5.0, area=38.44, perimeter=24.8, shared=1):
+    return Part("C1", "cap_cmim", w, l, area, perimeter, ("PLUS", "MINUS"), shared)
+
+
+@pytest.mark.parametrize("make", [resistor, capacitor])
+@pytest.mark.parametrize("factor, passes", [(1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
+@pytest.mark.parametrize("quantity", ["W", "L"])
+def test_passive_size_limit_either_way(make, factor, passes, quantity):
+    size = {"w" if quantity == "W" else "l": make().value(quantity) * factor}
+    rows = rows_by_quantity(make(**size), make())
+    print(f"{make.__name__} {quantity} x {factor}: {rows[quantity].reason}")
+    assert rows[quantity].passed is passes
+    assert pcell_compare.failed(rows.values()) is not passes
+    assert rows[quantity].reason.startswith("within 1 %") is passes
+
+
+def test_resistor_length_reason_names_the_centre_line():
+    rows = rows_by_quantity(resistor(l=11520.0), resistor())
+    print(rows["L"].reason)
+    assert rows["L"].reason == "centre-line length 11520.000 µm here, 11401.650 µm in the PCell"
+
+
+@pytest.mark.parametrize("ours, theirs", [(0.45, 0.43), (0.43, 0.45)])
+def test_head_difference_is_listed_and_passes(ours, theirs):
+    rows = rows_by_quantity(resistor(area=ours), resistor(area=theirs))
+    print(rows["head area"].reason)
+    assert rows["head area"].passed
+    assert rows["head area"].reason.startswith(f"contact heads {ours:.4f} µm²")
+    assert not pcell_compare.failed(rows.values())
+
+
+def test_shared_bottom_plate_is_named():
+    rows = rows_by_quantity(capacitor(area=139.24, perimeter=47.2, shared=4), capacitor())
+    print(rows["plate area"].reason)
+    assert rows["plate area"].passed and rows["plate perimeter"].passed
+    assert rows["plate area"].reason == "one Metal5 bottom plate shared by 4 units, which Magic gives every unit whole"
+    assert [row.quantity for row in rows.values() if row.reason == "equal"] == ["W", "L"]
+
+
+# Extraction of the 112-bend resistor, whose l ext2spice prints with three digits
+RHIGH_EXTRACTED = """\
+.subckt dsc_rhigh_w0u5_l99u73_b112 B PLUS MINUS
+X0 MINUS PLUS B rhigh l=0.0114 w=0.5u
+.ends
+"""
+
+RHIGH_EXT = """\
+scale 1000 1 0.5
+device rsubckt rhigh 0 -169 1 -168 w=100 l=2280330 "B" "a_0_n169#" 0 0 "MINUS" 100 8600,372 "PLUS" 100 8600,372
+"""
+
+CMIM_EXTRACTED = """\
+.subckt dsc_cmim_w5u0_l5u0_r2_c2 PLUS MINUS
+X0 PLUS MINUS cap_cmim l=5u w=5u
+X1 PLUS MINUS cap_cmim l=5u w=5u
+X2 PLUS MINUS cap_cmim l=5u w=5u
+X3 PLUS MINUS cap_cmim l=5u w=5u
+.ends
+"""
+
+CMIM_EXT = """\
+scale 1000 1 0.5
+device csubckt cap_cmim 1120 0 1121 1 w=1000 l=1000 "None" "PLUS" 3936 0 "MINUS" 0 5569600,9440
+device csubckt cap_cmim 0 0 1 1 w=1000 l=1000 "None" "PLUS" 3936 0 "MINUS" 0 5569600,9440
+device csubckt cap_cmim 1120 1120 1121 1121 w=1000 l=1000 "None" "PLUS" 3936 0 "MINUS" 0 5569600,9440
+device csubckt cap_cmim 0 1120 1 1121 w=1000 l=1000 "None" "PLUS" 3936 0 "MINUS" 0 5569600,9440
+"""
+
+
+def test_resistor_takes_the_exact_length_from_the_ext():
+    devices = pcell_compare.netlist_devices(RHIGH)
+    [part] = pcell_compare.our_parts(RHIGH, devices, RHIGH_EXTRACTED, RHIGH_EXT)
+    print(part)
+    assert part.name == "R1"
+    assert part.l == pytest.approx(11401.65)
+    assert part.w == pytest.approx(0.5)
+    assert part.value("head area") == pytest.approx(2 * 0.215)
+    assert part.value("head perimeter") == pytest.approx(2 * 1.86)
+
+
+# The netlist's l against the .ext's 11401.65 um, just inside and just past 0.5 %
+@pytest.mark.parametrize("printed, found", [("0.011458", True), ("0.011345", True),
+                                            ("0.011460", False), ("0.011343", False)])
+def test_printed_length_must_agree_with_the_ext(printed, found):
+    devices = pcell_compare.netlist_devices(RHIGH)
+    text = RHIGH_EXTRACTED.replace("l=0.0114", f"l={printed}")
+    if found:
+        assert pcell_compare.our_parts(RHIGH, devices, text, RHIGH_EXT)[0].l == pytest.approx(11401.65)
+    else:
+        with pytest.raises(ExtractError, match="in the .ext"):
+            pcell_compare.our_parts(RHIGH, devices, text, RHIGH_EXT)
+
+
+def test_resistor_ends_match_in_either_order():
+    devices = pcell_compare.netlist_devices(RHIGH)
+    text = RHIGH_EXTRACTED.replace("X0 MINUS PLUS B", "X0 PLUS MINUS B")
+    assert pcell_compare.our_parts(RHIGH, devices, text, RHIGH_EXT)[0].name == "R1"
+
+
+def test_capacitor_units_are_handed_out_row_by_row():
+    devices = pcell_compare.netlist_devices(CMIM)
+    parts = pcell_compare.our_parts(CMIM, devices, CMIM_EXTRACTED, CMIM_EXT)
+    for part in parts:
+        print(part.name, part.x, part.y, part.shared)
+    assert [(part.name, round(part.x, 3), round(part.y, 3)) for part in parts] == [
+        ("C1", 0.0, 0.0), ("C2", 5.6, 0.0), ("C3", 0.0, 5.6), ("C4", 5.6, 5.6)]
+    assert {part.shared for part in parts} == {4}
+    assert parts[0].value("plate area") == pytest.approx(139.24)
+
+
+def test_capacitor_on_swapped_plates_fails():
+    devices = pcell_compare.netlist_devices(CMIM)
+    text = CMIM_EXTRACTED.replace("X3 PLUS MINUS", "X3 MINUS PLUS")
+    with pytest.raises(ExtractError, match="matches no device"):
+        pcell_compare.our_parts(CMIM, devices, text, CMIM_EXT)
+
+
+def test_capacitor_unit_missing_fails():
+    devices = pcell_compare.netlist_devices(CMIM)
+    text = CMIM_EXTRACTED.replace("X3 PLUS MINUS cap_cmim l=5u w=5u\n", "")
+    with pytest.raises(ExtractError, match="the netlist has 4 cap_cmim on the nets of C1, C2, C3, C4, the extraction 3"):
+        pcell_compare.our_parts(CMIM, devices, text, CMIM_EXT)
+
+
+@pytest.mark.parametrize("cell, text, ext, model", [
+    (RHIGH, ".subckt dsc_rhigh_w0u5_l99u73_b112 B PLUS MINUS\n.ends\n", RHIGH_EXT, "rhigh"),
+    (RHIGH, ".subckt dsc_rhigh_w0u5_l99u73_b112 B PLUS MINUS\nR0 PLUS MINUS 12.5\n.ends\n", RHIGH_EXT, "rhigh"),
+    (CMIM, ".subckt dsc_cmim_w5u0_l5u0_r2_c2 PLUS MINUS\nC0 PLUS MINUS 2f\n.ends\n", CMIM_EXT, "cap_cmim"),
+    (CMIM, ".subckt dsc_cmim_w5u0_l5u0_r2_c2 PLUS MINUS\n.ends\n", "", "cap_cmim"),
+])
+def test_extraction_without_resistor_or_capacitor_fails(cell, text, ext, model):
+    devices = pcell_compare.netlist_devices(cell)
+    with pytest.raises(ExtractError, match=f"has no {model} device"):
+        pcell_compare.our_parts(cell, devices, text, ext)
+
+
+def test_passive_missing_from_the_ext_fails():
+    devices = pcell_compare.netlist_devices(RHIGH)
+    with pytest.raises(ExtractError, match="in the .ext"):
+        pcell_compare.our_parts(RHIGH, devices, RHIGH_EXTRACTED, "scale 1000 1 0.5\n")
+
+
+def test_garbled_passive_extraction_fails():
+    devices = pcell_compare.netlist_devices(RHIGH)
+    with pytest.raises(ExtractError):
+        pcell_compare.our_parts(RHIGH, devices, RHIGH_EXTRACTED.replace("w=0.5u", "w=u0.5"), RHIGH_EXT)
+    with pytest.raises(ExtractError, match="cannot read the device"):
+        pcell_compare.our_parts(RHIGH, devices, RHIGH_EXTRACTED, RHIGH_EXT.replace("8600,372", "8600,x"))
+
+
+def test_pcell_broken_into_two_resistors_fails():
+    # What Magic gave for the kit's rhigh PCell at b = 4 and ps = 0.4 um
+    text = (".subckt ref PLUS MINUS\nX0 PLUS PLUS sub rhigh l=43.8u w=2.92523\n"
+            "X1 MINUS MINUS sub rhigh l=10.25u w=0.25u\n.ends\n")
+    ext = ("scale 1000 1 0.5\n"
+           'device rsubckt rhigh 540 -100 541 -99 w=585046000 l=8760 "sub!" "a_540_n100#" 0 0 "PLUS" 100 8600,372 '
+           '"PLUS" 0 0\n'
+           'device rsubckt rhigh 0 0 1 1 w=50 l=2050 "sub!" "a_0_0#" 0 0 "MINUS" 100 8600,372 "MINUS" 0 0\n')
+    with pytest.raises(ExtractError, match="2 rhigh devices, expected one"):
+        pcell_compare.pcell_part("ref", "rhigh", text, ext)
+
+
+@pytest.mark.parametrize("bends, ps, refused", [(4, 0.4, True), (4, 0.395, False), (5, 0.4, False),
+                                                (2, 0.4, True), (0, 0.4, False)])
+def test_even_bends_with_wide_space_are_refused(bends, ps, refused):
+    device = dict(RESISTOR, parameters={"w": 0.5, "l": 10, "b": bends, "ps": ps})
+    if refused:
+        with pytest.raises(ExtractError, match="broken body"):
+            pcell_compare.pcell_parameters(device)
+    else:
+        assert pcell_compare.pcell_parameters(device)[1]["ps"] == f"{ps:g}u"
+
+
+def test_pcell_names():
+    mos = unit("M1", "D", "G", "S", 2, MODEL)
+    assert pcell_compare.pcell_name(mos) == "ref_nmosHV_w2u0_l1u0_ng2"
+    cmim = pcell_compare.netlist_devices(CMIM)[0]
+    assert pcell_compare.pcell_name(cmim) == "ref_cmim_w5u0_l5u0"
+    assert pcell_compare.pcell_parameters(pcell_compare.netlist_devices(RHIGH)[0]) == (
+        "rhigh", {"w": "0.5u", "l": "99.73u", "b": "112", "ps": "0.18u"})
+
+
+def test_report_lists_resistors_capacitors_and_unchecked_bends():
+    short, long = (pcell_compare.netlist_devices(cell)[0] for cell in (SHORT_RHIGH, RHIGH))
+    results = [
+        pcell_compare.DeviceResult(SHORT_RHIGH, short, "ref", pcell_compare.compare(
+            resistor(l=10.0), resistor(l=10.0))),
+        pcell_compare.DeviceResult(RHIGH, long, "ref", pcell_compare.compare(resistor(), resistor())),
+        pcell_compare.DeviceResult(CMIM, pcell_compare.netlist_devices(CMIM)[0], "ref", pcell_compare.compare(
+            capacitor(area=139.24, perimeter=47.2, shared=4), capacitor())),
+    ]
+    notes = [pcell_compare.CellNotes(cell) for cell in (SHORT_RHIGH, RHIGH, CMIM)]
+    text = pcell_compare.report_text("signoff/primitives.toml", results, notes)
+    print(text)
+    assert "3 devices in 3 cells: 0 MOS devices, 2 resistors and 1 capacitors" in text
+    assert "3 devices agree within the limits and 0 fail. 2 quantities show a difference." in text
+    assert (f"for 1 of the 2 resistors, so the comparison cannot check the bend count of ``{RHIGH}`` R1."
+            in text)
+    assert f"   * - ``{RHIGH}``\n     - R1\n     - 0.5u\n     - 99.73u\n     - 112\n     - 0.18u\n     - 0.89%\n" in text
+    assert f"   * - ``{SHORT_RHIGH}``\n     - R1\n     - 0.5u\n     - 10u\n     - 0\n     - 0.18u\n     - 111.80%\n" in text
+    assert f"   * - ``{CMIM}``\n     - C1\n     - 5u\n     - 5u\n     - 2\n     - agrees\n" in text
+    assert "     - plate area (µm²)\n     - 139.24\n     - 38.44\n     - +100.80 (+262.23%)\n" in text
+
+
 # Missing or broken inputs and tools
 
 def test_missing_layout_fails(tmp_path, capsys):
@@ -446,6 +662,24 @@ def test_unreadable_layout_fails(tmp_path, capsys):
     config = config_file(tmp_path, [CELL], f"{tmp_path}/gds/{{cell}}.gds")
     assert pcell_compare.main([str(config), "--work", str(tmp_path / "work")]) == 2
     assert "cannot read layout" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("cell", [SHORT_RHIGH, CMIM])
+def test_missing_passive_layout_fails(tmp_path, capsys, cell):
+    config = config_file(tmp_path, [cell], f"{tmp_path}/gds/{{cell}}.gds")
+    assert pcell_compare.main([str(config), "--work", str(tmp_path / "work")]) == 2
+    assert "missing layout" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("cell", [SHORT_RHIGH, CMIM])
+def test_unreadable_passive_layout_fails(tmp_path, capsys, cell):
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / f"{cell}.gds").write_bytes(random.Random(11).randbytes(4096))
+    config = config_file(tmp_path, [cell], f"{tmp_path}/gds/{{cell}}.gds")
+    report = tmp_path / "report.rst"
+    assert pcell_compare.main([str(config), "--work", str(tmp_path / "work"), "--report", str(report)]) == 2
+    assert "cannot read layout" in capsys.readouterr().out
+    assert "Cells not compared" in report.read_text()
 
 
 def test_layout_without_the_cell_fails(tmp_path):
@@ -471,7 +705,8 @@ def test_missing_tools_fail(tmp_path, monkeypatch):
 
 
 def test_klayout_failure_fails(tmp_path):
-    request = {"gds": str(tmp_path / "ref.gds"), "top": "ref", "pcell": "nmosNOKIT", "w": "1u", "l": "0.45u", "ng": "1"}
+    request = {"gds": str(tmp_path / "ref.gds"), "top": "ref", "pcell": "nmosNOKIT",
+               "parameters": {"w": "1u", "l": "0.45u", "ng": "1"}, "labels": []}
     with pytest.raises(ExtractError, match="klayout failed"):
         pcell_compare.draw_pcells([request], tmp_path)
 
@@ -520,4 +755,21 @@ def test_real_flow_on_the_smallest_nmos(tmp_path):
     assert f"   * - ``{CELL}``\n     - M1\n     - sg13_hv_nmos\n     - nmosHV\n" in text
     assert "     - 0\n     - agrees\n" in text
     assert "Every compared quantity of every device equals the PCell's." in text
-    assert "1 MOS devices in 1 cells" in text
+    assert "1 devices in 1 cells: 1 MOS devices, 0 resistors and 0 capacitors" in text
+
+
+@pytest.mark.slow
+def test_real_flow_on_the_short_rhigh_and_the_small_cmim(tmp_path):
+    for cell in (SHORT_RHIGH, CMIM):
+        build.build_cell(cell, tmp_path)
+    config = config_file(tmp_path, [SHORT_RHIGH, CMIM], f"{tmp_path}/gds/{{cell}}.gds")
+    report = tmp_path / "report.rst"
+    status = pcell_compare.main([str(config), "--work", str(tmp_path / "work"), "--report", str(report)])
+    text = report.read_text()
+    print(text)
+    assert status == 0
+    assert "5 devices in 2 cells: 0 MOS devices, 1 resistors and 4 capacitors" in text
+    assert f"   * - ``{SHORT_RHIGH}``\n     - R1\n     - 0.5u\n     - 10u\n     - 0\n     - 0.18u\n" in text
+    assert "     - 0\n     - agrees\n" in text
+    assert text.count("     - one Metal5 bottom plate shared by 4 units, which Magic gives every unit whole") == 8
+    assert "     - fails\n" not in text and "     - fails: " not in text

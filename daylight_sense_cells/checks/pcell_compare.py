@@ -1,21 +1,27 @@
-"""PCell comparison of the MOS primitives.
+"""PCell comparison of the primitives.
 
-For every MOS device of every cell that a sign-off configuration lists, the
-kit's SG13_dev PCell (nmosHV or pmosHV) is drawn with the same w, l and ng
-in KLayout, and both layouts are extracted with Magic and the kit's Magic
-technology. The check sums the extracted fingers of each device and
-compares W, L, finger count, AS, AD, PS and PD.
+For every device of every cell that a sign-off configuration lists, the
+kit's SG13_dev PCell of the same parameters is drawn in KLayout, and both
+layouts are extracted with Magic and the kit's Magic technology. A MOS
+device is compared with nmosHV or pmosHV, a resistor with rhigh and each
+capacitor unit with cmim.
 
-| Quantity | Sum over fingers | Limit |
-|---|---|---|
-| W | sum of finger widths | within 1 % of the PCell's, else the check fails |
-| L | mean of finger lengths | within 1 % of the PCell's, else the check fails |
-| fingers | count | equal, else the check fails |
-| AS, AD, PS, PD | sum | listed with a reason, never failing |
+| Model | Quantity | Value | Limit |
+|---|---|---|---|
+| MOS | W | sum of finger widths | within 1 % of the PCell's, else the check fails |
+| MOS | L | mean of finger lengths | within 1 % of the PCell's, else the check fails |
+| MOS | fingers | count | equal, else the check fails |
+| MOS | AS, AD, PS, PD | sum over fingers | listed with a reason, never failing |
+| rhigh | W | body width | within 1 % of the PCell's, else the check fails |
+| rhigh | L | centre-line length of the whole body | within 1 % of the PCell's, else the check fails |
+| rhigh | head area, head perimeter | sum over both contact heads | listed with a reason, never failing |
+| cap_cmim | W, L | MIM width and length | within 1 % of the PCell's, else the check fails |
+| cap_cmim | plate area, plate perimeter | Metal5 bottom plate | listed with a reason, never failing |
 
 A device of the netlist with ng fingers is compared with a PCell of the
 same total w and ng. The pair's netlist has one device per unit finger, so
-each unit is compared with a one-finger PCell of the unit size.
+each unit is compared with a one-finger PCell of the unit size. Magic gives
+a resistor no bend count, so its total length stands in for the bends.
 
     python3 -m daylight_sense_cells.checks.pcell_compare signoff/primitives.toml --report doc/pcell_comparison.rst
 """
@@ -30,7 +36,7 @@ import sys
 import time
 import tomllib
 from collections import Counter, defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from daylight_sense_cells import primitives
@@ -38,14 +44,15 @@ from daylight_sense_cells.build import listed_cells
 from daylight_sense_cells.checks import spice
 from daylight_sense_cells.checks.extract import ExtractError, check_layout, run_magic
 from daylight_sense_cells.netlist import microns
+from daylight_sense_cells.primitives import rhigh
 from daylight_sense_cells.primitives.mos import size_text
 from daylight_sense_cells.tech import rule, snap
 
 # Kit PCell that draws each MOS model
 MOS_PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
-# Models of the project's other primitives, which have no MOS PCell
-SKIPPED_MODELS = {"rhigh": "resistor", "cap_cmim": "MIM capacitor"}
+# Kit PCell that draws each resistor and capacitor model
+PASSIVE_PCELLS = {"rhigh": "rhigh", "cap_cmim": "cmim"}
 
 TOLERANCE = 0.01
 
@@ -53,18 +60,40 @@ TOLERANCE = 0.01
 # the models' z2. Magic gives each of the two fingers half of it.
 INNER_DIFFUSION = snap(2 * rule("Cnt.f") + rule("Cnt.a"))
 
-# Name, unit and decimals of each compared quantity
-QUANTITIES = (
-    ("W", "µm", 3),
-    ("L", "µm", 3),
-    ("fingers", "", 0),
-    ("AS", "µm²", 4),
-    ("AD", "µm²", 4),
-    ("PS", "µm", 3),
-    ("PD", "µm", 3),
-)
-UNITS = {name: unit for name, unit, _ in QUANTITIES}
-DECIMALS = {name: decimals for name, _, decimals in QUANTITIES}
+# Compared quantities of each kind of device
+MOS_QUANTITIES = ("W", "L", "fingers", "AS", "AD", "PS", "PD")
+PASSIVE_QUANTITIES = {
+    "rhigh": ("W", "L", "head area", "head perimeter"),
+    "cap_cmim": ("W", "L", "plate area", "plate perimeter"),
+}
+
+# Unit and decimals of each quantity
+FORMATS = {
+    "W": ("µm", 3),
+    "L": ("µm", 3),
+    "fingers": ("", 0),
+    "AS": ("µm²", 4),
+    "AD": ("µm²", 4),
+    "PS": ("µm", 3),
+    "PD": ("µm", 3),
+    "head area": ("µm²", 4),
+    "head perimeter": ("µm", 3),
+    "plate area": ("µm²", 2),
+    "plate perimeter": ("µm", 3),
+}
+UNITS = {name: unit for name, (unit, _) in FORMATS.items()}
+DECIMALS = {name: decimals for name, (_, decimals) in FORMATS.items()}
+
+# ext2spice prints a resistor's or capacitor's w and l with as few as three
+# significant digits (l=0.0114 for 11401.65 um). The comparison takes both
+# from the .ext file, and the netlist's value only has to lie within 0.5 %
+# of it, the most that rounding to three digits can change a value.
+PRINTED = 0.005
+
+# The rhigh PCell pushes its contacts out past the U-turns only where ps is
+# below Sal.c + Sal.d. From 0.4 um on, an even bend count of two or more
+# gives a body broken into pieces, so such a resistor cannot be compared.
+BROKEN_PS = 0.4
 
 # Relative difference below which two extracted values count as equal
 EQUAL = 1e-6
@@ -72,8 +101,19 @@ EQUAL = 1e-6
 
 DRAW_SCRIPT = Path(__file__).with_name("pcell_draw.py")
 
-# The S and D labels that pcell_draw.py puts on the PCell's pins
+# The S and D labels that pcell_draw.py puts on the MOS PCell's pins
 PCELL_LABELS = {"S": "source", "D": "drain"}
+
+# Labels for each PCell drawing as pcell_draw.py takes them. The MOS and
+# rhigh PCells draw Metal1 pin shapes. The cmim PCell draws none, so its
+# labels go into the lower left corner of its plates, where the Metal5
+# plate reaches past the MIM.
+METAL1_PIN, METAL5, TOPMETAL1 = [8, 2], [67, 0], [126, 0]
+DRAWING_LABELS = {
+    "mos": [["S", METAL1_PIN, "centre"], ["D", METAL1_PIN, "centre"]],
+    "rhigh": [["PLUS", METAL1_PIN, "centre"], ["MINUS", METAL1_PIN, "centre"]],
+    "cap_cmim": [["PLUS", TOPMETAL1, "corner"], ["MINUS", METAL5, "corner"]],
+}
 
 
 
@@ -108,11 +148,13 @@ class Finger:
 
 @dataclass
 class Record:
-    """The extracted fingers of one device."""
+    """The extracted fingers of one MOS device."""
 
     name: str
     model: str
     fingers: list = field(default_factory=list)
+
+    quantities = MOS_QUANTITIES
 
     def value(self, quantity):
         fingers = self.fingers
@@ -126,6 +168,40 @@ class Record:
         if quantity in ("AS", "AD"):
             return sum(finger.area(role) for finger in fingers)
         return sum(finger.perimeter(role) for finger in fingers)
+
+
+@dataclass(frozen=True)
+class Part:
+    """One extracted resistor or capacitor, with its sizes from the .ext file.
+
+    The terminal area and perimeter are the contact heads of a resistor and
+    the bottom plate of a capacitor. Shared counts the capacitors of the
+    cell on the same bottom plate.
+    """
+
+    name: str
+    model: str
+    w: float
+    l: float
+    terminal_area: float
+    terminal_perimeter: float
+    nets: tuple = ()
+    shared: int = 1
+    x: float = 0.0
+    y: float = 0.0
+
+    @property
+    def quantities(self):
+        return PASSIVE_QUANTITIES[self.model]
+
+    def value(self, quantity):
+        if quantity == "W":
+            return self.w
+        if quantity == "L":
+            return self.l
+        if quantity.endswith("area"):
+            return self.terminal_area
+        return self.terminal_perimeter
 
 
 @dataclass
@@ -261,10 +337,30 @@ def format_list(values):
     return ", ".join(f"{value:g}" for value in values) if values else "none"
 
 
+def passive_reason(quantity, ours, pcell):
+    """A reason for a difference in one quantity of a resistor or a capacitor."""
+    resistor = ours.model == "rhigh"
+    if quantity == "W":
+        return f"{'body' if resistor else 'MIM'} width {ours.w:g} µm here, {pcell.w:g} µm in the PCell"
+    if quantity == "L":
+        if resistor:
+            return f"centre-line length {ours.l:.3f} µm here, {pcell.l:.3f} µm in the PCell"
+        return f"MIM length {ours.l:g} µm here, {pcell.l:g} µm in the PCell"
+    if not resistor and ours.shared > 1:
+        return (f"one Metal5 bottom plate shared by {ours.shared} units, "
+                "which Magic gives every unit whole")
+    what = "contact heads" if resistor else "bottom plate"
+    if quantity.endswith("perimeter") and equal(ours.terminal_area, pcell.terminal_area):
+        return f"same {what} area with another outline"
+    return (f"{what} {ours.terminal_area:.4f} µm² and {ours.terminal_perimeter:.3f} µm here, "
+            f"{pcell.terminal_area:.4f} µm² and {pcell.terminal_perimeter:.3f} µm in the PCell")
+
+
 def compare(ours, pcell):
     """Compare the records of one device; returns one Row per quantity."""
+    explain = passive_reason if isinstance(ours, Part) else reason_for
     rows = []
-    for quantity, _, _ in QUANTITIES:
+    for quantity in ours.quantities:
         mine, theirs = ours.value(quantity), pcell.value(quantity)
         if quantity in ("W", "L"):
             passed = abs(relative(mine, theirs)) <= TOLERANCE
@@ -275,9 +371,9 @@ def compare(ours, pcell):
         if equal(mine, theirs):
             reason = "equal"
         elif quantity in ("W", "L") and passed:
-            reason = f"within {TOLERANCE * 100:g} %: {reason_for(quantity, ours, pcell)}"
+            reason = f"within {TOLERANCE * 100:g} %: {explain(quantity, ours, pcell)}"
         else:
-            reason = reason_for(quantity, ours, pcell)
+            reason = explain(quantity, ours, pcell)
         rows.append(Row(quantity, mine, theirs, passed, reason))
     return rows
 
@@ -356,15 +452,37 @@ def same_values(first, second):
     return all(abs(a - b) <= 1e-4 * max(abs(a), abs(b)) + 1e-6 for a, b in zip(first, second))
 
 
-def ext_fingers(text):
-    """Position (y, x) and signature of each MOS finger in a Magic .ext file, in microns."""
+@dataclass(frozen=True)
+class ExtDevice:
+    """One device line of a Magic .ext file, lengths in microns.
+
+    The terminals follow the gate, each as (net, area, perimeter): the
+    diffusions of a MOS, the heads of a resistor, the bottom plate of a
+    capacitor, whose top plate Magic gives as its gate.
+    """
+
+    model: str
+    x: float
+    y: float
+    w: float
+    l: float
+    gate: str
+    terminals: tuple
+
+    @property
+    def nets(self):
+        return {net_name(self.gate)} | {net_name(net) for net, _, _ in self.terminals}
+
+
+def ext_devices(text, models):
+    """The devices of the given models in a Magic .ext file, in the file's order."""
     unit = None
     found = []
     for number, line in enumerate(text.splitlines(), 1):
         words = shlex.split(line) if line.startswith(("scale", "device")) else []
         if words[:1] == ["scale"]:
             unit = float(words[3]) * 0.01
-        if words[:1] != ["device"] or len(words) < 3 or words[2] not in MOS_PCELLS:
+        if words[:1] != ["device"] or len(words) < 3 or words[2] not in models:
             continue
         if unit is None:
             raise CompareError(f".ext line {number}: device before the scale line")
@@ -376,11 +494,20 @@ def ext_fingers(text):
                 net, attributes = rest[index], rest[index + 2].split(",")
                 area, perimeter = (float(attributes[0]), float(attributes[1])) if len(attributes) >= 2 else (0.0, 0.0)
                 terminals.append((net, area * unit * unit, perimeter * unit))
-            key, values = signature(words[2], gate, terminals, float(parameters["w"]) * unit,
-                                    float(parameters["l"]) * unit)
-            found.append(((float(words[4]) * unit, float(words[3]) * unit), key, values))
+            found.append(ExtDevice(words[2], float(words[3]) * unit, float(words[4]) * unit,
+                                   float(parameters["w"]) * unit, float(parameters["l"]) * unit,
+                                   gate, tuple(terminals)))
         except (IndexError, KeyError, ValueError) as problem:
             raise CompareError(f".ext line {number}: cannot read the device: {line.strip()}") from problem
+    return found
+
+
+def ext_fingers(text):
+    """Position (y, x) and signature of each MOS finger in a Magic .ext file, in microns."""
+    found = []
+    for device in ext_devices(text, MOS_PCELLS):
+        key, values = signature(device.model, device.gate, device.terminals, device.w, device.l)
+        found.append(((device.y, device.x), key, values))
     return found
 
 
@@ -561,11 +688,129 @@ def pcell_record(top, model, text):
     return Record(top, model, fingers)
 
 
+# Resistors and capacitors
+
+def printed_as(exact, printed):
+    """A netlist value that ext2spice may have printed for the exact .ext value."""
+    return abs(exact - printed) <= PRINTED * abs(exact) + 1e-6
+
+
+def extracted_parts(text, ext_text, top, models):
+    """The extracted devices of the given passive models, lowest first, then leftmost.
+
+    Each netlist device is looked up in the .ext by its model, its two end
+    nets and its sizes, and takes the exact w and l from there.
+    """
+    try:
+        devices = spice.flatten(spice.read(text), top)
+    except spice.NetlistError as problem:
+        raise CompareError(f"cannot read the extraction of {top}: {problem}") from problem
+    wanted = [device for device in devices if device.model in models]
+    missing = sorted(set(models) - {device.model for device in wanted})
+    if missing:
+        raise CompareError(f"the extraction of {top} has no {' or '.join(missing)} device")
+
+    # Match each netlist device to a free .ext device
+    free = sorted(ext_devices(ext_text, models), key=lambda device: (device.y, device.x))
+    parts = []
+    for device in wanted:
+        ends = {net_name(device.terminals[pin]) for pin in ("1", "2")}
+        try:
+            w, l = (spice.value(device.parameters[key]) * 1e6 for key in ("w", "l"))
+        except KeyError as absent:
+            raise CompareError(f"{top}: extracted device {device.name} has no {absent.args[0]}") from absent
+        except spice.NetlistError as problem:
+            raise CompareError(f"{top}: extracted device {device.name}: {problem}") from problem
+        match = next((found for found in free if found.model == device.model and ends <= found.nets
+                      and printed_as(found.w, w) and printed_as(found.l, l)), None)
+        if match is None:
+            raise CompareError(f"{top}: extracted {device.model} {device.name} has no device of the same nets "
+                               "and sizes in the .ext")
+        free.remove(match)
+        nets = tuple(net_name(device.terminals[pin]) for pin in spice.KIT_DEVICES[device.model])
+        parts.append(Part(device.name, device.model, match.w, match.l,
+                          sum(area for _, area, _ in match.terminals),
+                          sum(perimeter for _, _, perimeter in match.terminals),
+                          nets, x=match.x, y=match.y))
+
+    # Count the capacitors on each bottom plate
+    plates = Counter(part.nets[1] for part in parts if part.model == "cap_cmim")
+    parts = [replace(part, shared=plates[part.nets[1]]) if part.model == "cap_cmim" else part for part in parts]
+    return sorted(parts, key=lambda part: (part.y, part.x))
+
+
+def part_key(model, nets):
+    """What identifies a resistor or capacitor: its model and nets, a resistor's ends in either order."""
+    if model == "rhigh":
+        return model, frozenset(nets[:2]), tuple(nets[2:])
+    return model, tuple(nets)
+
+
+def our_parts(cell, devices, text, ext_text):
+    """Records of the netlist's resistors and capacitors from the extraction of our cell.
+
+    Each extracted device goes to the netlist device of the same model and
+    nets. Where several share them, as the units of a capacitor array do,
+    they are handed out row by row from the bottom and from left to right
+    in a row, in the netlist's order of the devices.
+    """
+    parts = extracted_parts(text, ext_text, cell, {device["model"] for device in devices})
+    wanted = defaultdict(list)
+    for device in devices:
+        wanted[part_key(device["model"], device["pins"])].append(device)
+    found = defaultdict(list)
+    for part in parts:
+        key = part_key(part.model, part.nets)
+        if key not in wanted:
+            raise CompareError(f"{cell}: extracted {part.model} {part.name} on {' '.join(part.nets)} "
+                               "matches no device of the netlist")
+        found[key].append(part)
+
+    # Hand out the extracted devices of each group
+    records = {}
+    for key, group in wanted.items():
+        if len(found[key]) != len(group):
+            names = ", ".join(device["name"] for device in group)
+            raise CompareError(f"{cell}: the netlist has {len(group)} {key[0]} on the nets of {names}, "
+                               f"the extraction {len(found[key])}")
+        for device, part in zip(group, found[key]):
+            records[device["name"]] = replace(part, name=device["name"])
+    return [records[device["name"]] for device in devices]
+
+
+def pcell_part(top, model, text, ext_text):
+    """The record of a resistor or capacitor PCell, which must extract as one device."""
+    parts = extracted_parts(text, ext_text, top, {model})
+    if len(parts) != 1:
+        raise CompareError(f"{top}: the PCell extracted as {len(parts)} {model} devices, expected one")
+    return parts[0]
+
+
 # Reference drawings
 
-def pcell_name(model, w, l, ng):
-    """Cell and folder name of one reference drawing."""
-    return f"ref_{MOS_PCELLS[model]}_w{size_text(w)}_l{size_text(l)}_ng{ng}"
+def pcell_parameters(device):
+    """The kit PCell of a netlist device and its parameters as the PCell's strings."""
+    model = device["model"]
+    if model in MOS_PCELLS:
+        return MOS_PCELLS[model], {"w": microns(device["w"]), "l": microns(device["l"]), "ng": str(device["ng"])}
+    values = device["parameters"]
+    if model == "rhigh":
+        # Give the PCell the space that the project's serpentine is drawn with
+        ps = values.get("ps", rhigh.SPACE)
+        bends = int(values["b"])
+        if bends >= 2 and bends % 2 == 0 and ps >= BROKEN_PS - 1e-9:
+            raise CompareError(f"device {device['name']}: the kit's rhigh PCell draws a broken body for an even "
+                               f"b ({bends}) with ps of {BROKEN_PS:g} µm or more ({ps:g} µm)")
+        return "rhigh", {"w": microns(values["w"]), "l": microns(values["l"]), "b": str(bends), "ps": microns(ps)}
+    return PASSIVE_PCELLS[model], {"w": microns(values["w"]), "l": microns(values["l"])}
+
+
+def pcell_name(device):
+    """Cell and folder name of the reference drawing of a netlist device."""
+    pcell, parameters = pcell_parameters(device)
+    words = [f"{key}{size_text(float(value[:-1])) if value.endswith('u') else value}"
+             for key, value in parameters.items()]
+    return "_".join(["ref", pcell] + words)
 
 
 def draw_pcells(requests, folder):
@@ -611,23 +856,19 @@ class DeviceResult:
 class CellNotes:
     cell: str
     dummies: int = 0
-    skipped: list = field(default_factory=list)   # (device name, model)
     error: str = ""                               # why the cell could not be compared
 
 
-def mos_devices(cell):
-    """The MOS devices of a cell's netlist and the skipped ones; fails on an unknown model."""
+def netlist_devices(cell):
+    """The devices of a cell's netlist; fails on a model that no kit PCell draws here."""
     module, parameters = primitives.find(cell)
-    devices, skipped = [], []
-    for device in module.netlist_devices(**parameters):
-        if device["model"] in MOS_PCELLS:
-            devices.append(device)
-        elif device["model"] in SKIPPED_MODELS:
-            skipped.append((device["name"], device["model"]))
-        else:
+    devices = module.netlist_devices(**parameters)
+    for device in devices:
+        if device["model"] not in MOS_PCELLS and device["model"] not in PASSIVE_PCELLS:
+            known = ", ".join(sorted(MOS_PCELLS) + sorted(PASSIVE_PCELLS))
             raise CompareError(f"{cell}: device {device['name']} has model {device['model']!r}, "
-                               f"which is neither a MOS model nor one of {', '.join(sorted(SKIPPED_MODELS))}")
-    return devices, skipped
+                               f"which is none of {known}")
+    return devices
 
 
 def layout_pattern(config):
@@ -640,7 +881,7 @@ def layout_pattern(config):
 
 
 def run(config, work):
-    """Compare every MOS device of the configuration's cells; returns (device results, cell notes).
+    """Compare every device of the configuration's cells; returns (device results, cell notes).
 
     A cell that cannot be compared gets its reason in its notes and the
     other cells go on; a failing KLayout run or PCell extraction stops all.
@@ -652,60 +893,72 @@ def run(config, work):
     pattern = layout_pattern(config)
     work = Path(work)
 
-    # Collect the devices and refuse a missing layout early
+    # Collect the devices and their PCells, and refuse a missing layout early
     plan, notes = [], []
     for cell in cells:
         note = CellNotes(cell)
         notes.append(note)
         gds = pattern.format(cell=cell)
         try:
-            devices, note.skipped = mos_devices(cell)
+            devices = netlist_devices(cell)
+            names = [pcell_name(device) for device in devices]
             if devices:
                 check_layout(gds, cell)
         except (ExtractError, ValueError) as problem:
             note.error = str(problem)
             print(f"FAIL {cell}: {problem}")
             continue
-        plan.append((note, gds, devices))
-    if not any(devices for _, _, devices in plan) and not any(note.error for note in notes):
-        raise CompareError(f"the cells of {config} have no MOS device to compare")
+        plan.append((note, gds, devices, names))
+    if not any(devices for _, _, devices, _ in plan) and not any(note.error for note in notes):
+        raise CompareError(f"the cells of {config} have no device to compare")
 
     # Draw each distinct PCell once
     requests = {}
-    for _, _, devices in plan:
-        for device in devices:
-            name = pcell_name(device["model"], device["w"], device["l"], device["ng"])
+    for _, _, devices, names in plan:
+        for device, name in zip(devices, names):
+            pcell, parameters = pcell_parameters(device)
             requests[name] = {"gds": str((work / "pcell" / name / f"{name}.gds").resolve()), "top": name,
-                              "pcell": MOS_PCELLS[device["model"]], "w": microns(device["w"]),
-                              "l": microns(device["l"]), "ng": str(device["ng"]), "model": device["model"]}
+                              "pcell": pcell, "parameters": parameters,
+                              "labels": DRAWING_LABELS["mos" if device["model"] in MOS_PCELLS else device["model"]],
+                              "model": device["model"]}
     if requests:
         print(f"drawing {len(requests)} PCells in klayout")
         draw_pcells(list(requests.values()), work / "pcell")
     references = {}
     for name, request in requests.items():
         print(f"extracting {name}")
-        text, _ = run_magic(request["gds"], name, work / "pcell" / name)
-        references[name] = pcell_record(name, request["model"], text)
+        text, ext_text = run_magic(request["gds"], name, work / "pcell" / name)
+        if request["model"] in MOS_PCELLS:
+            references[name] = pcell_record(name, request["model"], text)
+        else:
+            references[name] = pcell_part(name, request["model"], text, ext_text)
 
     # Extract our cells and compare device by device
     results = []
-    for note, gds, devices in plan:
+    for note, gds, devices, names in plan:
         cell = note.cell
         if not devices:
-            print(f"{cell}: no MOS device, skipped")
+            print(f"{cell}: no device, skipped")
             continue
         print(f"extracting {cell}")
+        mos = [device for device in devices if device["model"] in MOS_PCELLS]
+        passive = [device for device in devices if device["model"] in PASSIVE_PCELLS]
         try:
             text, ext_text = run_magic(gds, cell, work / "ours" / cell)
-            records, note.dummies = our_records(cell, devices, text, ext_text)
+            records = []
+            if mos:
+                found, note.dummies = our_records(cell, mos, text, ext_text)
+                records += found
+            if passive:
+                records += our_parts(cell, passive, text, ext_text)
         except ExtractError as problem:
             note.error = str(problem)
             print(f"FAIL {cell}: {problem}")
             continue
-        for device, record in zip(devices, records):
-            reference = pcell_name(device["model"], device["w"], device["l"], device["ng"])
-            rows = compare(record, references[reference])
-            results.append(DeviceResult(cell, device, reference, rows))
+        by_name = {record.name: record for record in records}
+        for device, name in zip(devices, names):
+            rows = compare(by_name[device["name"]], references[name])
+            results.append(DeviceResult(cell, device, name, rows))
             print(f"{'FAIL' if failed(rows) else 'PASS'} {cell} {device['name']}")
     return results, notes
 
@@ -731,37 +984,65 @@ def table(header, rows, widths):
     return lines
 
 
+def one_bend_more(result):
+    """How much one bend more or less changes a resistor's length, as a fraction of the PCell's.
+
+    A bend adds a segment of l and a U-turn, which Magic counts as 2 w + ps
+    along the centre line.
+    """
+    _, parameters = pcell_parameters(result.device)
+    w, l, ps = (spice.value(parameters[key]) * 1e6 for key in ("w", "l", "ps"))
+    length = next(row.pcell for row in result.rows if row.quantity == "L")
+    return (l + 2 * w + ps) / length
+
+
+def result_text(result):
+    differences = str(sum(differs(row) for row in result.rows))
+    return [differences, "fails" if failed(result.rows) else "agrees"]
+
+
 def report_text(config, results, notes):
     """The comparison as a reStructuredText page."""
-    devices = len(results)
+    mos = [result for result in results if result.device["model"] in MOS_PCELLS]
+    resistors = [result for result in results if result.device["model"] == "rhigh"]
+    capacitors = [result for result in results if result.device["model"] == "cap_cmim"]
     failing = sum(failed(result.rows) for result in results)
     listed = sum(differs(row) for result in results for row in result.rows)
     dummies = sum(note.dummies for note in notes)
-    skipped = [(note.cell, name, model) for note in notes for name, model in note.skipped]
     broken = [note for note in notes if note.error]
+    uncaught = [result for result in resistors if one_bend_more(result) <= TOLERANCE]
     lines = [
         f".. Generated by ``python3 -m daylight_sense_cells.checks.pcell_compare {config}`` from {config}; "
         "rerun the command instead of editing this page.",
         "",
-        "PCell comparison of the MOS primitives",
-        "======================================",
+        "PCell comparison of the primitives",
+        "==================================",
         "",
-        "This page compares each MOS device of the cells that",
-        f"``{config}`` lists under ``[library]`` with the kit's SG13_dev PCell of",
-        "the same size. It tells you where the project's drawing of a device",
-        "differs from the kit's own, and why.",
+        "This page compares each device of the cells that ``" + config + "``",
+        "lists under ``[library]`` with the kit's SG13_dev PCell of the same",
+        "parameters. It tells you where the project's drawing of a device differs",
+        "from the kit's own, and why.",
         "",
         "How the comparison works",
         "------------------------",
         "",
-        "For each MOS device of a cell's netlist the command draws the kit's nmosHV",
-        "or pmosHV PCell with the same total w, l and ng in KLayout. Both layouts",
-        "are extracted with Magic and the kit's Magic technology, which gives one",
-        "device per finger. The fingers of each device are summed: W, AS, AD, PS",
-        "and PD as sums, L as the mean. Primitives built of units, such as the",
-        "pair and the mirror, list one device per unit, so each unit is compared",
-        "with a PCell of the unit's size and finger count. Shorted dummy fingers",
-        "are left out. Both layouts are flattened before the extraction.",
+        "For each device of a cell's netlist the command draws the kit's PCell",
+        "with the same parameters in KLayout. Both layouts are flattened and",
+        "extracted with Magic and the kit's Magic technology, and the extracted",
+        "sizes are compared. The command fails where W or L differ by more than",
+        "1 % from the PCell's, or where a MOS device's finger count differs.",
+        "Other quantities that differ are listed with a reason derived from the",
+        "extraction and do not fail.",
+        "",
+        "MOS devices",
+        "~~~~~~~~~~~",
+        "",
+        "A MOS device is compared with the nmosHV or pmosHV PCell of the same",
+        "total w, l and ng. Magic gives one device per finger. The fingers of",
+        "each device are summed: W, AS, AD, PS and PD as sums, L as the mean.",
+        "Primitives built of units, such as the pair and the mirror, list one",
+        "device per unit, so each unit is compared with a PCell of the unit's",
+        "size and finger count. Shorted dummy fingers are left out.",
         "",
         "The project's cells label their ports, and the extracted fingers are",
         "matched to the netlist by their nets. An internal net without a label",
@@ -770,12 +1051,41 @@ def report_text(config, results, notes):
         "them row by row from the bottom and from left to right in a row. The",
         "PCell draws pins without text, so the command labels its first source",
         "and drain pin and follows the row finger by finger for the other",
-        "diffusions.",
+        "diffusions. An extent in a reason is a diffusion's area over its finger",
+        "width.",
         "",
-        "The command fails where W or L differ by more than 1 % or the finger",
-        "count differs. Differences in AS, AD, PS and PD are listed with a reason",
-        "derived from the extracted diffusions and do not fail. An extent in a",
-        "reason is a diffusion's area over its finger width.",
+        "Resistors and capacitors",
+        "~~~~~~~~~~~~~~~~~~~~~~~~",
+        "",
+        "An rhigh is compared with the rhigh PCell of the same w, segment length",
+        "l and bend count b. The netlist gives no ps, so the PCell gets the space",
+        f"between segments that the project's serpentine is drawn with, {rhigh.SPACE:g} µm.",
+        "Each cap_cmim unit of an array is compared with the cmim PCell of the",
+        "unit's w and l, and the units go to the netlist's devices row by row",
+        "from the bottom.",
+        "",
+        "Magic's netlist gives a resistor's w and l but no bend count. The command",
+        "therefore compares the length of the body's centre line through all",
+        "segments and U-turns, which Magic gives as L, and compares no b. Magic",
+        "counts each U-turn as 2 w + ps of length, so one bend more or less",
+        "changes L by l + 2 w + ps. The resistor table gives that change as a",
+        "share of the PCell's L. Where it is 1 % or less, the limit on L cannot",
+        "tell a wrong bend count from a right one.",
+        "",
+        "The command reads w and l of resistors and capacitors from Magic's",
+        ".ext file. The netlist that ext2spice writes rounds them to as few as",
+        "three significant digits, such as l=0.0114 for 11401.65 µm, which would",
+        "take up to half of the 1 % limit. The netlist's value must still agree",
+        "with the .ext value within 0.5 %, the most that rounding to three",
+        "digits can change it.",
+        "",
+        "The head area and perimeter of a resistor are those of the GatPoly of",
+        "its two contact heads, summed. The plate area and perimeter of a",
+        "capacitor are those of its Metal5 bottom plate.",
+        "",
+        "The kit's rhigh PCell draws a broken body for an even b of 2 or more",
+        f"with ps of {BROKEN_PS:g} µm or more. The command refuses such a resistor, and the",
+        "cell then fails as one that could not be compared.",
         "",
         "Running the comparison",
         "----------------------",
@@ -795,24 +1105,52 @@ def report_text(config, results, notes):
         "Summary",
         "-------",
         "",
-        f"The comparison covers {devices} MOS devices in {len(notes)} cells. "
-        f"{devices - failing} devices agree within the limits and {failing} fail. "
-        f"{listed} quantities show a difference. "
-        f"{dummies} shorted dummy fingers and {len(skipped)} devices of other kinds are left out.",
+        f"The comparison covers {len(results)} devices in {len(notes)} cells: {len(mos)} MOS devices, "
+        f"{len(resistors)} resistors and {len(capacitors)} capacitors. "
+        f"{len(results) - failing} devices agree within the limits and {failing} fail. "
+        f"{listed} quantities show a difference. {dummies} shorted dummy fingers are left out.",
         "",
     ]
+    if uncaught:
+        names = [f"``{result.cell}`` {result.device['name']}" for result in uncaught]
+        listing = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        lines += [f"One bend more or less would change L by 1 % or less for {len(uncaught)} of the "
+                  f"{len(resistors)} resistors, so the comparison cannot check the bend count of {listing}.", ""]
     if broken:
         lines += [f"{len(broken)} cells could not be compared, and the command fails for them. "
                   "The section Cells not compared gives the reasons.", ""]
-    lines += ["The table gives every compared device with its PCell and the number of",
+
+    # Tables of the compared devices
+    lines += ["The tables give every compared device with its PCell and the number of",
               "quantities that differ from the PCell's.", ""]
-    lines += table(["Cell", "Device", "Model", "PCell", "w", "l", "ng", "Differences", "Result"],
-                   [[f"``{result.cell}``", result.device["name"], result.device["model"],
-                     MOS_PCELLS[result.device["model"]], microns(result.device["w"]), microns(result.device["l"]),
-                     str(result.device["ng"]), str(sum(differs(row) for row in result.rows)),
-                     "fails" if failed(result.rows) else "agrees"] for result in results],
-                   [26, 8, 13, 8, 6, 6, 5, 11, 8])
-    lines += ["", "Differences", "-----------", ""]
+    if mos:
+        lines += ["MOS devices", "~~~~~~~~~~~", ""]
+        lines += table(["Cell", "Device", "Model", "PCell", "w", "l", "ng", "Differences", "Result"],
+                       [[f"``{result.cell}``", result.device["name"], result.device["model"],
+                         MOS_PCELLS[result.device["model"]], microns(result.device["w"]), microns(result.device["l"]),
+                         str(result.device["ng"])] + result_text(result) for result in mos],
+                       [26, 8, 13, 8, 6, 6, 5, 11, 8])
+        lines += [""]
+    if resistors:
+        lines += ["Resistors", "~~~~~~~~~", ""]
+        rows = []
+        for result in resistors:
+            _, parameters = pcell_parameters(result.device)
+            rows.append([f"``{result.cell}``", result.device["name"], parameters["w"], parameters["l"],
+                         parameters["b"], parameters["ps"], f"{one_bend_more(result):.2%}"] + result_text(result))
+        lines += table(["Cell", "Device", "w", "l", "b", "ps", "One bend more", "Differences", "Result"], rows,
+                       [28, 8, 7, 8, 5, 7, 12, 11, 8])
+        lines += [""]
+    if capacitors:
+        lines += ["Capacitors", "~~~~~~~~~~", ""]
+        lines += table(["Cell", "Device", "w", "l", "Differences", "Result"],
+                       [[f"``{result.cell}``", result.device["name"], microns(result.device["parameters"]["w"]),
+                         microns(result.device["parameters"]["l"])] + result_text(result) for result in capacitors],
+                       [34, 10, 10, 10, 14, 10])
+        lines += [""]
+
+    # Differences
+    lines += ["Differences", "-----------", ""]
     rows = []
     for result in results:
         for row in result.rows:
@@ -836,16 +1174,11 @@ def report_text(config, results, notes):
                   "The command could not compare these cells. Their devices are missing from",
                   "the tables above.", ""]
         lines += table(["Cell", "Reason"], [[f"``{note.cell}``", note.error] for note in broken], [35, 65])
-    if skipped:
-        lines += ["", "Devices of other kinds", "----------------------", "",
-                  "These devices have no MOS PCell and are left out of the comparison.", ""]
-        lines += table(["Cell", "Device", "Model"], [[f"``{cell}``", name, model] for cell, name, model in skipped],
-                       [50, 20, 30])
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare the MOS primitives with the kit's PCells.")
+    parser = argparse.ArgumentParser(description="Compare the primitives' devices with the kit's PCells.")
     parser.add_argument("config", help="sign-off configuration that lists the cells")
     parser.add_argument("--report", help="write the reStructuredText report here")
     parser.add_argument("--work", default="build/pcell_compare", help="run folder (default build/pcell_compare)")

@@ -1,4 +1,4 @@
-"""Reference drawings of the kit's MOS PCells.
+"""Reference drawings of the kit's PCells.
 
 KLayout runs this script for the PCell comparison:
 
@@ -6,13 +6,20 @@ KLayout runs this script for the PCell comparison:
 
 with KLAYOUT_PATH set to the kit's KLayout folder, so that the SG13_dev
 library is registered. REQUESTS.json lists one entry per reference layout
-with the keys gds, top, pcell, w, l and ng, the last three as the PCell's
-own strings ('2u', '0.45u', '2').
+with the keys gds, top, pcell, parameters and labels. The parameters are
+the PCell's own strings ({"w": "2u", "l": "0.45u", "ng": "2"} for nmosHV,
+{"w": "0.5u", "l": "10u", "b": "0", "ps": "0.18u"} for rhigh).
 
-Each layout gets the PCell as a flat top cell. The PCell draws pin shapes
-for S and D on Metal1 but no text, so the script labels them. The pin at
-the lower x is the source, as the PCell code starts the row with the source
-diffusion and draws the drain after the first gate.
+Each layout gets the PCell as a flat top cell. The PCells draw no text, so
+the script puts each requested label, [text, [layer, datatype], place], on
+a shape of that layer: the shapes are taken from the left and then from
+the bottom, one for each label on the layer, and the text goes on the
+layer's text datatype 25, at the shape's centre or its lower left corner.
+Magic makes a port only of text over a pin shape, so a corner label also
+gets a small square on the layer's pin datatype 2.
+The nmosHV and pmosHV PCells start the row with the source diffusion and
+draw the drain after the first gate, so their left Metal1 pin is the
+source.
 """
 
 import json
@@ -22,15 +29,39 @@ import pya
 
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+# Side of the pin square under a corner label, in database units
+CORNER_PIN = 100
+
+
+def place_labels(layout, top, request):
+    """Put the requested labels on their shapes, from the left and then from the bottom."""
+    layers = {}
+    for name, layer, place in request["labels"]:
+        layers.setdefault(tuple(layer), []).append((name, place))
+    for (layer, datatype), labels in layers.items():
+        shapes = sorted(top.shapes(layout.layer(layer, datatype)).each(),
+                        key=lambda shape: (shape.bbox().left, shape.bbox().bottom))
+        if len(shapes) != len(labels):
+            names = " and ".join(name for name, _ in labels)
+            raise RuntimeError(f"{request['top']}: expected the {names} pins on {layer}/{datatype}, "
+                               f"found {len(shapes)} shapes")
+        text_layer = layout.layer(layer, TEXT_DATATYPE)
+        for (name, place), shape in zip(labels, shapes):
+            box = shape.bbox()
+            if place == "corner":
+                box = pya.Box(box.left, box.bottom, box.left + CORNER_PIN, box.bottom + CORNER_PIN)
+                top.shapes(layout.layer(layer, PIN_DATATYPE)).insert(box)
+            top.shapes(text_layer).insert(pya.Text(name, pya.Trans(box.center())))
 
 
 def draw(request):
     """Draw one PCell into a GDS of its own."""
     layout = pya.Layout()
     layout.technology_name = TECHNOLOGY
-    parameters = {"w": request["w"], "l": request["l"], "ng": request["ng"]}
+    parameters = request["parameters"]
     variant = layout.create_cell(request["pcell"], LIBRARY, parameters)
     if variant is None:
         raise RuntimeError(f"library {LIBRARY} has no PCell {request['pcell']}")
@@ -40,16 +71,12 @@ def draw(request):
     top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
     top.flatten(True)
 
-    # Label the two diffusion pins
-    pins = sorted(top.shapes(layout.layer(*METAL1_PIN)).each(), key=lambda shape: shape.bbox().left)
-    if len(pins) != 2:
-        raise RuntimeError(f"{request['top']}: expected the S and D pins on Metal1, found {len(pins)} pin shapes")
-    text_layer = layout.layer(*METAL1_TEXT)
-    for name, pin in zip(("S", "D"), pins):
-        top.shapes(text_layer).insert(pya.Text(name, pya.Trans(pin.bbox().center())))
+    # Label the pins
+    place_labels(layout, top, request)
 
     layout.write(request["gds"])
-    print(f"drew {request['pcell']} w={request['w']} l={request['l']} ng={request['ng']} -> {request['gds']}")
+    values = " ".join(f"{key}={value}" for key, value in parameters.items())
+    print(f"drew {request['pcell']} {values} -> {request['gds']}")
 
 
 def main():

@@ -11,8 +11,8 @@ asks each ring to guard MOS gates.
 The cell name carries the model's segment length l. From two bends on, a
 head would sit beside the U-turn of the next segments, so the end segments
 run on past the U-turns by w plus Sal.c and the inner segments are drawn
-that much shorter. The sum of the straight lengths stays (bends + 1) l, which
-is what the model and the extractor's centre line give.
+that much shorter. The sum of the straight lengths stays (bends + 1) l, the
+model's straight length, to which the model adds the length of each U-turn.
 
 | Port | Layer | Net |
 |---|---|---|

@@ -51,7 +51,8 @@ that ends in `SIGNOFF OPEN` has failed items, all of which stand in
 | `benches/` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff/` | Sign-off configurations, the locked limits, and `pending` |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `faults/` for the planted faults |
-| `doc/` | Design review table, PCell comparison report |
+| `xschem/` | Schematics and symbols of the blocks |
+| `doc/` | Design review table, datasheet, sizing report, studies, PCell comparison report |
 
 ## Primitives
 
@@ -59,10 +60,28 @@ that ends in `SIGNOFF OPEN` has failed items, all of which stand in
 |---|---|---|
 | MOS with fingers | `dsc_{nmos,pmos}_wW_lL_fN[_ring]` | D, G, S, B |
 | Ratioed pair | `dsc_{n,p}pair_wW_lL_aA_bB_dD` | DA, DB, G, SA, SB, B |
-| Guard rings | drawn inside the cells above | B |
+| Mirror | `dsc_{n,p}mirror_wW_lL_rR_oO_dD` | IN, OUT, S, B |
+| Sense array | `dsc_sense_nN_wW_lL` | VIN, VOUT, VG, SEL1..., SELN1..., VSS, WELL |
+| rhigh serpentine | `dsc_rhigh_wW_lL_bB` | PLUS, MINUS, B |
+| cap_cmim array | `dsc_cmim_wW_lL_rR_cC` | PLUS, MINUS |
+| Guard rings | drawn inside the cells above | B, WELL, VSS |
 
 Sizes are written with `u` for the decimal point, so `w2u5` is 2.5 um. The
-pair has A and B units of the given unit size, and D dummy fingers at each end.
+pair has A and B units of the given unit size and D dummy fingers at each
+end. The mirror has R reference and O output units of two fingers each. The
+sense array has N stages, and W and L are those of stage 0. The rhigh
+serpentine has B bends between segments of length L. The cap_cmim array has
+R rows and C columns of W by L units. `doc/primitives.rst` is the datasheet
+of the signed-off instances.
+
+## Blocks
+
+| Block | Schematic | Ports |
+|---|---|---|
+| Bias | `xschem/dsc_bias.sch` | VDD, VSS, IBP1, IBP4, IBN1, IBN4, VBP, VBN, VCP, VCN |
+
+`make schematics` exports each block's netlist into `build/xschem/`, which
+`signoff/sensor.toml` judges until the block's layout exists.
 
 ## Checks the project runs
 
@@ -73,6 +92,17 @@ pair has A and B units of the given unit size, and D dummy fingers at each end.
 | `make pcell-report` | W, L and finger count of every MOS device against the kit's SG13_dev PCell, extracted by the same extractor |
 | `make test` | The pytest suite |
 | `make signoff` | `signoff run` on both configurations |
+
+These commands write reports that are committed, and are run by hand after a
+change that moves their figures.
+
+| Command | Writes |
+|---|---|
+| `make doc` | `doc/pcell_comparison.rst` |
+| `make pictures` | `doc/images/*.png` |
+| `make datasheet` | `doc/primitives.rst`, from the last sign-off run of the primitives |
+| `python3 -m daylight_sense_cells.arming --out doc/arming_study.csv` | the arming-device study of the bias start-up |
+| `python3 -m daylight_sense_cells.crossings --out doc/bias_crossings.csv` | the bias benches at the crossings outside the sign-off |
 
 ## Sign-off
 
