@@ -7,7 +7,7 @@ PRIMITIVES := signoff/primitives.toml
 SENSOR := signoff/sensor.toml
 TOOLS := signoff ngspice klayout magic netgen xschem patch
 
-.PHONY: all tools venv build schematics extract fingers rings pcell-report pictures datasheet doc test signoff check clean
+.PHONY: all tools venv build schematics sizing-report sizing-tables extract fingers rings pcell-report pictures datasheet doc test signoff check clean
 
 all: build
 
@@ -70,6 +70,14 @@ pictures: build
 # Write the datasheet from the last sign-off run of the primitives
 datasheet: venv
 	$(PY) -m daylight_sense_cells.views.datasheet $(PRIMITIVES)
+
+# Write the sizing report from the committed device tables
+sizing-report: venv
+	$(PY) -m daylight_sense_cells.sizing --report doc/sizing.rst
+
+# Characterise the sense unit and the reference diodes again
+sizing-tables: tools venv
+	$(PY) -m daylight_sense_cells.sizing --characterise daylight_sense_cells/data
 
 # Regenerate the committed reports
 doc: pcell-report
