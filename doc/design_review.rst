@@ -21,9 +21,9 @@ you find it. The last column names the covering check. Row names such as
 corner names such as ss_cold are the corners defined there.
 
 Where the covering check does not exist yet, the last column says which part
-of the work brings it. In release 1, part 1 only one covering check comes
-with the project, the finger-count test for finding 7. Every other check in
-the table is still to come.
+of the work brings it. Release 1 and release 2, part 1 bring the checks for
+findings 5, 6, 7 and 10 and the sizing figures of findings 1, 2 and 3. The
+other checks are still to come.
 
 Findings
 --------
@@ -48,10 +48,11 @@ Findings
        minus the change over the same half of a quiet period. See "Track and
        hold, integrator" and "Benches and figures".
      - The peak bench (row ``sense_step``) and one hand calculation of
-       g_m·ΔVG·T_eff/C_int against the simulated step. The integrator gain
-       comes with the sizing code in release 2, part 1. The peak bench and
-       the comparison come with the whole schematic in the later release 2
-       parts.
+       g_m·ΔVG·T_eff/C_int against the simulated step. The integrator gain at
+       both landings is in the sizing report, with the test
+       ``test_integrator_gain_by_hand``. The peak bench and the comparison
+       with the simulated step come with the whole schematic in the later
+       release 2 parts.
    * - 2
      - At 1 µA and tt, codes 2 to 7 all keep VG in the window, but peak runs
        started one code either side of the settled code test codes 2 and 3
@@ -63,8 +64,10 @@ Findings
        See "Benches and figures".
      - The peak and peak_mc benches (rows ``sense_step`` and
        ``sense_step_mc_mean``) come with the whole schematic in the later
-       release 2 parts. The sizing table of c_lo and c_hi, compared with a
-       transistor-level DC sweep, comes with release 2, part 1.
+       release 2 parts. The sizing table of c_lo and c_hi is in the sizing
+       report, and ``test_vg_against_array_netlist`` compares its gate
+       voltages with DC sweeps of the sense array's netlist at tt and
+       ss_cold.
    * - 3
      - At the top landing VG is about 1.3 V at ss_cold, beyond the reach of
        the PMOS input half, so only half of a shared 4 nA tail works. g_m is
@@ -99,9 +102,11 @@ Findings
      - The sizing counts squares on the effective width (about 11.3 mm plus
        the bend terms). Its test compares the result with a one-point
        simulation of the kit's rhigh. See "Bias current".
-     - The sizing test and row ``bias_current`` at ss_cold come with the
-       sizing code and the bias bench in release 2, part 1. Row
-       ``rhigh_value`` comes with the rhigh bench in release 1, part 3.
+     - ``test_rhigh_model_matches_sizing`` compares the sizing with one-point
+       simulations of the kit's rhigh, and ``test_drawn_width_counts_too_few_ohms``
+       shows the error of counting on the drawn width. Row ``rhigh_value`` is
+       met by the bias resistor's cell. Row ``bias_current`` is met at
+       ss_cold on the bias block's schematic, whose layout is not drawn yet.
    * - 6
      - An off hv NMOS leaks 0.02 fA to 2 fA at ss and -40 °C, and its drain
        capacitance grows with its leakage, so a start-up armed by leakage
@@ -114,10 +119,13 @@ Findings
        trigger swing, with the window stated as targets. The first bias
        study has to show the window closed before the block is drawn. See
        "Start-up".
-     - Row ``bias_startup`` at ss_cold and ss_cold_fast_passives for both
+     - The arming-device study (doc/arming_study.csv) shows the window
+       closed by a replica of junction leakage, attempt 8. Row
+       ``bias_startup`` at ss_cold and ss_cold_fast_passives for both
        supplies, and row ``bias_current`` at ff_hot with the injection
-       switch probed off. The start-up window study and the bias and startup
-       benches come with release 2, part 1.
+       current printed as inj_pct, are met on the bias block's schematic.
+       The start-up node's capacitance after extraction waits for the
+       layout.
    * - 7
      - signoff's LVS merges fingers and accepts a 1 % width difference. A
        finger dropped from stage 7 or above changes the width by 0.78 % or
@@ -129,11 +137,12 @@ Findings
        finger-count test is a second fault entry on the same patch. See
        "Planted faults".
      - The finger-count test (``daylight_sense_cells/checks/fingers.py``
-       with ``tests/test_fingers.py``) comes with release 1, part 1. It is
-       the project's own check because signoff's LVS, run on a scratch copy
-       with ng=3 drawn as 4 fingers and ng=1 drawn as 3, passed. The planted
-       fault sense_finger_dropped, with its entries on lvs and on the
-       finger-count test, comes with release 1, part 2.
+       with ``tests/test_fingers.py``) is the project's own check, because
+       signoff's LVS, run on a scratch copy with ng=3 drawn as 4 fingers and
+       ng=1 drawn as 3, passed. The planted fault sense_finger_dropped drops
+       one of the 32 fingers of stage 7 in the drawing code. Its entries on
+       lvs and on the finger-count test both catch it in ``signoff run
+       signoff/primitives.toml``.
    * - 8
      - With the pair at 1:1 the closed loop drives VG to a rail, and VIN -
        VOUT becomes the on-voltage of the pinned stage. That is 10.2 mV to
