@@ -13,6 +13,14 @@ from its gate to the well on SELk low, which turns the stage off. The Ma/Mb
 bulk switch ties the n-well to the higher of VIN and VOUT: Ma from VIN with
 its gate on VOUT, Mb from VOUT with its gate on VIN.
 
+Within a threshold of VIN = VOUT neither Ma nor Mb conducts, and in the
+regulated state VIN - VOUT is only the amplifier's offset of about 20 mV.
+The well then floats hundreds of millivolts below VIN, where the deselected
+stages, whose gates sit on the well, conduct, and every shift of the well
+moves all stages through the body effect. The keeper Mk, from VIN to the
+well with its gate on VG, therefore holds the well at VIN whenever the
+sense element is on, which is whenever VG lies a threshold below VIN.
+
 Floorplan, left to right: the VIN bus (Metal3), the stage rows, the VOUT
 bus (Metal3), the gate column (Metal3, one segment per stage), the PMOS
 switches, the n-well ring, the NMOS switches in their substrate ring, and
@@ -138,6 +146,7 @@ def draw(layout, stages, w, l):
         for index, count in enumerate(stage_rows(k, w, l)):
             fingers, local = stage_fingers(k, count, w, l)
             stage_slots.append((k, index, row_cell(f"s{k}_f{count}", "pmos", unit_l, fingers, ["VIN"], ["VOUT"], local)))
+    keeper = row_cell("keeper", "pmos", SWITCH_LENGTH, [Finger("MK", "VIN", "WELL", "VG")], ["VIN"], ["WELL"])
     for k in range(1, stages):
         row_cell(f"switchp{k}", "pmos", SWITCH_LENGTH, [Finger("TGP", "VG", f"G{k}", f"SELN{k}"), Finger("PU", f"G{k}", "WELL", f"SEL{k}")],
                  ["VG", "WELL"], [f"G{k}"])
@@ -168,17 +177,20 @@ def draw(layout, stages, w, l):
     first_slot = {}
     for slot, (k, index, _) in enumerate(stage_slots, 1):
         first_slot.setdefault(k, slot)
-    switch_right = x_switch
     for k in range(1, stages):
         canvas, row = rows[f"switchp{k}"]
         top.place(canvas.cell, x_switch, base(first_slot[k]))
-        switch_right = max(switch_right, x_switch + row.device_activ[2])
+
+    # Place the well keeper beside stage 0, which has no switches
+    top.place(keeper[0].cell, x_switch, base(first_slot[0]))
+    switch_rows = [(rows[f"switchp{k}"][1], base(first_slot[k])) for k in range(1, stages)]
+    switch_rows.append((keeper[1], base(first_slot[0])))
 
     # Close the n-well ring around every PMOS row
     pmos_box = merged_box(*[shift(row.content, 0.0, y) for _, _, (_, row), y in placed],
-                          *[shift(rows[f"switchp{k}"][1].content, x_switch, base(first_slot[k])) for k in range(1, stages)])
+                          *[shift(row.content, x_switch, y) for row, y in switch_rows])
     pmos_box = merged_box(pmos_box, *[shift(implant_box(row), 0.0, y) for _, _, (_, row), y in placed],
-                          *[shift(implant_box(rows[f"switchp{k}"][1]), x_switch, base(first_slot[k])) for k in range(1, stages)])
+                          *[shift(implant_box(row), x_switch, y) for row, y in switch_rows])
     ring_inner = grown(pmos_box, mos.RING_MARGIN)
     ring_outer = guard.draw_ring(top, "nwell", ring_inner)
     ring_width = guard.default_width()
@@ -236,6 +248,7 @@ def draw(layout, stages, w, l):
         strap = shift(row.gate_straps[gate_net(k)], 0.0, y)
         if k == 0:
             strap_to(top, strap, x_vg, "right")
+            tie_keeper(top, row, y, keeper[1], x_switch, ring_inner[2] + stripe_half)
             continue
         strap_to(top, strap, x_gate, "right")
         centre = (strap[1] + strap[3]) / 2
@@ -304,6 +317,21 @@ def strap_to(canvas, strap, x, side):
     cut(canvas, "Via2", x, y)
 
 
+def tie_keeper(canvas, stage_row, y, keeper, x_keeper, ring_x):
+    """Wire the keeper beside stage 0: VIN to stage 0's track, the well to the ring, the gate to VG.
+
+    The keeper shares its slot with stage 0, so its VIN track lies on the
+    line of stage 0's VIN track and its gate strap under the Metal2 stub that
+    takes stage 0's gate to the VG column.
+    """
+    vin = shift(keeper.tracks["VIN"], x_keeper, y)
+    stage_vin = shift(stage_row.tracks["VIN"], 0.0, y)
+    canvas.box("Metal2", stage_vin[2] - 0.1, vin[1], vin[0] + 0.1, vin[3])
+    tie_to_ring(canvas, shift(keeper.tracks["WELL"], x_keeper, y), ring_x)
+    strap = shift(keeper.gate_straps["VG"], x_keeper, y)
+    cut(canvas, "Via1", snap((strap[0] + strap[2]) / 2), snap((strap[1] + strap[3]) / 2))
+
+
 def tie_to_ring(canvas, track, x):
     """Extend a Metal2 track right to the ring's Metal1 band at x and drop a Via1 there."""
     y = snap((track[1] + track[3]) / 2)
@@ -337,5 +365,7 @@ def netlist_devices(stages, w, l):
     devices.append({"name": "MA", "d": "WELL", "g": "VOUT", "s": "VIN", "b": "WELL",
                     "model": pmos, "w": unit_w, "l": SWITCH_LENGTH, "ng": 1})
     devices.append({"name": "MB", "d": "WELL", "g": "VIN", "s": "VOUT", "b": "WELL",
+                    "model": pmos, "w": unit_w, "l": SWITCH_LENGTH, "ng": 1})
+    devices.append({"name": "MK", "d": "WELL", "g": "VG", "s": "VIN", "b": "WELL",
                     "model": pmos, "w": unit_w, "l": SWITCH_LENGTH, "ng": 1})
     return devices
