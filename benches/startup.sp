@@ -18,7 +18,15 @@ Xdut vdd 0 ibp1 ibp4 ibn1 ibn4 vbp vbn vcp vcn dsc_bias
 .ic v(vbp)={vdd} v(vcp)={vdd} v(vbn)=0 v(vcn)=0 v(xdut.x)={vdd}
 + v(xdut.nb)={vdd} v(xdut.nv)={vdd} v(xdut.na)=0 v(xdut.nw)=0
 
+* Lead the arming circuit's femtoampere nodes to their level, which the
+* forced state leaves alone, so the first operating point converges
+.nodeset v(xdut.ref)={vdd - 0.35} v(xdut.pd)={vdd - 0.015} v(xdut.arm)=0.42
+
+* Turn off the transient fallback of op (optran, on by default in ngspice
+* 45). It can start the run from a state other than the forced one and
+* still report success.
 .control
+optran 1 1 1 0 10u 0
 save all @n.xdut.xms1.nsg13_hv_pmos[ids] @n.xdut.xms2.nsg13_hv_pmos[ids]
 tran 20u 25m
 meas tran ib_end find i(vibp1) at=25m

@@ -52,16 +52,13 @@ The decks, their logs and a CSV of every run go to build/arming/run/.
 import argparse
 import csv
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from daylight_sense_cells import ngspice
 from daylight_sense_cells.sizing import rhigh_length_for
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,12 +93,6 @@ WORKERS = 2
 REPLICA_RESISTANCE = 42.7e6
 RHIGH_WIDTH = 0.5
 RHIGH_SEGMENT = 20.0
-
-LINE = re.compile(r"^\s*(\w+)\s*=(.*)$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-# A stepping warning voids a run too. After a failed operating point, a later
-# analysis of the same run was seen to settle where KCL failed by picoamperes.
-ERROR = re.compile(r"(^\s*error|^\s*fatal|failed|could not|aborted|singular|too many iterations)", re.IGNORECASE)
 
 
 class ArmingError(Exception):
@@ -305,52 +296,31 @@ def read_figures(text, names):
     A line that names a figure but holds no single finite number fails, and
     so does a figure printed twice or not at all.
     """
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match[1] not in names:
-            continue
-        words = match[2].split()
-        if len(words) != 1 or not NUMBER.match(words[0]) or not math.isfinite(float(words[0])):
-            raise ArmingError(f"garbled figure line: {line.strip()!r}")
-        if match[1] in found:
-            raise ArmingError(f"{match[1]} printed twice")
-        found[match[1]] = float(words[0])
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ArmingError(f"figures not printed: {', '.join(missing)}")
-    return found
+    try:
+        return ngspice.figures(text, names)
+    except ngspice.FigureError as error:
+        raise ArmingError(str(error)) from error
 
 
 def errors(log):
     """The lines of an ngspice log that report a failure."""
-    return [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    return ngspice.errors(log)
 
 
 def prepare(folder):
     """Copy the kit's start-up file with one thread into a run folder; return the run environment."""
-    if shutil.which("ngspice") is None:
-        raise ArmingError("ngspice is not on the PATH")
-    if "PDK_ROOT" not in os.environ:
-        raise ArmingError("PDK_ROOT is not set")
-    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise ArmingError(f"the kit's ngspice start-up file is missing: {init}")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        return ngspice.prepare(folder)
+    except ngspice.NgspiceError as error:
+        raise ArmingError(str(error)) from error
 
 
 def run_deck(deck, names, environment):
     """Run one deck in its folder and return its figures; any ngspice error fails."""
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    deck.with_suffix(".log").write_text(log)
-    failures = errors(log)
-    if done.returncode != 0 or failures:
-        raise ArmingError(f"{deck.name}: ngspice failed ({done.returncode}): {'; '.join(failures[:3])}")
-    return read_figures(log, names)
+    result = ngspice.run_deck(deck, environment)
+    if result.failure:
+        raise ArmingError(result.failure)
+    return read_figures(result.log, names)
 
 
 @dataclass(frozen=True)

@@ -18,11 +18,11 @@ import csv
 import itertools
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from daylight_sense_cells import ngspice
 
 ROWS = {
     "bias": {"figure": "ib_na", "min": 0.5, "max": 2.0, "temps": (-40, 27, 100)},
@@ -89,18 +89,10 @@ def judge(bench, value):
 def run_one(bench, process, passives, temp, vdd, netlist, work):
     """Run one deck; return its result row."""
     folder = Path(work) / f"{bench}_{process}_{passives}_{temp}_{vdd}".replace("-", "m")
-    folder.mkdir(parents=True, exist_ok=True)
-    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(init, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("set num_threads=1\n")
-    (folder / "run.sp").write_text(deck_text(bench, process, passives, temp, vdd, netlist))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"))
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    figures = parse_figures(done.stdout)
+    done = ngspice.run(deck_text(bench, process, passives, temp, vdd, netlist), folder)
+    figures = parse_figures(done.log)
     name = ROWS[bench]["figure"]
-    value = figures.get(name) if done.returncode == 0 else None
+    value = figures.get(name) if done.failure is None else None
     return {"bench": bench, "process": process, "passives": passives, "temp": temp, "vdd": vdd,
             "figure": name, "value": "" if value is None else f"{value:.5g}",
             "inj_pct": f"{figures['inj_pct']:.3g}" if "inj_pct" in figures else "",
@@ -116,8 +108,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not Path(args.netlist).is_file():
         raise SystemExit(f"missing {args.netlist}: run make schematics first")
-    if shutil.which("ngspice") is None or "PDK_ROOT" not in os.environ:
-        raise SystemExit("ngspice and PDK_ROOT are needed")
+    try:
+        ngspice.start_up_file()
+    except ngspice.NgspiceError as error:
+        raise SystemExit(str(error)) from error
     jobs = [(bench, process, passives, temp, vdd)
             for bench, row in ROWS.items()
             for process, passives in crossings()

@@ -124,10 +124,10 @@ devices, 3.3 V).
      - 3.3 V (ms)
    * - ss_cold
      - 7.83
-     - 3.08
+     - 3.10
    * - ss_cold_fast_passives
-     - 7.23
-     - 2.53
+     - 7.22
+     - 2.57
 
 The bias bench also prints inj_pct, the current the injection switches
 still pass, in percent of I_B. The most it reached over the sign-off corners

@@ -7,14 +7,12 @@ cases and hold them to two requirements: the well within 0.1 V of the higher
 of VIN and VOUT, and no P+ net of the array more than 0.3 V above the well.
 """
 
-import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from daylight_sense_cells import ngspice
+from daylight_sense_cells.ngspice import FigureError
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "bulk_switch.sp"
@@ -41,43 +39,12 @@ DRIVEN = [case for case in CASES if case not in UNDRIVEN]
 WELL_GAP_LIMIT = 0.1
 FORWARD_LIMIT = 0.3
 
-LINE = re.compile(r"^\s*(\w+)\s*=(.*)$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
-
-
-class FigureError(Exception):
-    """Output of a run that does not hold the figures asked for."""
-
 
 def figure_names():
     names = []
     for case in CASES:
         names += [f"well_{case}_v", f"gap_{case}_v", f"forward_{case}_v"]
     return names
-
-
-def read_figures(text, names):
-    """The value printed as 'name = number' for each name asked.
-
-    A line that names one of the figures but holds no single finite number
-    fails, and so does a figure printed other than exactly once.
-    """
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match[1] not in names:
-            continue
-        words = match[2].split()
-        if len(words) != 1 or not NUMBER.match(words[0]) or not math.isfinite(float(words[0])):
-            raise FigureError(f"garbled figure line: {line.strip()!r}")
-        if match[1] in found:
-            raise FigureError(f"{match[1]} printed more than once")
-        found[match[1]] = float(words[0])
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise FigureError(f"{len(missing)} figures not printed, first {missing[0]}")
-    return found
 
 
 def worst(figures, kind, magnitude=False, cases=CASES):
@@ -95,47 +62,21 @@ def junctions_hold(forward):
     return forward <= FORWARD_LIMIT
 
 
-def bench_body():
-    """The deck without its title line and its .end."""
-    lines = BENCH.read_text().splitlines()[1:]
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
-    if len(ends) != 1:
-        raise ValueError(f"{BENCH} has {len(ends)} .end lines, expected 1")
-    return lines[:ends[0]]
-
-
 def write_deck(folder, process, temp, extra=()):
     """The deck after the kit's models and the built netlist, at one corner and temperature."""
     if not NETLIST.is_file():
         pytest.fail(f"the netlist {NETLIST} is missing; run make build")
     lines = [f"* Bulk switch at {process} and {temp} C", f".lib cornerMOShv.lib mos_{process}", f".temp {temp}",
              f'.include "{NETLIST}"']
-    lines += list(extra) + bench_body() + [".end"]
+    lines += list(extra) + ngspice.deck_body(BENCH) + [".end"]
     deck = folder / f"bulk_switch_{process}_{temp}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
 def run_ngspice(deck):
-    """Run one deck in its folder with the kit's start-up file and one thread; return the log and its errors."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        pytest.fail(f"the kit's ngspice start-up file is missing: {init}")
-
-    folder = deck.parent
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     print(f"running ngspice on {deck}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True,
-                          timeout=600)
-    log = done.stdout + done.stderr
-    deck.with_suffix(".log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR.match(line)]
-    return done.returncode, log, errors
+    return ngspice.run_deck(deck)
 
 
 @pytest.fixture(scope="module")
@@ -146,9 +87,9 @@ def characterised(tmp_path_factory):
     def figures(process, temp):
         if (process, temp) not in runs:
             deck = write_deck(tmp_path_factory.mktemp(f"bulk_{process}_{temp}"), process, temp)
-            code, log, errors = run_ngspice(deck)
-            assert code == 0 and not errors, f"ngspice failed ({code}): {errors[:3]}; see {deck.parent}"
-            runs[process, temp] = read_figures(log, figure_names())
+            result = run_ngspice(deck)
+            assert not result.failure, result.failure
+            runs[process, temp] = ngspice.figures(result.log, figure_names())
         return runs[process, temp]
 
     return figures
@@ -207,7 +148,7 @@ def good_output():
 
 
 def test_parser_reads_every_figure():
-    found = read_figures(good_output(), figure_names())
+    found = ngspice.figures(good_output(), figure_names())
     assert len(found) == 3 * len(CASES)
     assert found[f"gap_{CASES[-1]}_v"] == pytest.approx(16e-5)
 
@@ -217,27 +158,27 @@ def test_garbled_figure_line_fails(bad):
     line = f"forward_{CASES[3]}_v = 2.9e-05"
     text = good_output().replace(line, f"forward_{CASES[3]}_v = {bad}")
     with pytest.raises(FigureError, match="garbled"):
-        read_figures(text, figure_names())
+        ngspice.figures(text, figure_names())
 
 
 def test_missing_figure_line_fails():
     text = good_output().replace(f"well_{CASES[5]}_v = 3.299971e+00\n", "")
     with pytest.raises(FigureError, match="not printed"):
-        read_figures(text, figure_names())
+        ngspice.figures(text, figure_names())
 
 
 def test_repeated_figure_line_fails():
     text = good_output() + f"gap_{CASES[0]}_v = 1.0e-05\n"
-    with pytest.raises(FigureError, match="more than once"):
-        read_figures(text, figure_names())
+    with pytest.raises(FigureError, match="twice"):
+        ngspice.figures(text, figure_names())
 
 
 def test_failed_operating_point_prints_no_figure(tmp_path):
     # Add a node that only a capacitor holds, for which no DC solution exists
     floating = ["Ifloat vin floating 1n", "Cfloat floating 0 1p"]
     deck = write_deck(tmp_path, "tt", 27, floating)
-    code, log, errors = run_ngspice(deck)
-    print(f"exit code {code}, ngspice errors: {errors[:3]}")
-    assert code != 0 and errors
+    result = run_ngspice(deck)
+    print(f"exit code {result.returncode}, ngspice errors: {result.errors[:3]}")
+    assert result.returncode != 0 and result.errors
     with pytest.raises(FigureError):
-        read_figures(log, figure_names())
+        ngspice.figures(result.log, figure_names())

@@ -8,14 +8,13 @@ from those. The unit counts come from the cell names. The circuit is the
 bench itself, read in after the kit's models, so it is written only once.
 """
 
-import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from daylight_sense_cells import ngspice
+from daylight_sense_cells.ngspice import FigureError
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "mirror.sp"
@@ -42,14 +41,6 @@ INPUT_TOLERANCE = 0.001
 # Drain-source voltage of reference and output, and its least margin above vdss
 VDS_AGREEMENT = 0.001
 SATURATION_MARGIN = 0.1
-
-LINE = re.compile(r"^\s*(\w+)\s*=(.*)$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-ERROR = re.compile(r"^\s*(Error|error:|Fatal)")
-
-
-class FigureError(Exception):
-    """Output of a run that does not hold the figures asked for."""
 
 
 def units(cell):
@@ -87,28 +78,6 @@ def agrees(figure, reference):
     return abs(figure - reference) < AGREEMENT_PCT
 
 
-def read_figures(text, names):
-    """The values printed as 'name = number', in order, for each name asked.
-
-    A line that names one of the figures but holds no single finite number
-    fails, and so does a figure printed fewer times than the list names it.
-    """
-    wanted = {name: names.count(name) for name in names}
-    found = {name: [] for name in wanted}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match[1] not in wanted:
-            continue
-        words = match[2].split()
-        if len(words) != 1 or not NUMBER.match(words[0]) or not math.isfinite(float(words[0])):
-            raise FigureError(f"garbled figure line: {line.strip()!r}")
-        found[match[1]].append(float(words[0]))
-    for name, count in wanted.items():
-        if len(found[name]) < count:
-            raise FigureError(f"{name} printed {len(found[name])} times, expected {count}")
-    return found
-
-
 def probe_block():
     """A second control section that reads the device currents after the bench's op."""
     lines = [".control", "set numdgt=10"]
@@ -132,14 +101,9 @@ def probe_block():
 
 def bench_body():
     """The bench without its title line and its .end, fed from VDD."""
-    text = BENCH.read_text()
-    if "{vdd}" not in text:
+    if "{vdd}" not in BENCH.read_text():
         raise ValueError(f"{BENCH} is not fed from {{vdd}}")
-    lines = text.replace("{vdd}", f"{VDD}").splitlines()[1:]
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
-    if len(ends) != 1:
-        raise ValueError(f"{BENCH} has {len(ends)} .end lines, expected 1")
-    return lines[:ends[0]]
+    return [line.replace("{vdd}", f"{VDD}") for line in ngspice.deck_body(BENCH)]
 
 
 def write_deck(folder, name, extra=()):
@@ -157,38 +121,22 @@ def write_deck(folder, name, extra=()):
 
 
 def run_ngspice(deck):
-    """Run one deck in its folder with the kit's start-up file and one thread; return the log and its errors."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        pytest.fail(f"the kit's ngspice start-up file is missing: {init}")
-
-    folder = deck.parent
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     print(f"running ngspice on {deck}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    deck.with_suffix(".log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR.match(line)]
-    return done.returncode, log, errors
+    return ngspice.run_deck(deck)
 
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     """Run the bench with the probes once and return its log text."""
     deck = write_deck(tmp_path_factory.mktemp("mirror_bench"), "mirror_bench")
-    code, log, errors = run_ngspice(deck)
-    assert code == 0 and not errors, f"ngspice failed ({code}): {errors[:3]}; see {deck.parent}"
-    return log
+    result = run_ngspice(deck)
+    assert not result.failure, result.failure
+    return result.log
 
 
 @pytest.fixture(scope="module")
 def figures(simulated):
-    found = read_figures(simulated, figure_names())
+    found = ngspice.figure_lists(simulated, figure_names())
     print("figures: " + ", ".join(f"{name}={values}" for name, values in found.items()))
     return found
 
@@ -196,7 +144,7 @@ def figures(simulated):
 @pytest.fixture(scope="module")
 def probes(simulated):
     names = [name for _, instance in MIRRORS for name in probe_names(instance)]
-    return {name: values[0] for name, values in read_figures(simulated, names).items()}
+    return {name: values[0] for name, values in ngspice.figure_lists(simulated, names).items()}
 
 
 def test_cell_names_give_unit_counts():
@@ -260,11 +208,11 @@ def test_failed_operating_point_prints_no_figure(tmp_path):
     # Add a node that only a capacitor holds, for which no DC solution exists
     floating = ["Ifloat vdd floating 1n", "Cfloat floating 0 1p"]
     deck = write_deck(tmp_path, "mirror_floating", floating)
-    _, log, errors = run_ngspice(deck)
-    print(f"ngspice errors: {errors[:3]}")
-    assert errors
+    result = run_ngspice(deck)
+    print(f"ngspice errors: {result.errors[:3]}")
+    assert result.errors
     with pytest.raises(FigureError):
-        read_figures(log, figure_names())
+        ngspice.figure_lists(result.log, figure_names())
 
 
 GOOD = """vds_n2_2_v = 4.038143e-01
@@ -279,7 +227,7 @@ ratio_error_pct = -2.32763e-06
 
 
 def test_parser_reads_every_figure():
-    found = read_figures(GOOD, figure_names())
+    found = ngspice.figure_lists(GOOD, figure_names())
     assert found["ratio_error_pct"] == [pytest.approx(1.690592e-07), pytest.approx(-1.05920e-06),
                                         pytest.approx(-2.49374e-06), pytest.approx(-2.32763e-06)]
     assert found["vds_p1_4_v"] == [pytest.approx(0.4748354)]
@@ -291,16 +239,16 @@ def test_parser_reads_every_figure():
 def test_garbled_figure_line_fails(bad):
     text = GOOD.replace("ratio_error_pct = -1.05920e-06", bad)
     with pytest.raises(FigureError, match="garbled"):
-        read_figures(text, figure_names())
+        ngspice.figure_lists(text, figure_names())
 
 
 @pytest.mark.parametrize("dropped", ["vds_n2_2_v = 4.038143e-01\n", "ratio_error_pct = -2.32763e-06\n"])
 def test_missing_figure_line_fails(dropped):
     text = GOOD.replace(dropped, "")
     with pytest.raises(FigureError, match="printed"):
-        read_figures(text, figure_names())
+        ngspice.figure_lists(text, figure_names())
 
 
 def test_empty_output_fails():
     with pytest.raises(FigureError):
-        read_figures("Error: no such vector in_n2_2\n", figure_names())
+        ngspice.figure_lists("Error: no such vector in_n2_2\n", figure_names())

@@ -8,17 +8,15 @@ itself, read in after the kit's models, so it is written only once.
 """
 
 import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
+from daylight_sense_cells import ngspice
 from daylight_sense_cells.build import build_cell
+from daylight_sense_cells.ngspice import FigureError
 
 BENCH = ROOT / "benches" / "pair.sp"
 
@@ -39,39 +37,10 @@ FIGURES = ["law_a1_b2_mv", "offset_a1_b2_mv", "law_error_pct", "law_a6_b13_mv", 
 TERM_TOLERANCE = 0.001
 OFFSET_TOLERANCE = 0.10
 
-LINE = re.compile(r"^\s*(\w+)\s*=(.*)$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-
-
-class FigureError(Exception):
-    """Output of the bench that does not hold the figures asked for."""
-
 
 def hand_law_mv(ratio, kelvin=KELVIN):
     """ln(m) k T / q in millivolts."""
     return math.log(ratio) * BOLTZMANN * kelvin / CHARGE * 1000
-
-
-def read_figures(text, names):
-    """The values printed as 'name = number', in order, for each name asked.
-
-    A line that names one of the figures but holds no single finite number
-    fails, and so does a figure printed fewer times than the list names it.
-    """
-    wanted = {name: names.count(name) for name in names}
-    found = {name: [] for name in wanted}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match[1] not in wanted:
-            continue
-        words = match[2].split()
-        if len(words) != 1 or not NUMBER.match(words[0]) or not math.isfinite(float(words[0])):
-            raise FigureError(f"garbled figure line: {line.strip()!r}")
-        found[match[1]].append(float(words[0]))
-    for name, count in wanted.items():
-        if len(found[name]) < count:
-            raise FigureError(f"{name} printed {len(found[name])} times, expected {count}")
-    return found
 
 
 def relative_error(value, reference):
@@ -96,32 +65,16 @@ def write_deck(folder):
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     """Run the bench once in ngspice and return its log text."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        pytest.fail(f"the kit's ngspice start-up file is missing: {init}")
-
-    folder = tmp_path_factory.mktemp("pair_law")
-    deck = write_deck(folder)
-
-    # Run from the deck's folder with the kit's start-up file and one thread
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    deck = write_deck(tmp_path_factory.mktemp("pair_law"))
     print(f"running ngspice on {deck}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "pair_law.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line)]
-    assert done.returncode == 0 and not errors, f"ngspice failed ({done.returncode}): {errors[:3]}; see {folder}"
-    return log
+    result = ngspice.run_deck(deck)
+    assert not result.failure, result.failure
+    return result.log
 
 
 @pytest.fixture(scope="module")
 def figures(simulated):
-    found = read_figures(simulated, FIGURES)
+    found = ngspice.figure_lists(simulated, FIGURES)
     print("figures: " + ", ".join(f"{name}={values}" for name, values in found.items()))
     return found
 
@@ -176,7 +129,7 @@ law_error_pct = 5.021836e-01
 
 
 def test_parser_reads_every_figure():
-    found = read_figures(GOOD, FIGURES)
+    found = ngspice.figure_lists(GOOD, FIGURES)
     assert found["law_error_pct"] == [pytest.approx(0.4615756), pytest.approx(0.5021836)]
     assert found["offset_mv"] == [pytest.approx(20.09893)]
 
@@ -186,16 +139,16 @@ def test_parser_reads_every_figure():
 def test_garbled_figure_line_fails(bad):
     text = GOOD.replace("offset_mv = 2.009893e+01", bad)
     with pytest.raises(FigureError, match="garbled"):
-        read_figures(text, FIGURES)
+        ngspice.figure_lists(text, FIGURES)
 
 
 @pytest.mark.parametrize("dropped", ["law_a1_b2_mv = 1.792820e+01\n", "law_error_pct = 5.021836e-01\n"])
 def test_missing_figure_line_fails(dropped):
     text = GOOD.replace(dropped, "")
     with pytest.raises(FigureError, match="printed"):
-        read_figures(text, FIGURES)
+        ngspice.figure_lists(text, FIGURES)
 
 
 def test_empty_output_fails():
     with pytest.raises(FigureError):
-        read_figures("Error: no such vector sa1_b2\n", FIGURES)
+        ngspice.figure_lists("Error: no such vector sa1_b2\n", FIGURES)

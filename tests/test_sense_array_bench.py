@@ -12,15 +12,12 @@ The circuit is the bench itself, read in after the kit's models and a
 parameter line for vdd.
 """
 
-import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from daylight_sense_cells import ngspice
+from daylight_sense_cells.ngspice import FigureError
 from daylight_sense_cells.primitives.sense_array import stage_rows, stage_shape
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,14 +40,6 @@ STAGE1_CURRENT = DENSITY * 2 * WIDTH / LENGTH
 AGREEMENT_PCT = 0.5
 # Stage 1 at point B against its target, relative
 POINT_B_TOLERANCE = 0.03
-
-LINE = re.compile(r"^\s*(\w+)\s*=(.*)$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
-
-
-class FigureError(Exception):
-    """Output of a run that does not hold the figures asked for."""
 
 
 def figure_names():
@@ -79,28 +68,6 @@ def worst_error(errors):
 
 def agrees(figure, reference):
     return abs(figure - reference) < AGREEMENT_PCT
-
-
-def read_figures(text, names):
-    """The values printed as 'name = number', in order, for each name asked.
-
-    A line that names one of the figures but holds no single finite number
-    fails, and so does a figure printed fewer times than the list names it.
-    """
-    wanted = {name: names.count(name) for name in names}
-    found = {name: [] for name in wanted}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match[1] not in wanted:
-            continue
-        words = match[2].split()
-        if len(words) != 1 or not NUMBER.match(words[0]) or not math.isfinite(float(words[0])):
-            raise FigureError(f"garbled figure line: {line.strip()!r}")
-        found[match[1]].append(float(words[0]))
-    for name, count in wanted.items():
-        if len(found[name]) < count:
-            raise FigureError(f"{name} printed {len(found[name])} times, expected {count}")
-    return found
 
 
 def stage_devices(stage):
@@ -146,14 +113,9 @@ def probe_block():
 
 def bench_body():
     """The bench without its title line and its .end."""
-    text = BENCH.read_text()
-    if "{vdd}" not in text:
+    if "{vdd}" not in BENCH.read_text():
         raise ValueError(f"{BENCH} is not fed from {{vdd}}")
-    lines = text.splitlines()[1:]
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
-    if len(ends) != 1:
-        raise ValueError(f"{BENCH} has {len(ends)} .end lines, expected 1")
-    return lines[:ends[0]]
+    return ngspice.deck_body(BENCH)
 
 
 def write_deck(folder, name, extra=(), probes=True):
@@ -174,46 +136,29 @@ def write_deck(folder, name, extra=(), probes=True):
 
 
 def run_ngspice(deck):
-    """Run one deck in its folder with the kit's start-up file and one thread; return the log and its errors."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        pytest.fail(f"the kit's ngspice start-up file is missing: {init}")
-
-    folder = deck.parent
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     print(f"running ngspice on {deck}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True,
-                          timeout=600)
-    log = done.stdout + done.stderr
-    deck.with_suffix(".log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR.match(line)]
-    return done.returncode, log, errors
+    return ngspice.run_deck(deck)
 
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     """Run the bench with the probes once and return its log text."""
     deck = write_deck(tmp_path_factory.mktemp("sense_array_bench"), "sense_array_bench")
-    code, log, errors = run_ngspice(deck)
-    assert code == 0 and not errors, f"ngspice failed ({code}): {errors[:3]}; see {deck.parent}"
-    return log
+    result = run_ngspice(deck)
+    assert not result.failure, result.failure
+    return result.log
 
 
 @pytest.fixture(scope="module")
 def figures(simulated):
-    found = read_figures(simulated, figure_names())
+    found = ngspice.figure_lists(simulated, figure_names())
     print("figures: " + ", ".join(f"{name}={values}" for name, values in found.items()))
     return found
 
 
 @pytest.fixture(scope="module")
 def probes(simulated):
-    return {name: values[0] for name, values in read_figures(simulated, probe_names()).items()}
+    return {name: values[0] for name, values in ngspice.figure_lists(simulated, probe_names()).items()}
 
 
 def test_stage_devices_follow_the_unit_counts():
@@ -278,11 +223,11 @@ def test_failed_operating_point_prints_no_figure(tmp_path):
     # Add a node that only a capacitor holds, for which no DC solution exists
     floating = ["Ifloat vin_n4 floating 1n", "Cfloat floating 0 1p"]
     deck = write_deck(tmp_path, "sense_array_floating", floating, probes=False)
-    code, log, errors = run_ngspice(deck)
-    print(f"exit code {code}, ngspice errors: {errors[:3]}")
-    assert code != 0 and errors
+    result = run_ngspice(deck)
+    print(f"exit code {result.returncode}, ngspice errors: {result.errors[:3]}")
+    assert result.returncode != 0 and result.errors
     with pytest.raises(FigureError):
-        read_figures(log, figure_names())
+        ngspice.figure_lists(result.log, figure_names())
 
 
 GOOD = """vg_b_n4_v = 2.710350e+00
@@ -303,7 +248,7 @@ ratio_error_pct = -2.75397e+00
 
 
 def test_parser_reads_every_figure():
-    found = read_figures(GOOD, figure_names())
+    found = ngspice.figure_lists(GOOD, figure_names())
     assert found["ratio_error_pct"] == [pytest.approx(-3.35087), pytest.approx(-2.75397)]
     assert found["vg_b_n13_v"] == [pytest.approx(2.71465)]
 
@@ -314,17 +259,17 @@ def test_parser_reads_every_figure():
 def test_garbled_figure_line_fails(bad):
     text = GOOD.replace("ratio_error_pct = -2.75397e+00", bad)
     with pytest.raises(FigureError, match="garbled"):
-        read_figures(text, figure_names())
+        ngspice.figure_lists(text, figure_names())
 
 
 @pytest.mark.parametrize("dropped", ["vg_b_n4_v = 2.710350e+00\n", "ratio_error_pct = -2.75397e+00\n"])
 def test_missing_figure_line_fails(dropped):
     text = GOOD.replace(dropped, "")
     with pytest.raises(FigureError, match="printed"):
-        read_figures(text, figure_names())
+        ngspice.figure_lists(text, figure_names())
 
 
 def test_empty_output_fails():
     with pytest.raises(FigureError):
-        read_figures("Error: operating point failed or left a well above VIN in the search for point B\n",
+        ngspice.figure_lists("Error: operating point failed or left a well above VIN in the search for point B\n",
                      figure_names())

@@ -15,17 +15,14 @@ The committed bench targets must equal what the generator writes now.
 """
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 import pytest
 
-from daylight_sense_cells import sizing
+from daylight_sense_cells import ngspice, sizing
 from daylight_sense_cells.build import build_cell
 from daylight_sense_cells.sizing import bias, cli, corners, devices, loop, offset, passives, report, sense
 from daylight_sense_cells.sizing.physics import thermal_voltage
@@ -163,36 +160,11 @@ def model_deck():
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     """Run the kit's models once and return {figure: value}."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        pytest.fail(f"the kit's ngspice start-up file is missing: {init}")
-
-    # Run from a folder of its own with the kit's start-up file
     folder = tmp_path_factory.mktemp("sizing")
-    shutil.copy(init, folder / ".spiceinit")
-    deck = folder / "models.sp"
-    deck.write_text(model_deck())
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    print(f"running ngspice on {deck}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True,
-                          timeout=120)
-    log = done.stdout + done.stderr
-    (folder / "models.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|error:|Fatal)", line)]
-    assert done.returncode == 0 and not errors, f"ngspice failed ({done.returncode}): {errors[:3]}; see {folder}"
-
-    # Read every printed figure
-    found = {}
-    for name, text in re.findall(r"^(\w+) = (\S+)$", log, re.M):
-        found[name] = float(text)
-    wanted = [f"r_{name}" for name in RESISTORS] + [f"c_{name}" for name in CAPACITORS]
-    missing = [name for name in wanted if name not in found or not math.isfinite(found[name])]
-    assert not missing, f"ngspice printed no {missing}; see {folder}"
-    return found
+    print(f"running ngspice on {folder / 'models.sp'}")
+    result = ngspice.run(model_deck(), folder, "models.sp")
+    assert not result.failure, result.failure
+    return ngspice.figures(result.log, [f"r_{name}" for name in RESISTORS] + [f"c_{name}" for name in CAPACITORS])
 
 
 @pytest.mark.parametrize("name", RESISTORS)
@@ -814,12 +786,8 @@ def passive_corners(tmp_path_factory):
     for corner in passives.RHIGH_CORNER_SHEET:
         print(f"running the passives at {corner}")
         log = devices.run_ngspice(corner_deck(corner), folder / corner)
-        figures = {}
-        for name, text in re.findall(r"^(\w+) = (\S+)$", log, re.M):
-            figures.setdefault(name, []).append(float(text))
-        assert len(figures.get("r_bias", [])) == len(CORNER_TEMPERATURES), f"ngspice printed no r_bias at {corner}"
-        assert all(f"c_{name}" in figures for name in CORNER_CAPACITORS), f"ngspice printed no capacitance at {corner}"
-        found[corner] = figures
+        names = ["r_bias"] * len(CORNER_TEMPERATURES) + [f"c_{name}" for name in CORNER_CAPACITORS]
+        found[corner] = ngspice.figure_lists(log, names)
     return found
 
 

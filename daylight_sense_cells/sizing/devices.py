@@ -20,15 +20,13 @@ The decks and logs go to build/sizing/characterise/.
 
 import csv
 import math
-import os
-import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
+from daylight_sense_cells import ngspice
 from daylight_sense_cells.sizing.offset import offset, pair_ratio
 from daylight_sense_cells.sizing.physics import thermal_voltage
 
@@ -50,15 +48,12 @@ DIODE_SWEEP = (0.2e-9, 4.0e-9, 0.05e-9)
 
 # Fine current tolerance, since the diodes run at a nanoampere
 ABSTOL = 1e-15
-TIMEOUT = 120
 
 # The unit's current must rise steadily from below this
 RISING_FLOOR = 1e-12
 
 UNIT_COLUMNS = ["process", "temp_c", "vds_v", "vsg_v", "id_a"]
 DIODE_COLUMNS = ["process", "temp_c", "current_a", "vgs_nmos_v", "vsg_pmos_v"]
-
-ERROR = re.compile(r"(^\s*error|^\s*fatal|failed|could not|aborted|singular|too many iterations)", re.IGNORECASE)
 
 
 class TableError(Exception):
@@ -123,32 +118,17 @@ wrdata pmos.txt vsg_p
 
 def run_ngspice(text, folder):
     """Run a deck with one thread in a folder of its own; return the log."""
-    if shutil.which("ngspice") is None:
-        raise TableError("ngspice is not on the PATH")
-    if "PDK_ROOT" not in os.environ:
-        raise TableError("PDK_ROOT is not set")
-    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise TableError(f"the kit's ngspice start-up file is missing: {init}")
-
-    # Start clean with the kit's start-up file
+    # Start clean, so that no output of an earlier run is read
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(init, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise TableError(f"ngspice ran past {TIMEOUT} s in {folder}") from error
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        raise TableError(f"ngspice failed ({done.returncode}) in {folder}: {errors[:3]}")
-    return log
+        result = ngspice.run(text, folder, "deck.sp")
+    except ngspice.NgspiceError as error:
+        raise TableError(str(error)) from error
+    if result.failure:
+        raise TableError(result.failure)
+    return result.log
 
 
 def read_columns(path, names):
