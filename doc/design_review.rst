@@ -176,8 +176,10 @@ Findings
      - Adjacent stages are driven from one gate voltage at V_DS = 20 mV, at
        V_SG = 1.6 V and at 15 nA per square, with the bulk switch in place.
        See "Benches and figures".
-     - Row ``sense_stage_ratio``, from the sense_array bench in release 1,
-       part 2.
+     - Row ``sense_stage_ratio``, from the sense_array bench, which drives
+       adjacent stages from one gate voltage at 20 mV at both points. The
+       bench found the well floating without the keeper that the array now
+       has; see doc/sense_array.rst for the figures of each corner.
    * - 11
      - The plan's simulation table counted 8 supply runs where the rows
        imply 30 and a 120 ms stage run where its definition gives 168 ms,

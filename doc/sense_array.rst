@@ -1,0 +1,276 @@
+Sense array
+===========
+
+The sense array is the sensor's sense element. It sits between VIN and VOUT
+in series with the charge pump's output, and the sensor's loop moves its
+gate voltage VG so that VIN - VOUT stays at the amplifier's offset. This
+page tells you how the primitive is built, how you drive it, and what the
+benches showed for the two signed-off instances.
+
+Design
+------
+
+Stages
+~~~~~~
+
+The array has N binary-weighted sg13_hv_pmos stages. Stage k has 2^k times
+the W/L of stage 0 at the same unit length. Every stage is built of one
+unit finger, so the weights do not depend on the narrow-width effect. The
+unit is W0 wide and L0/S long, where W0 and L0 are the width and length of
+stage 0 and S is the largest power of two not above L0/W0. Stage 0 is S
+units in series. A stage whose weight is below S is S/2^k units in series,
+and a stage whose weight is S or more is 2^k/S units in parallel, in rows
+of at most 64 fingers.
+
+The cell name carries the stage count and the size of stage 0, so
+``dsc_sense_n13_w1u0_l4u0`` has 13 stages and a stage 0 of W 1.0 µm and
+L 4.0 µm. The two signed-off instances both use a unit of W 1.0 µm and
+L 1.0 µm.
+
+.. list-table:: Stage shapes of the signed-off instances
+   :header-rows: 1
+
+   * - Stage
+     - ``dsc_sense_n4_w1u0_l2u0``
+     - ``dsc_sense_n13_w1u0_l4u0``
+   * - 0
+     - 2 units in series, W/L 0.5
+     - 4 units in series, W/L 0.25
+   * - 1
+     - 1 unit, W/L 1
+     - 2 units in series, W/L 0.5
+   * - 2
+     - 2 units in parallel, W/L 2
+     - 1 unit, W/L 1
+   * - 3
+     - 4 units in parallel, W/L 4
+     - 2 units in parallel, W/L 2
+   * - 4 to 8
+     -
+     - 4 to 64 units in parallel, one row
+   * - 9 to 12
+     -
+     - 128 to 1024 units in parallel, in 2 to 16 rows of 64
+
+Gate switches
+~~~~~~~~~~~~~
+
+Stage 0 is always on, and its gate is VG. Every stage k from 1 up has its
+own gate net Gk and three switches of W 1.0 µm and L 1.0 µm. A transmission
+gate, an NMOS with its gate on SELk and a PMOS with its gate on SELNk,
+connects VG to Gk when SELk is high and SELNk low. A PMOS pull-up from Gk to
+the well, with its gate on SELk, turns the stage off when SELk is low. A
+deselected stage therefore has its gate at the well, not at VIN.
+
+Bulk switch and keeper
+~~~~~~~~~~~~~~~~~~~~~~
+
+The n-well of every PMOS of the array is one net, WELL. The Ma/Mb bulk
+switch ties it to the higher of VIN and VOUT. Ma runs from VIN to the well
+with its gate on VOUT, and Mb from VOUT to the well with its gate on VIN.
+The device that connects the higher side conducts once the difference
+between VIN and VOUT passes a threshold.
+
+In the regulated state VIN - VOUT is only the amplifier's offset, about
+20 mV, and neither Ma nor Mb conducts. A first version of the array had no
+other path to the well, and the stage ratio bench then found the well
+floating up to 340 mV below VIN at ss_cold. The deselected stages, whose
+gates sit on the well, conducted, and every shift of the well moved all
+stages through the body effect. The keeper Mk, a 1/1 um PMOS from VIN to the
+well with its gate on VG, now holds the well at VIN whenever the sense
+element is on, that is whenever VG lies a threshold below VIN. It sits in
+the switch column beside stage 0.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - VIN, VOUT
+     - Metal3
+     - The sense path
+   * - VG
+     - Metal3
+     - Gate of stage 0 and input of every transmission gate
+   * - SEL1 to SEL(N-1)
+     - Metal2
+     - Select of stage k, high to switch it on
+   * - SELN1 to SELN(N-1)
+     - Metal1
+     - Complement of SELk
+   * - VSS
+     - Metal1
+     - Substrate ring of the NMOS switches
+   * - WELL
+     - Metal1
+     - n-well ring, for monitoring only
+
+The subcircuit's ports come in the order VIN VOUT VG SEL1 ... SEL(N-1)
+SELN1 ... SELN(N-1) VSS WELL.
+
+Normal operation
+----------------
+
+Drive VIN and VOUT from the sense path, VG from the sensor's loop and VSS
+from ground. Drive each SELk and its SELNk as a complementary pair from the
+supply and ground. Leave WELL to the bulk switch. The sensor selects the
+stages with a thermometer code, so at code c stages 0 to c are on and the
+array's W/L is 2^(c+1) - 1 times that of stage 0.
+
+Benches
+-------
+
+Stage ratio bench
+~~~~~~~~~~~~~~~~~
+
+``benches/sense_array.sp`` is the bench of the row ``sense_stage_ratio``. It
+runs both signed-off arrays with VIN at the supply, VOUT 20 mV below it and
+the well left to the bulk switch and keeper. It reads the stage currents at
+VOUT, which leaves out what flows from VIN through the keeper, the pull-ups
+and the off transmission gates to VG.
+
+Stage 0 cannot be deselected, so the bench first measures the off current
+of every stage with VG at VIN. VG at VIN turns the keeper off too, and in
+that run alone a resistor holds each well at VIN, as the keeper does in
+every other run. With VG at a point and no stage selected the current is
+that off current plus I(0), and with only stage k selected it is the same
+plus I(k). Point A holds V_SG at 1.6 V. Point B is the gate voltage where
+stage 0 carries 15 nA per square, found by twelve halvings of the gate
+voltage. For every pair of adjacent stages and at both points the bench
+takes I(k+1)/I(k)/2 - 1, and it prints the one of largest magnitude as
+ratio_error_pct, once for each array.
+
+It also prints these figures for each array, with the cell written as n4
+or n13 in the name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``vg_b_CELL_v``
+     - VG at point B, in V
+   * - ``well_drop_a_CELL_mv``, ``well_drop_b_CELL_mv``
+     - V(VIN) - V(WELL) with no stage selected, at each point, in mV
+   * - ``worst_a_CELL_pct``, ``worst_b_CELL_pct``
+     - Error of largest magnitude at each point, in percent
+   * - ``worst_stage_CELL``
+     - k of the worst pair k, k + 1
+
+A failed operating point, or one that leaves a well above VIN, stops the
+run with an error before any figure is printed.
+
+The results come from ``signoff sim signoff/primitives.toml sense_array
+--corner C`` on the extracted netlists, after ``signoff extract
+signoff/primitives.toml``, and with ``--schematic`` on the generated ones,
+in a copy of the project with the bench entry. Errors are in percent.
+
+.. list-table:: Schematic netlists
+   :header-rows: 1
+
+   * - Corner
+     - n4 at A
+     - n4 at B
+     - n13 at A
+     - n13 at B
+     - VG at B, n13
+   * - tt
+     - 0.0002
+     - -0.021
+     - 0.0002
+     - -0.021
+     - 2.694 V
+   * - ss_cold
+     - 0.0009
+     - -0.051
+     - 0.0009
+     - -0.051
+     - 1.263 V
+   * - ff_hot
+     - -0.0003
+     - -0.010
+     - -0.0004
+     - -0.612
+     - 1.545 V
+
+.. list-table:: Extracted netlists
+   :header-rows: 1
+
+   * - Corner
+     - ratio_error_pct, n4 and n13
+     - Wall time
+   * - tt
+     - -0.021, -0.021
+     - 5 min 31 s
+   * - ss_cold
+     - -0.051, -0.051
+     - 6 min 44 s
+   * - ff_hot
+     - -0.010, -0.611
+     - 5 min 38 s
+
+The well sits within 0.13 mV of VIN in every run of the schematic table.
+The largest error, -0.61 % for pair 0 and 1 of the 13-stage array at
+ff_hot and point B, is at the corner where the twelve deselected stages
+leak about 6 nA, more than the 3.75 nA of stage 0 at point B. The extracted
+13-stage array takes several minutes a corner on one thread, nearly all of
+it in its 39 operating points of 2079 devices.
+
+Bulk switch deck
+~~~~~~~~~~~~~~~~
+
+``benches/bulk_switch.sp`` characterises the bulk switch of the 13-stage
+array on its generated netlist. It is not a sign-off bench. The higher of
+VIN and VOUT sits at 2.0 V or 3.3 V and the other 0.5 V below it, in both
+directions, with every stage deselected and with every stage selected, and
+with VG at 0 V and at the higher side. For each case it prints the well
+voltage, its distance from the higher side, and the largest forward bias
+of any P+ net of the array into the well. The requirements are a well
+within 0.1 V of the higher side and no junction forward-biased by more than
+0.3 V.
+
+``tests/test_bulk_switch.py`` runs the deck at tt, ss and ff, each at -40,
+27 and 100 C. The table comes from ``.venv/bin/python -m pytest -s
+tests/test_bulk_switch.py``.
+
+.. list-table:: Largest distance of the well from the higher side, in mV, over the cases the loop can hold
+   :header-rows: 1
+
+   * - Process
+     - -40 C
+     - 27 C
+     - 100 C
+   * - tt
+     - 0.001
+     - 0.004
+     - 0.56
+   * - ss
+     - 0.014
+     - 0.013
+     - 1.22
+   * - ff
+     - 0.000
+     - 0.001
+     - 0.30
+
+The largest forward bias is the same figure in every run, so both
+requirements hold with a wide margin.
+
+Limits
+------
+
+With VOUT above VIN and VG low, the keeper holds the well at VIN while Mb
+pulls it towards VOUT, and the well stays 458 mV to 499 mV below VOUT over
+the nine process and temperature runs. That breaks both requirements of the
+bulk switch. The sensor's loop does not hold this state: with VOUT above
+VIN the amplifier drives VG up to turn the sense element off, and the
+keeper turns off with it. The test keeps these cases as expected failures,
+and the case stands in signoff/pending as a miss.
+
+The keeper only holds the well while VG is a threshold below VIN. During
+start-up, before the loop has pulled VG down, the well is left to the bulk
+switch and to leakage, as in the first version.
