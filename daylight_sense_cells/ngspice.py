@@ -179,3 +179,19 @@ def deck_body(path):
     if len(ends) != 1:
         raise NgspiceError(f"{path} has {len(ends)} .end lines, expected 1")
     return lines[:ends[0]]
+
+
+def write_deck(folder, name, header, netlists, body):
+    """Write a deck of header lines, .include lines for the netlists and a body; return its path.
+
+    A netlist that does not exist is an error, since a deck without its
+    cells would fail later with a less helpful message.
+    """
+    lines = list(header)
+    for netlist in netlists:
+        if not Path(netlist).is_file():
+            raise NgspiceError(f"the netlist {netlist} is missing; run make build")
+        lines.append(f'.include "{netlist}"')
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text("\n".join(lines + list(body) + [".end"]) + "\n")
+    return deck

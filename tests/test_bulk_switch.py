@@ -64,14 +64,9 @@ def junctions_hold(forward):
 
 def write_deck(folder, process, temp, extra=()):
     """The deck after the kit's models and the built netlist, at one corner and temperature."""
-    if not NETLIST.is_file():
-        pytest.fail(f"the netlist {NETLIST} is missing; run make build")
-    lines = [f"* Bulk switch at {process} and {temp} C", f".lib cornerMOShv.lib mos_{process}", f".temp {temp}",
-             f'.include "{NETLIST}"']
-    lines += list(extra) + ngspice.deck_body(BENCH) + [".end"]
-    deck = folder / f"bulk_switch_{process}_{temp}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+    header = [f"* Bulk switch at {process} and {temp} C", f".lib cornerMOShv.lib mos_{process}", f".temp {temp}"]
+    body = list(extra) + ngspice.deck_body(BENCH)
+    return ngspice.write_deck(folder, f"bulk_switch_{process}_{temp}", header, [NETLIST], body)
 
 
 def run_ngspice(deck):

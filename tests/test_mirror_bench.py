@@ -108,16 +108,9 @@ def bench_body():
 
 def write_deck(folder, name, extra=()):
     """The bench after the kit's models and the built netlists, at tt and 27 C, with the probes."""
-    lines = [f"* Mirror bench with device probes at tt and 27 C ({name})", ".lib cornerMOShv.lib mos_tt", ".temp 27"]
-    for cell in CELLS:
-        netlist = NETLISTS / f"{cell}.spice"
-        if not netlist.is_file():
-            pytest.fail(f"the netlist {netlist} is missing; run make build")
-        lines.append(f'.include "{netlist}"')
-    lines += list(extra) + bench_body() + probe_block() + [".end"]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+    header = [f"* Mirror bench with device probes at tt and 27 C ({name})", ".lib cornerMOShv.lib mos_tt", ".temp 27"]
+    netlists = [NETLISTS / f"{cell}.spice" for cell in CELLS]
+    return ngspice.write_deck(folder, name, header, netlists, list(extra) + bench_body() + probe_block())
 
 
 def run_ngspice(deck):

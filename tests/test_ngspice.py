@@ -154,3 +154,16 @@ def test_deck_with_an_error_fails(tmp_path):
     assert result.failure and result.errors
     with pytest.raises(FigureError):
         ngspice.figures(result.log, ["vout"])
+
+
+def test_deck_with_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="missing"):
+        ngspice.write_deck(tmp_path, "deck", ["* title"], [tmp_path / "absent.spice"], [])
+
+
+def test_deck_holds_header_includes_and_body(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n")
+    deck = ngspice.write_deck(tmp_path, "deck", ["* title"], [netlist], ["R1 a 0 1k"])
+    lines = deck.read_text().splitlines()
+    assert lines[0] == "* title" and lines[1] == f'.include "{netlist}"' and lines[-1] == ".end"

@@ -122,17 +122,11 @@ def write_deck(folder, name, extra=(), probes=True):
     """The bench after the kit's models and the built netlists, at tt and 27 C, with the probes."""
     # Feed the bench as signoff does, with vdd as a parameter, since its
     # expressions use vdd beside {vdd}
-    lines = [f"* Sense array bench with device probes at tt and 27 C ({name})", ".lib cornerMOShv.lib mos_tt",
-             ".temp 27", f".param vdd = {VDD}"]
-    for cell in CELLS:
-        netlist = NETLISTS / f"{cell}.spice"
-        if not netlist.is_file():
-            pytest.fail(f"the netlist {netlist} is missing; run make build")
-        lines.append(f'.include "{netlist}"')
-    lines += list(extra) + bench_body() + (probe_block() if probes else []) + [".end"]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+    header = [f"* Sense array bench with device probes at tt and 27 C ({name})", ".lib cornerMOShv.lib mos_tt",
+              ".temp 27", f".param vdd = {VDD}"]
+    netlists = [NETLISTS / f"{cell}.spice" for cell in CELLS]
+    body = list(extra) + bench_body() + (probe_block() if probes else [])
+    return ngspice.write_deck(folder, name, header, netlists, body)
 
 
 def run_ngspice(deck):
