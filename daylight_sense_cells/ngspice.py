@@ -108,6 +108,7 @@ def run_deck(deck, environment=None):
     deck = Path(deck)
     if environment is None:
         environment = prepare(deck.parent)
+    print(f"running ngspice on {deck}", flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment, capture_output=True,
                           text=True)
     log = done.stdout + done.stderr

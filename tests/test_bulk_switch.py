@@ -69,11 +69,6 @@ def write_deck(folder, process, temp, extra=()):
     return ngspice.write_deck(folder, f"bulk_switch_{process}_{temp}", header, [NETLIST], body)
 
 
-def run_ngspice(deck):
-    print(f"running ngspice on {deck}")
-    return ngspice.run_deck(deck)
-
-
 @pytest.fixture(scope="module")
 def characterised(tmp_path_factory):
     """Run the deck once for each corner and temperature when first asked; return its figures."""
@@ -82,7 +77,7 @@ def characterised(tmp_path_factory):
     def figures(process, temp):
         if (process, temp) not in runs:
             deck = write_deck(tmp_path_factory.mktemp(f"bulk_{process}_{temp}"), process, temp)
-            result = run_ngspice(deck)
+            result = ngspice.run_deck(deck)
             assert not result.failure, result.failure
             runs[process, temp] = ngspice.figures(result.log, figure_names())
         return runs[process, temp]
@@ -172,7 +167,7 @@ def test_failed_operating_point_prints_no_figure(tmp_path):
     # Add a node that only a capacitor holds, for which no DC solution exists
     floating = ["Ifloat vin floating 1n", "Cfloat floating 0 1p"]
     deck = write_deck(tmp_path, "tt", 27, floating)
-    result = run_ngspice(deck)
+    result = ngspice.run_deck(deck)
     print(f"exit code {result.returncode}, ngspice errors: {result.errors[:3]}")
     assert result.returncode != 0 and result.errors
     with pytest.raises(FigureError):

@@ -113,16 +113,11 @@ def write_deck(folder, name, extra=()):
     return ngspice.write_deck(folder, name, header, netlists, list(extra) + bench_body() + probe_block())
 
 
-def run_ngspice(deck):
-    print(f"running ngspice on {deck}")
-    return ngspice.run_deck(deck)
-
-
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     """Run the bench with the probes once and return its log text."""
     deck = write_deck(tmp_path_factory.mktemp("mirror_bench"), "mirror_bench")
-    result = run_ngspice(deck)
+    result = ngspice.run_deck(deck)
     assert not result.failure, result.failure
     return result.log
 
@@ -201,7 +196,7 @@ def test_failed_operating_point_prints_no_figure(tmp_path):
     # Add a node that only a capacitor holds, for which no DC solution exists
     floating = ["Ifloat vdd floating 1n", "Cfloat floating 0 1p"]
     deck = write_deck(tmp_path, "mirror_floating", floating)
-    result = run_ngspice(deck)
+    result = ngspice.run_deck(deck)
     print(f"ngspice errors: {result.errors[:3]}")
     assert result.errors
     with pytest.raises(FigureError):

@@ -129,16 +129,11 @@ def write_deck(folder, name, extra=(), probes=True):
     return ngspice.write_deck(folder, name, header, netlists, body)
 
 
-def run_ngspice(deck):
-    print(f"running ngspice on {deck}")
-    return ngspice.run_deck(deck)
-
-
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     """Run the bench with the probes once and return its log text."""
     deck = write_deck(tmp_path_factory.mktemp("sense_array_bench"), "sense_array_bench")
-    result = run_ngspice(deck)
+    result = ngspice.run_deck(deck)
     assert not result.failure, result.failure
     return result.log
 
@@ -217,7 +212,7 @@ def test_failed_operating_point_prints_no_figure(tmp_path):
     # Add a node that only a capacitor holds, for which no DC solution exists
     floating = ["Ifloat vin_n4 floating 1n", "Cfloat floating 0 1p"]
     deck = write_deck(tmp_path, "sense_array_floating", floating, probes=False)
-    result = run_ngspice(deck)
+    result = ngspice.run_deck(deck)
     print(f"exit code {result.returncode}, ngspice errors: {result.errors[:3]}")
     assert result.returncode != 0 and result.errors
     with pytest.raises(FigureError):
