@@ -138,8 +138,8 @@ under the 1 % target.
 Crossings
 ---------
 
-``python3 -m daylight_sense_cells.crossings`` runs both benches once, outside
-CI, at the crossings the sign-off corners leave out: sf and fs, and each MOS
+``python3 -m daylight_sense_cells.studies.crossings`` runs both benches once,
+outside CI, at the crossings the sign-off corners leave out: sf and fs, and each MOS
 corner against each rhigh corner, at 2.0 V and 3.3 V. The run of this
 schematic passed all 100 of its runs (doc/bias_crossings.csv). The least
 current was 0.523 nA (tt, wcs, -40 C, 2.0 V), the greatest 1.944 nA (sf,

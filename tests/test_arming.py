@@ -15,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from daylight_sense_cells import arming
+from daylight_sense_cells.studies import arming
 
 ROOT = Path(__file__).resolve().parents[1]
 SUMMARY = ROOT / "doc" / "arming_study.csv"

@@ -2,7 +2,7 @@
 
 import pytest
 
-from daylight_sense_cells import crossings
+from daylight_sense_cells.studies import crossings
 
 
 @pytest.mark.parametrize("value, verdict", [(0.499, "fail"), (0.5, "pass"), (2.0, "pass"), (2.001, "fail"), (None, "fail")])

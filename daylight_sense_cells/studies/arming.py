@@ -44,7 +44,7 @@ The committed summary has one row per candidate.
 
 To run the study and write its summary:
 
-    python3 -m daylight_sense_cells.arming --out doc/arming_study.csv
+    python3 -m daylight_sense_cells.studies.arming --out doc/arming_study.csv
 
 The decks, their logs and a CSV of every run go to build/arming/run/.
 """
@@ -61,9 +61,9 @@ from pathlib import Path
 from daylight_sense_cells import ngspice
 from daylight_sense_cells.sizing import rhigh_length_for
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "arming"
-COMMAND = "python3 -m daylight_sense_cells.arming --out doc/arming_study.csv"
+COMMAND = "python3 -m daylight_sense_cells.studies.arming --out doc/arming_study.csv"
 
 # Sweep
 PROCESS_CORNERS = ("tt", "ss", "ff")

@@ -101,8 +101,8 @@ change that moves their figures.
 | `make doc` | `doc/pcell_comparison.rst` |
 | `make pictures` | `doc/images/*.png` |
 | `make datasheet` | `doc/primitives.rst`, from the last sign-off run of the primitives |
-| `python3 -m daylight_sense_cells.arming --out doc/arming_study.csv` | the arming-device study of the bias start-up |
-| `python3 -m daylight_sense_cells.crossings --out doc/bias_crossings.csv` | the bias benches at the crossings outside the sign-off |
+| `python3 -m daylight_sense_cells.studies.arming --out doc/arming_study.csv` | the arming-device study of the bias start-up |
+| `python3 -m daylight_sense_cells.studies.crossings --out doc/bias_crossings.csv` | the bias benches at the crossings outside the sign-off |
 
 ## Sign-off
 
