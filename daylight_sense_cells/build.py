@@ -2,7 +2,9 @@
 
 The cells are the ones that the configuration's [library] lists. Each is
 drawn into build/gds/CELL.gds and its netlist written to
-build/spice/CELL.spice.
+build/spice/CELL.spice. A cell name is looked up in the primitives first and
+then in the blocks, so a new block needs only its module and its entry in
+blocks.BLOCKS.
 
     python -m daylight_sense_cells.build signoff/primitives.toml
 """
@@ -15,7 +17,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from daylight_sense_cells import netlist, primitives
+from daylight_sense_cells import blocks, netlist, primitives
 from daylight_sense_cells.tech import DBU
 
 
@@ -29,9 +31,19 @@ def listed_cells(config):
     return cells
 
 
+def find(name, registries=(primitives, blocks)):
+    """The generator module and parameters of a cell name, from the first registry that knows it."""
+    for registry in registries:
+        try:
+            return registry.find(name)
+        except ValueError:
+            continue
+    raise ValueError(f"no primitive or block draws a cell named {name!r}")
+
+
 def build_cell(name, out):
     """Draw one cell and write its GDS and netlist; return the two paths."""
-    module, parameters = primitives.find(name)
+    module, parameters = find(name)
     layout = db.Layout()
     layout.dbu = DBU
     cell = module.draw(layout, **parameters)

@@ -47,7 +47,7 @@ that ends in `SIGNOFF OPEN` has failed items, all of which stand in
 
 | Path | Contents |
 |---|---|
-| `daylight_sense_cells/` | Python package: `tech` (layers and rules), `primitives`, `checks`, `build` |
+| `daylight_sense_cells/` | Python package: `tech` (layers and rules), `primitives`, `blocks` (one module a block, none drawn yet), `build`, `checks`, `sizing`, `studies` (one-off characterisations), `views` |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff/` | Sign-off configurations, the locked limits, and `pending` |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `faults/` for the planted faults |
