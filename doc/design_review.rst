@@ -2,11 +2,13 @@ Design review table
 ===================
 
 This table tracks the findings of the design review of the sensor plan, as
-the document "Design review of the sensor plan" reports them. The review ran
-once, before any design work, from the requirements and the plan alone. It
-reported twelve faults, each shown on a concrete case with small kit
-simulations. The plan was fixed afterwards, and the fixed plan is "Peak
-current sensor and layout primitives on SG13G2". Each row gives one finding,
+the document "Design review of the sensor plan" reports them. The first
+review ran once, before any design work, from the requirements and the plan
+alone. It reported twelve faults, findings 1 to 12, each shown on a concrete
+case with small kit simulations. The plan was fixed afterwards, and the fixed
+plan is "Peak current sensor and layout primitives on SG13G2". A second
+reading of that plan and a review of its changes added ten more findings, 13
+to 22, which the section "Second reading" lists. Each row gives one finding,
 the fix that plan adopted and the test, bench or sign-off row that covers it.
 
 Reading the table
@@ -18,12 +20,16 @@ column gives the change in the fixed plan and the section of that plan where
 you find it. The last column names the covering check. Row names such as
 ``sense_stage_ratio`` are rows of the locked limits in
 ``signoff/primitives.limits.toml`` and ``signoff/sensor.limits.toml``, and
-corner names such as ss_cold are the corners defined there.
+corner names such as ss_cold are the corners defined there. Row names such as
+``quiet_reading`` are the project's own rows, which the plan adds with their
+limits in "Benches and figures". They enter ``signoff/sensor.toml`` with their
+benches.
 
 Where the covering check does not exist yet, the last column says which part
 of the work brings it. Release 1 and release 2, part 1 bring the checks for
 findings 5, 6, 7 and 10 and the sizing figures of findings 1, 2 and 3. The
-other checks are still to come.
+other checks are still to come, and none of the checks of findings 13 to 22
+exists yet.
 
 Findings
 --------
@@ -44,9 +50,10 @@ Findings
        periods read about 0 mV at every corner.
      - serious
      - The integrator capacitor is reset to VMID at the start of every ctrl
-       period. The step is the change over the peak's first half period
-       minus the change over the same half of a quiet period. See "Track and
-       hold, integrator" and "Benches and figures".
+       period, and the reading is the change of VSENSE over the period. The
+       first fix subtracted the change over a quiet half period, which
+       finding 14 dropped. See "Track and hold, integrator" and "Benches and
+       figures".
      - The peak bench (row ``sense_step``) and one hand calculation of
        g_m·ΔVG·T_eff/C_int against the simulated step. The integrator gain at
        both landings is in the sizing report, with the test
@@ -87,9 +94,12 @@ Findings
        negative.
      - serious
      - The live VG passes through a buffer matched to OP2, so the offsets of
-       the two paths cancel. The step subtracts the quiet half period. The
-       transconductor is sized for a σ of 1.2 mV or less. See "Track and
-       hold, integrator".
+       the two paths cancel. The transconductor's output currents and load
+       are swapped instead of its inputs, so its own offset cancels over each
+       ctrl period (finding 14). The first fix subtracted the quiet half
+       period and sized the transconductor for a σ of 1.2 mV or less.
+       Finding 14 dropped the subtraction, and the plan no longer states the
+       σ. See "Track and hold, integrator".
      - Rows ``sense_step_mc_mean`` and ``sense_step_mc_sigma`` and the goal
        ``sense_step_mc_mean_minus_2sigma`` of 50 mV or more. They come with
        the peak_mc bench in the later release 2 parts.
@@ -208,12 +218,177 @@ Findings
        block currents. It comes with the whole schematic in the later
        release 2 parts.
 
+Second reading
+--------------
+
+A second reading of the plan listed five cases, findings 13 to 17, worked by
+reading the plan alone. The plan was fixed for them. A further review of the
+changed plan, from the requirements and the plan alone, found five more
+faults, findings 18 to 22, which refine those fixes. The plan was fixed for
+these as well, so the fix column gives the rule that the plan now states.
+Where a later finding changed or extended a first fix, the row of 13 to 17
+names it. All ten findings are serious. Their figures are those of the
+review document, and nothing was simulated for them in the project.
+
+None of the blocks these findings concern is built yet. Only the bias block
+and the layout primitives exist, so every covering check below is still to
+come, and the last column names the part of release 2 that brings it. The
+benches on the whole sensor (peak, reset, code_change, peak_edge, stage and
+supply) need the whole schematic, which follows part 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covering test or run
+   * - 13
+     - The counter's reset code was not defined, and the obvious code 0
+       leaves only stage 0 (W/L 0.25) on. That passes less than 40 µA even
+       with VG at 0 V, so at 100 µA the pump stops charging, or drives VIN
+       above 3.3 V, through the reset and for about 16 ms after it.
+     - serious
+     - While RST_N is asserted the counter holds code 12, every stage on,
+       and VG is held at VSS, so the array drops less than 1 mV at 100 µA.
+       After the release the selection removes one stage per decision.
+       Finding 21 added the blanking after the release. See "Supplies, ports
+       and operating conditions" and "Blocks".
+     - The reset bench, which holds RST_N low for 3 ms at 100 µA and at
+       100 nA (rows ``reset_drop``, ``reset_settle`` and ``reset_quiet``).
+       The counter comes in part 4, and the bench needs the whole schematic,
+       after part 5.
+   * - 14
+     - A 3 mV transconductor offset at 38 nS drives 114 pA into 1 pF, so
+       VSENSE moves 114 mV per half period with no peak, about 230 mV before
+       the reset with the inputs swapped. A real peak at the high landing
+       reads 75 mV. Every peak figure took off the quiet period, and the
+       drift row runs without mismatch, so no row saw it.
+     - serious
+     - The transconductor's output currents are swapped together with its
+       load, never its inputs, so its offset and the load's mismatch cancel
+       over each ctrl period. The reading is VSENSE just before the next
+       reset minus VSENSE just after this one, with nothing subtracted.
+       Finding 22 added the follower on VSENSE. See "Track and hold,
+       integrator" and "Benches and figures".
+     - Rows ``quiet_reading`` on the peak bench and ``quiet_reading_mc`` on
+       the peak_mc bench. The integrator and the front end's Monte Carlo
+       come in part 5, and the peak bench needs the whole schematic, after
+       part 5.
+   * - 15
+     - At tt, 2.0 V and code 8, a slowly falling DC current removes a stage.
+       VG drops by about 38 mV while a hold capacitor keeps the old value,
+       so VSENSE reads -38 mV over 0.5 ms, against -5.3 mV over 0.75 ms for
+       a real peak at code 7. No port shows the code change.
+     - serious
+     - The integrator is held at VMID through a ctrl period whose decision
+       found VG outside the window. Finding 19 widened this rule. See "Track
+       and hold, integrator".
+     - The code_change bench, with a slowly falling and a slowly rising DC
+       current (rows ``code_change_quiet`` and ``code_change_seen``). The
+       integrator comes in part 5 and the counter's window flag in part 4.
+       The bench needs the whole schematic, after part 5.
+   * - 16
+     - The comparators decided at 90°, with the peak at full height. At
+       code 2 near 1.35 µA a peak pulls VG below the low threshold, a stage
+       is added and VG jumps to about 0.8 V, so the peak reverses its own
+       step.
+     - serious
+     - The decision moves out of the peak. Finding 20 set the final edge.
+       See "Stage window and references" and "Timing".
+     - The peak_edge bench, with VG 10 mV above the low threshold at c_lo
+       (rows ``peak_at_low_edge`` and ``peak_keeps_code``). The comparators
+       come in part 3 and the clock generator in part 4. The bench needs the
+       whole schematic, after part 5.
+   * - 17
+     - The phase of ctrl against the peak was not defined. A peak that
+       starts on an even CLK edge fills the swapped half of ctrl and moves
+       VSENSE the other way, and the user cannot tell which CLK edge resets
+       the integrator.
+     - serious
+     - CLK rising edges are counted from the release of RST_N, ctrl goes
+       high on every odd edge, and the pump starts its peaks on odd edges. A
+       peak raises the reading, which is taken just before the next odd
+       edge. See "Supplies, ports and operating conditions" and "Timing".
+     - The peak bench, driven from CLK and RST_N with its peak on an odd
+       edge (rows ``sense_step`` and ``quiet_reading``). The clock generator
+       and the level shifters come in part 4, and the bench needs the whole
+       schematic, after part 5.
+   * - 18
+     - The falling run of the code_change bench lowered the current by 5 %
+       from 10 mV below the high threshold. The element is in weak inversion
+       there, so VG moves by only 1.4 mV to 2.1 mV, no stage is removed, and
+       ``code_change_seen`` fails on a correct sensor.
+     - serious
+     - The falling run lowers the current by 30 % over two ctrl periods and
+       the rising run raises it by 10 %. See "Benches and figures".
+     - The code_change bench (row ``code_change_seen``). It needs the whole
+       schematic, after part 5.
+   * - 19
+     - After a stage is added at 3.3 V, VG moves by about 1.1 V. A loop
+       that just meets ``loop_settle`` is still 3.5 mV off at the end of
+       the one blanked period, and the integrator's gain of about 110 turns
+       that into -380 mV in the next reading.
+     - serious
+     - The integrator stays in reset through every ctrl period whose
+       starting decision, or the decision before it, found VG outside the
+       window. Such a period reads zero, and the loop has a whole blanked
+       period to settle. See "Track and hold, integrator" and "Timing".
+     - The code_change bench (row ``code_change_quiet``) and run B of the
+       peak bench, which lands this way (row ``quiet_reading``). The
+       integrator comes in part 5 and the window flag and reset pulse in
+       part 4. Both benches need the whole schematic, after part 5.
+   * - 20
+     - A decision at 270° falls at the end of a 500 µs fall edge. With VG
+       10 mV above the low threshold the loop still lags the peak by about
+       17 mV there, so a stage is added.
+     - serious
+     - The comparators decide at the odd rising edge of CLK (0°), 500 µs
+       after the peak's fall has ended. See "Stage window and references"
+       and "Timing".
+     - The peak_edge bench (rows ``peak_at_low_edge`` and
+       ``peak_keeps_code``). The comparators come in part 3 and the clock
+       generator in part 4. The bench needs the whole schematic, after
+       part 5.
+   * - 21
+     - After the release of RST_N at 100 µA, code 12 stays valid and
+       nothing is blanked while VG rises for 2 ms to 9 ms on 3.4 pF of gate.
+       The first readings are about +1.5 V, a false peak. At 100 nA
+       decisions are lost during the rise, and the landing takes more than
+       13 decisions.
+     - serious
+     - The first two ctrl periods after the release are blanked, and the
+       two-decision rule blanks while VG rises. The amplifier's output stage
+       slews VG into the window within one ctrl period, so the landing takes
+       at most 13 decisions at 100 nA. See "Track and hold, integrator".
+     - The reset bench (rows ``reset_quiet`` and ``reset_settle``), which
+       needs the whole schematic, after part 5. The loop bench (row
+       ``loop_slew``) comes with the amplifier and sense loop in part 2.
+   * - 22
+     - VSENSE was the bare 1 pF integration node. A 2.2 pF load on the pin
+       cuts the high landing's reading from 150 mV to 50 mV, and the
+       leakage of the switches on the node, 14 pA at ff and 100 °C, reads
+       28 mV in every quiet period.
+     - serious
+     - A unity-gain follower of about 2 nA drives VSENSE, the benches load
+       the pin with 2 pF, and the reset and swap switches on the integration
+       node are sized for leakage. See "Track and hold, integrator".
+     - The peak and peak_mc benches with the 2 pF load (rows
+       ``quiet_reading`` and ``quiet_reading_mc``) and the drift bench
+       (stretch row ``integrator_drift``). The integrator and the front
+       end's Monte Carlo come in part 5, and the peak bench needs the whole
+       schematic, after part 5.
+
 How the table is kept
 ---------------------
 
 When the test, bench or fault entry that covers a finding lands, you update
 the last column of its row to name it in place of the part that brings it.
-If a covering test fails, the finding goes on ``signoff/pending``.
+Several findings of the second reading share a bench, so when such a bench
+lands you update every row that names it. If a covering test fails, the
+finding goes on ``signoff/pending``.
 
 The plan states one such case in advance. If no candidate arming device
 closes the start-up window of finding 6, the ``bias_startup`` row stays on
