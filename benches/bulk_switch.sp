@@ -45,7 +45,7 @@ Vseln12 seln12 0 0
 
 * 13-stage array
 Xdut vin vout vg sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12
-+ seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 0 well
++ seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 0 well vin_s vout_s
 + dsc_sense_n13_w1u0_l4u0
 
 * Newton iterations of op before gmin stepping, as in the sense_array bench

@@ -31,6 +31,7 @@ Sense array stage ratios at 20 mV with the bulk switch in place
 
 * Values for the control section
 .csparam supply = {vdd}
+.csparam drop = {vds}
 .csparam vg_a = {vdd - vsg_a}
 .csparam target_n4 = {density * wl0_n4}
 .csparam target_n13 = {density * wl0_n13}
@@ -54,9 +55,11 @@ Vseln_n4_1 seln_n4_1 0 {vdd}
 Vseln_n4_2 seln_n4_2 0 {vdd}
 Vseln_n4_3 seln_n4_3 0 {vdd}
 Xn4 vin_n4 vout_n4 vg_n4 sel_n4_1 sel_n4_2 sel_n4_3 seln_n4_1 seln_n4_2 seln_n4_3 0 well_n4
-+ dsc_sense_n4_w1u0_l2u0
++ vin_s_n4 vout_s_n4 dsc_sense_n4_w1u0_l2u0
 
 * 13-stage array, W 1.0 um, L 4.0 um
+* The sense pins VIN_S and VOUT_S of both arrays are left open, so each
+* reads the mesh at its own tap.
 Vin_n13 vin_n13 0 {vdd}
 Vout_n13 vout_n13 0 {vdd - vds}
 Vg_n13 vg_n13 0 {vdd - vsg_a}
@@ -87,7 +90,7 @@ Vseln_n13_12 seln_n13_12 0 {vdd}
 Xn13 vin_n13 vout_n13 vg_n13
 + sel_n13_1 sel_n13_2 sel_n13_3 sel_n13_4 sel_n13_5 sel_n13_6 sel_n13_7 sel_n13_8 sel_n13_9 sel_n13_10 sel_n13_11 sel_n13_12
 + seln_n13_1 seln_n13_2 seln_n13_3 seln_n13_4 seln_n13_5 seln_n13_6 seln_n13_7 seln_n13_8 seln_n13_9 seln_n13_10
-+ seln_n13_11 seln_n13_12 0 well_n13 dsc_sense_n13_w1u0_l4u0
++ seln_n13_11 seln_n13_12 0 well_n13 vin_s_n13 vout_s_n13 dsc_sense_n13_w1u0_l4u0
 
 * Operating points and figures
 * Turn off the transient fallback of op (optran, on by default in ngspice 45),
@@ -265,6 +268,79 @@ while point < 2
   let point = point + 1
 end
 
+* Measure the wiring drop with every stage on
+* VG at VSS and every stage selected put the array deep in its linear
+* region, where the drop of the wiring follows the current in proportion. A
+* first run at 20 mV finds the current, a second moves VOUT so that about
+* 1 mA flows, and the drop between the main pins and the sense pins is
+* scaled to exactly 1 mA. The sense pins carry no current here.
+let wiring_target = 1m
+alter vg_n4 dc = 0
+alter vg_n13 dc = 0
+let stage = 1
+while stage < 13
+  alter vsel_n13_$&stage dc = $&supply
+  alter vseln_n13_$&stage dc = 0
+  if stage < 4
+    alter vsel_n4_$&stage dc = $&supply
+    alter vseln_n4_$&stage dc = 0
+  end
+  let stage = stage + 1
+end
+let pass = 0
+let drive_n4 = drop
+let drive_n13 = drop
+while pass < 2
+  let vout_set_n4 = supply - drive_n4
+  let vout_set_n13 = supply - drive_n13
+  alter vout_n4 dc = $&vout_set_n4
+  alter vout_n13 dc = $&vout_set_n13
+  op
+  if length(i(vout_n13)) = 0
+    echo Error: operating point failed in the wiring measurement
+    quit 1
+  end
+  set run = $curplot
+  let here_n4 = i(vout_n4)
+  let here_n13 = i(vout_n13)
+  let pins_n4 = v(vin_n4) - v(vout_n4) - v(vin_s_n4) + v(vout_s_n4)
+  let pins_n13 = v(vin_n13) - v(vout_n13) - v(vin_s_n13) + v(vout_s_n13)
+  setplot const
+  let current_n4 = {$run}.here_n4
+  let current_n13 = {$run}.here_n13
+  let drop_n4 = {$run}.pins_n4
+  let drop_n13 = {$run}.pins_n13
+  destroy $run
+  if current_n4 <= 0
+    echo Error: no current flows through the 4-stage array in the wiring measurement
+    quit 1
+  end
+  if current_n13 <= 0
+    echo Error: no current flows through the 13-stage array in the wiring measurement
+    quit 1
+  end
+  let drive_n4 = drive_n4 * wiring_target / current_n4
+  let drive_n13 = drive_n13 * wiring_target / current_n13
+  let pass = pass + 1
+end
+let wiring_n4 = drop_n4 * wiring_target / current_n4
+let wiring_n13 = drop_n13 * wiring_target / current_n13
+
+* Restore the ratio runs' state: no stage selected, VOUT 20 mV below VIN
+let vout_set_n4 = supply - drop
+alter vout_n4 dc = $&vout_set_n4
+alter vout_n13 dc = $&vout_set_n4
+let stage = 1
+while stage < 13
+  alter vsel_n13_$&stage dc = 0
+  alter vseln_n13_$&stage dc = $&supply
+  if stage < 4
+    alter vsel_n4_$&stage dc = 0
+    alter vseln_n4_$&stage dc = $&supply
+  end
+  let stage = stage + 1
+end
+
 * Work out and print the figures of each array
 foreach cell n4 n13
   let count = stages_{$cell}
@@ -317,8 +393,11 @@ foreach cell n4 n13
   let worst_b_{$cell}_pct = error_b
   let worst_stage_{$cell} = worst_stage
   let ratio_error_pct = worst
+  let wiring_current_{$cell}_ma = current_{$cell} * 1000
+  let wiring_mv = wiring_{$cell} * 1000
   print vg_b_{$cell}_v well_drop_a_{$cell}_mv well_drop_b_{$cell}_mv
   print worst_a_{$cell}_pct worst_b_{$cell}_pct worst_stage_{$cell} ratio_error_pct
+  print wiring_current_{$cell}_ma wiring_mv
 end
 .endc
 

@@ -31,6 +31,8 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "NWell": (31, 0),
     "MIM": (36, 0),
     "ThickGateOx": (44, 0),
@@ -120,6 +122,22 @@ RULES = {
     "M3.a": 0.20,    # min Metal3 width
     "M3.b": 0.21,    # min Metal3 space
     "M3.c1": 0.05,   # min Metal3 endcap enclosure of Via2
+    "V2.b1": 0.29,   # min Via2 space in an array of more than 3 rows and 3 columns
+    "V3.a": 0.19,    # Via3 width
+    "V3.b": 0.22,    # min Via3 space
+    "V3.b1": 0.29,   # min Via3 space in an array of more than 3 rows and 3 columns
+    "M4.a": 0.20,    # min Metal4 width
+    "M4.b": 0.21,    # min Metal4 space
+    "V4.a": 0.19,    # Via4 width
+    "V4.b": 0.22,    # min Via4 space
+    "V4.b1": 0.29,   # min Via4 space in an array of more than 3 rows and 3 columns
+    "M5.a": 0.20,    # min Metal5 width
+    "M5.b": 0.21,    # min Metal5 space
+    "TV1.b": 0.42,   # min TopVia1 space
+    "TV1.c": 0.10,   # min Metal5 enclosure of TopVia1
+    "TM1.a": 1.64,   # min TopMetal1 width
+    "TM1.b": 1.64,   # min TopMetal1 space
+    "Slt.c": 30.0,   # max metal width without a slit
     # Passive devices
     "Rhi.a":   0.50,    # min GatPoly width of rhigh
     "Rhi.c":   0.18,    # min pSD and nSD enclosure of GatPoly

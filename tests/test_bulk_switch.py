@@ -64,7 +64,8 @@ def junctions_hold(forward):
 
 def write_deck(folder, process, temp, extra=()):
     """The deck after the kit's models and the built netlist, at one corner and temperature."""
-    header = [f"* Bulk switch at {process} and {temp} C", f".lib cornerMOShv.lib mos_{process}", f".temp {temp}"]
+    header = [f"* Bulk switch at {process} and {temp} C", f".lib cornerMOShv.lib mos_{process}",
+              ".lib cornerRES.lib res_typ", f".temp {temp}"]
     body = list(extra) + ngspice.deck_body(BENCH)
     return ngspice.write_deck(folder, f"bulk_switch_{process}_{temp}", header, [NETLIST], body)
 

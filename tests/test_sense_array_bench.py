@@ -123,7 +123,7 @@ def write_deck(folder, name, extra=(), probes=True):
     # Feed the bench as signoff does, with vdd as a parameter, since its
     # expressions use vdd beside {vdd}
     header = [f"* Sense array bench with device probes at tt and 27 C ({name})", ".lib cornerMOShv.lib mos_tt",
-              ".temp 27", f".param vdd = {VDD}"]
+              ".lib cornerRES.lib res_typ", ".temp 27", f".param vdd = {VDD}"]
     netlists = [NETLISTS / f"{cell}.spice" for cell in CELLS]
     body = list(extra) + bench_body() + (probe_block() if probes else [])
     return ngspice.write_deck(folder, name, header, netlists, body)

@@ -104,3 +104,18 @@ def cut(canvas, layer, x, y):
     """A square via cut centred at (x, y); the metals around it are the caller's."""
     half = (rule("V1.a") if layer == "Via1" else rule("V2.a")) / 2
     return canvas.box(layer, x - half, y - half, x + half, y + half)
+
+
+def cut_array(canvas, layer, box, size, space, enclosure):
+    """Fill a box with a centred grid of square cuts, each enclosure inside the box; returns the count."""
+    columns = contact_count(box[2] - box[0], enclosure, size, space)
+    rows = contact_count(box[3] - box[1], enclosure, size, space)
+    pitch = size + space
+    left = snap((box[0] + box[2] - columns * pitch + space) / 2)
+    bottom = snap((box[1] + box[3] - rows * pitch + space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            canvas.box(layer, x, y, x + size, y + size)
+    return columns * rows

@@ -1,0 +1,118 @@
+"""Tests of the sense path current-density check"""
+
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from daylight_sense_cells.checks import current_path
+from daylight_sense_cells.checks.current_path import Level, PathError, judge
+from daylight_sense_cells.primitives import sense_array
+from daylight_sense_cells.primitives.draw import Canvas
+from daylight_sense_cells.tech import DBU
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def signed_off_arrays():
+    with open(ROOT / "signoff" / "primitives.toml", "rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    return [cell for cell in cells if sense_array.parse(cell)]
+
+
+ARRAYS = signed_off_arrays()
+
+
+# Judge levels just either side of each limit at 1.1 mA
+@pytest.mark.parametrize("level, passes", [
+    (Level("Cont", 3), False),
+    (Level("Cont", 4), True),
+    (Level("Via1", 2), False),
+    (Level("Via1", 3), True),
+    (Level("TopVia1", 0), False),
+    (Level("TopVia1", 1), True),
+    (Level("Metal1", 3, 0.2), False),
+    (Level("Metal1", 4, 0.2), True),
+    (Level("Metal1", 1, 1.095), False),
+    (Level("Metal1", 1, 1.105), True),
+    (Level("Metal1", 10, 0.155), False),
+    (Level("Metal2", 1, 0.545), False),
+    (Level("Metal2", 1, 0.555), True),
+    (Level("Metal2", 2, 0.25), True),
+    (Level("Metal3", 1, 0.545), False),
+    (Level("Metal4", 1, 0.555), True),
+    (Level("Metal5", 1, 0.545), False),
+    (Level("TopMetal1", 1, 1.635), False),
+    (Level("TopMetal1", 1, 1.64), True),
+])
+def test_level_against_its_limit(level, passes):
+    failures = judge([level])
+    print(level, failures)
+    assert (not failures) == passes
+
+
+def test_one_weak_level_fails_in_either_order():
+    strong, weak = Level("Via2", 10), Level("Via2", 2)
+    assert len(judge([strong, weak])) == 1
+    assert len(judge([weak, strong])) == 1
+
+
+@pytest.mark.parametrize("cell", ARRAYS)
+def test_signed_off_array_carries_the_peak_current(cell):
+    name, report = current_path.check_layout(ROOT / "build" / "gds" / f"{cell}.gds")
+    for net, (levels, failures) in report.items():
+        for level in levels:
+            print(name, net, level.layer, level.count, level.width, f"{level.capacity_ma():.2f} mA")
+        assert len(levels) == 12
+        assert not failures, failures
+
+
+def test_narrow_strap_in_a_drawn_array_fails(tmp_path, monkeypatch):
+    """Straps of 0.25 um on a 13-stage array share 1.1 mA over 11 narrow lines only if each holds 0.1 mA."""
+    monkeypatch.setattr(sense_array, "STRAP_WIDTH", 0.25)
+    layout = db.Layout()
+    layout.dbu = DBU
+    sense_array.draw(layout, 13, 1.0, 4.0)
+    path = tmp_path / "narrow.gds"
+    layout.write(str(path))
+    _, report = current_path.check_layout(path, current_ma=11 * 0.6 + 0.01)
+    print(report["VIN"][1])
+    assert any(failure.startswith("Metal3") for failure in report["VIN"][1])
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(PathError):
+        current_path.check_layout(tmp_path / "none.gds")
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a layout at all")
+    with pytest.raises(PathError):
+        current_path.check_layout(path)
+
+
+def test_layout_without_the_port_fails(tmp_path):
+    layout = db.Layout()
+    layout.dbu = DBU
+    canvas = Canvas(layout, "plain")
+    canvas.box("Metal2", 0, 0, 5, 1)
+    canvas.port("VOUT", "Metal2", 0, 0, 5, 1)
+    path = tmp_path / "plain.gds"
+    layout.write(str(path))
+    with pytest.raises(PathError, match="no port VIN"):
+        current_path.check_layout(path)
+
+
+def test_command_fails_on_a_missing_layout(tmp_path, capsys):
+    assert current_path.main([str(tmp_path / "none.gds")]) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+# Check the bar drop against a hand sum
+def test_bar_drop_by_hand():
+    # Two taps at 10 um and 20 um on a bar fed at 0 um, 1 ohm per um: 1 mA over 10 um, then 0.5 mA over 10 um
+    assert current_path.bar_drop(0.0, [10.0, 20.0], 20.0, 1.0, 1.0) == pytest.approx(15.0)
+    assert current_path.bar_drop(0.0, [20.0, 10.0], 10.0, 1.0, 1.0) == pytest.approx(10.0)
+    assert current_path.bar_drop(30.0, [10.0, 20.0], 10.0, 1.0, 1.0) == pytest.approx(15.0)

@@ -61,7 +61,7 @@ that ends in `SIGNOFF OPEN` has failed items, all of which stand in
 | MOS with fingers | `dsc_{nmos,pmos}_wW_lL_fN[_ring]` | D, G, S, B |
 | Ratioed pair | `dsc_{n,p}pair_wW_lL_aA_bB_dD` | DA, DB, G, SA, SB, B |
 | Mirror | `dsc_{n,p}mirror_wW_lL_rR_oO_dD` | IN, OUT, S, B |
-| Sense array | `dsc_sense_nN_wW_lL` | VIN, VOUT, VG, SEL1..., SELN1..., VSS, WELL |
+| Sense array | `dsc_sense_nN_wW_lL` | VIN, VOUT, VG, SEL1..., SELN1..., VSS, WELL, VIN_S, VOUT_S |
 | rhigh serpentine | `dsc_rhigh_wW_lL_bB` | PLUS, MINUS, B |
 | cap_cmim array | `dsc_cmim_wW_lL_rR_cC` | PLUS, MINUS |
 | Guard rings | drawn inside the cells above | B, WELL, VSS |
