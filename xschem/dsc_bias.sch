@@ -1,10 +1,267 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MP1
+L 2 -80 -250 2600 -250 {}
+L 2 2600 -250 2600 880 {}
+L 2 -80 880 2600 880 {}
+L 2 -80 -250 -80 880 {}
+T {Bias block dsc_bias} 0 -220 0 0 0.8 0.8 {}
+T {Constant-gm core with rhigh resistor, cascode bias, armed start-up and cascoded output mirrors} 0 -165 0 0 0.4 0.4 {}
+T {Start-up} 0 -70 0 0 0.5 0.5 {}
+T {Constant-gm core} 1020 -70 0 0 0.5 0.5 {}
+T {Cascode bias} 1380 -70 0 0 0.5 0.5 {}
+T {Output mirrors} 1740 -70 0 0 0.5 0.5 {}
+N 0 0 160 0 {}
+N 0 820 180 820 {}
+N 40 590 160 590 {}
+N 40 590 40 700 {}
+N 100 80 120 80 {}
+N 100 80 100 240 {}
+N 100 240 120 240 {}
+N 100 240 100 300 {}
+N 100 640 120 640 {}
+N 160 0 180 0 {}
+N 160 0 160 50 {}
+N 160 80 180 80 {}
+N 160 110 160 210 {}
+N 160 240 180 240 {}
+N 160 270 160 300 {}
+N 100 300 160 300 {}
+N 160 300 160 330 {}
+N 160 330 160 590 {}
+N 160 330 280 330 {}
+N 160 590 160 610 {}
+N 160 640 180 640 {}
+N 160 670 160 700 {}
+N 40 700 160 700 {}
+N 180 0 340 0 {}
+N 180 0 180 80 {}
+N 180 80 180 240 {}
+N 180 640 180 820 {}
+N 180 820 340 820 {}
+N 280 80 300 80 {}
+N 280 80 280 330 {}
+N 280 590 340 590 {}
+N 280 590 280 640 {}
+N 280 640 300 640 {}
+N 340 0 360 0 {}
+N 340 0 340 50 {}
+N 340 80 360 80 {}
+N 340 110 340 560 {}
+N 340 560 340 590 {}
+N 340 560 460 560 {}
+N 340 590 340 610 {}
+N 340 640 360 640 {}
+N 340 670 340 820 {}
+N 340 820 360 820 {}
+N 360 0 520 0 {}
+N 360 0 360 80 {}
+N 360 640 360 820 {}
+N 360 820 520 820 {}
+N 460 560 460 640 {}
+N 460 640 480 640 {}
+N 460 80 480 80 {}
+N 520 0 540 0 {}
+N 520 0 520 50 {}
+N 520 80 540 80 {}
+N 520 110 520 360 {}
+N 520 360 520 610 {}
+N 520 360 640 360 {}
+N 520 640 540 640 {}
+N 520 670 520 820 {}
+N 520 820 540 820 {}
+N 540 0 700 0 {}
+N 540 0 540 80 {}
+N 540 640 540 820 {}
+N 540 820 1060 820 {}
+N 640 80 660 80 {}
+N 640 80 640 360 {}
+N 640 360 820 360 {}
+N 700 0 720 0 {}
+N 700 0 700 50 {}
+N 700 80 720 80 {}
+N 700 110 700 570 {}
+N 700 570 1080 570 {}
+N 720 0 880 0 {}
+N 720 0 720 80 {}
+N 820 80 840 80 {}
+N 820 80 820 360 {}
+N 880 0 900 0 {}
+N 880 0 880 50 {}
+N 880 80 900 80 {}
+N 880 110 880 540 {}
+N 880 540 1200 540 {}
+N 900 0 1060 0 {}
+N 900 0 900 80 {}
+N 1060 0 1080 0 {}
+N 1060 0 1060 80 {}
+N 1060 80 1060 240 {}
+N 1060 640 1060 820 {}
+N 1060 820 1080 820 {}
+N 1080 0 1260 0 {}
+N 1080 0 1080 50 {}
+N 1060 80 1080 80 {}
+N 1080 110 1080 210 {}
+N 1060 240 1080 240 {}
+N 1080 270 1080 570 {}
+N 1080 570 1080 610 {}
+N 1080 570 1140 570 {}
+N 1060 640 1080 640 {}
+N 1080 670 1080 820 {}
+N 1080 820 1280 820 {}
+N 1120 80 1140 80 {}
+N 1120 240 1140 240 {}
+N 1120 640 1140 640 {}
+N 1140 80 1140 140 {}
+N 1140 140 1200 140 {}
+N 1140 170 1380 170 {}
+N 1140 170 1140 240 {}
+N 1140 570 1200 570 {}
+N 1140 570 1140 640 {}
+N 1200 80 1200 140 {}
+N 1200 140 1260 140 {}
+N 1200 480 1200 540 {}
+N 1200 540 1560 540 {}
+N 1200 570 1380 570 {}
+N 1200 570 1200 640 {}
+N 1200 80 1220 80 {}
+N 1200 480 1220 480 {}
+N 1200 640 1220 640 {}
+N 1260 0 1280 0 {}
+N 1260 0 1260 50 {}
+N 1260 80 1280 80 {}
+N 1260 110 1260 140 {}
+N 1260 140 1260 450 {}
+N 1260 140 1560 140 {}
+N 1260 480 1280 480 {}
+N 1260 510 1260 610 {}
+N 1260 640 1280 640 {}
+N 1260 670 1260 760 {}
+N 1280 0 1440 0 {}
+N 1280 0 1280 80 {}
+N 1280 480 1280 640 {}
+N 1280 640 1280 820 {}
+N 1280 820 1440 820 {}
+N 1380 80 1380 120 {}
+N 1380 120 1440 120 {}
+N 1380 170 1740 170 {}
+N 1380 170 1380 240 {}
+N 1380 240 1380 300 {}
+N 1380 300 1440 300 {}
+N 1380 570 2100 570 {}
+N 1380 570 1380 640 {}
+N 1380 80 1400 80 {}
+N 1380 240 1400 240 {}
+N 1380 640 1400 640 {}
+N 1440 0 1460 0 {}
+N 1440 0 1440 50 {}
+N 1440 80 1460 80 {}
+N 1440 110 1440 120 {}
+N 1440 120 1440 210 {}
+N 1440 240 1460 240 {}
+N 1440 270 1440 300 {}
+N 1440 300 1440 610 {}
+N 1440 640 1460 640 {}
+N 1440 670 1440 820 {}
+N 1440 820 1460 820 {}
+N 1460 0 1620 0 {}
+N 1460 0 1460 80 {}
+N 1460 80 1460 240 {}
+N 1460 640 1460 820 {}
+N 1460 820 1620 820 {}
+N 1560 80 1560 140 {}
+N 1560 140 1740 140 {}
+N 1560 420 1620 420 {}
+N 1560 420 1560 480 {}
+N 1560 480 1560 540 {}
+N 1560 540 2100 540 {}
+N 1560 590 1620 590 {}
+N 1560 590 1560 640 {}
+N 1560 80 1580 80 {}
+N 1560 480 1580 480 {}
+N 1560 640 1580 640 {}
+N 1620 0 1640 0 {}
+N 1620 0 1620 50 {}
+N 1620 80 1640 80 {}
+N 1620 110 1620 420 {}
+N 1620 420 1620 450 {}
+N 1620 480 1640 480 {}
+N 1620 510 1620 590 {}
+N 1620 590 1620 610 {}
+N 1620 640 1640 640 {}
+N 1620 670 1620 820 {}
+N 1620 820 1640 820 {}
+N 1640 0 1800 0 {}
+N 1640 0 1640 80 {}
+N 1640 480 1640 640 {}
+N 1640 640 1640 820 {}
+N 1640 820 2160 820 {}
+N 1740 80 1740 140 {}
+N 1740 140 1920 140 {}
+N 1740 170 1920 170 {}
+N 1740 170 1740 240 {}
+N 1740 80 1760 80 {}
+N 1740 240 1760 240 {}
+N 1800 0 1820 0 {}
+N 1800 0 1800 50 {}
+N 1800 80 1820 80 {}
+N 1800 110 1800 210 {}
+N 1800 240 1820 240 {}
+N 1800 270 1800 330 {}
+N 1800 330 2480 330 {}
+N 1820 0 1980 0 {}
+N 1820 0 1820 80 {}
+N 1820 80 1820 240 {}
+N 1920 80 1920 140 {}
+N 1920 140 2480 140 {}
+N 1920 170 2480 170 {}
+N 1920 170 1920 240 {}
+N 1920 80 1940 80 {}
+N 1920 240 1940 240 {}
+N 1980 0 2000 0 {}
+N 1980 0 1980 50 {}
+N 1980 80 2000 80 {}
+N 1980 110 1980 210 {}
+N 1980 240 2000 240 {}
+N 1980 270 1980 300 {}
+N 1980 300 2480 300 {}
+N 2000 0 2000 80 {}
+N 2000 80 2000 240 {}
+N 2100 480 2100 540 {}
+N 2100 540 2280 540 {}
+N 2100 570 2280 570 {}
+N 2100 570 2100 640 {}
+N 2100 480 2120 480 {}
+N 2100 640 2120 640 {}
+N 2160 360 2480 360 {}
+N 2160 360 2160 450 {}
+N 2160 480 2180 480 {}
+N 2160 510 2160 610 {}
+N 2160 640 2180 640 {}
+N 2160 670 2160 820 {}
+N 2160 820 2180 820 {}
+N 2180 480 2180 640 {}
+N 2180 640 2180 820 {}
+N 2180 820 2340 820 {}
+N 2280 480 2280 540 {}
+N 2280 540 2480 540 {}
+N 2280 570 2480 570 {}
+N 2280 570 2280 640 {}
+N 2280 480 2300 480 {}
+N 2280 640 2300 640 {}
+N 2340 390 2480 390 {}
+N 2340 390 2340 450 {}
+N 2340 480 2360 480 {}
+N 2340 510 2340 610 {}
+N 2340 640 2360 640 {}
+N 2340 670 2340 820 {}
+N 2340 820 2360 820 {}
+N 2360 480 2360 640 {}
+N 2360 640 2360 820 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 80 0 0 {name=MP1
 l=8u
 w=8u
 ng=2
@@ -12,11 +269,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 170 0 1 {name=p1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 230 0 1 {name=p2 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 180 200 0 0 {name=p3 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 220 200 0 1 {name=p4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 200 0 0 {name=MP2
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 80 0 1 {name=MP2
 l=8u
 w=8u
 ng=2
@@ -24,11 +277,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 480 170 0 1 {name=p5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 230 0 1 {name=p6 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 440 200 0 0 {name=p7 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 480 200 0 1 {name=p8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 200 0 0 {name=MP5
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 80 0 0 {name=MP5
 l=8u
 w=8u
 ng=2
@@ -36,11 +285,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 170 0 1 {name=p9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 740 230 0 1 {name=p10 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 700 200 0 0 {name=p11 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 740 200 0 1 {name=p12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 200 0 0 {name=MP10
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 80 0 0 {name=MP10
 l=8u
 w=8u
 ng=2
@@ -48,11 +293,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 170 0 1 {name=p13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1000 230 0 1 {name=p14 sig_type=std_logic lab=NV}
-C {lab_pin.sym} 960 200 0 0 {name=p15 sig_type=std_logic lab=NV}
-C {lab_pin.sym} 1000 200 0 1 {name=p16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 200 0 0 {name=MP11
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 240 0 0 {name=MP11
 l=4u
 w=1u
 ng=1
@@ -60,11 +301,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 170 0 1 {name=p17 sig_type=std_logic lab=NV}
-C {lab_pin.sym} 1260 230 0 1 {name=p18 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1220 200 0 0 {name=p19 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1260 200 0 1 {name=p20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 200 0 0 {name=MP4
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 240 0 1 {name=MP4
 l=1u
 w=1u
 ng=1
@@ -72,11 +309,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 170 0 1 {name=p21 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1520 230 0 1 {name=p22 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1480 200 0 0 {name=p23 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1520 200 0 1 {name=p24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MN4
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 480 0 0 {name=MN4
 l=1u
 w=1u
 ng=1
@@ -84,11 +317,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 370 0 1 {name=p25 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 220 430 0 1 {name=p26 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 180 400 0 0 {name=p27 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 220 400 0 1 {name=p28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 400 0 0 {name=MN2
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 640 0 0 {name=MN2
 l=8u
 w=32u
 ng=8
@@ -96,11 +325,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 480 370 0 1 {name=p29 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 480 430 0 1 {name=p30 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 440 400 0 0 {name=p31 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 480 400 0 1 {name=p32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=MN1
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 640 0 1 {name=MN1
 l=8u
 w=8u
 ng=2
@@ -108,11 +333,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 370 0 1 {name=p33 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 740 430 0 1 {name=p34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 700 400 0 0 {name=p35 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 740 400 0 1 {name=p36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 400 0 0 {name=MN7
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 480 0 0 {name=MN7
 l=4u
 w=1u
 ng=1
@@ -120,11 +341,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 370 0 1 {name=p37 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1000 430 0 1 {name=p38 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 960 400 0 0 {name=p39 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1000 400 0 1 {name=p40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 400 0 0 {name=MN8
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 640 0 0 {name=MN8
 l=8u
 w=8u
 ng=2
@@ -132,11 +349,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 370 0 1 {name=p41 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1260 430 0 1 {name=p42 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 400 0 0 {name=p43 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1260 400 0 1 {name=p44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 400 0 0 {name=MN9
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 640 0 0 {name=MN9
 l=8u
 w=8u
 ng=2
@@ -144,11 +357,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 370 0 1 {name=p45 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1520 430 0 1 {name=p46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 400 0 0 {name=p47 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1520 400 0 1 {name=p48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 600 0 0 {name=MR
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 80 0 0 {name=MR
 l=0.5u
 w=2u
 ng=1
@@ -156,11 +365,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 570 0 1 {name=p49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 630 0 1 {name=p50 sig_type=std_logic lab=X}
-C {lab_pin.sym} 180 600 0 0 {name=p51 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 220 600 0 1 {name=p52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 600 0 0 {name=MS1
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 80 0 0 {name=MS1
 l=1u
 w=0.3u
 ng=1
@@ -168,11 +373,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 480 570 0 1 {name=p53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 480 630 0 1 {name=p54 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 440 600 0 0 {name=p55 sig_type=std_logic lab=X}
-C {lab_pin.sym} 480 600 0 1 {name=p56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 600 0 0 {name=MS2
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 80 0 0 {name=MS2
 l=1u
 w=0.3u
 ng=1
@@ -180,11 +381,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 570 0 1 {name=p57 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 740 630 0 1 {name=p58 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 700 600 0 0 {name=p59 sig_type=std_logic lab=X}
-C {lab_pin.sym} 740 600 0 1 {name=p60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 600 0 0 {name=MJ
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 640 0 0 {name=MJ
 l=0.45u
 w=20u
 ng=20
@@ -192,11 +389,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 570 0 1 {name=p61 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 1000 630 0 1 {name=p62 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 960 600 0 0 {name=p63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1000 600 0 1 {name=p64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 600 0 0 {name=MD1
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 80 0 0 {name=MD1
 l=10u
 w=0.3u
 ng=1
@@ -204,11 +397,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 570 0 1 {name=p65 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 630 0 1 {name=p66 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1220 600 0 0 {name=p67 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 1260 600 0 1 {name=p68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=MD2
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 240 0 0 {name=MD2
 l=10u
 w=0.3u
 ng=1
@@ -216,11 +405,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 570 0 1 {name=p69 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1520 630 0 1 {name=p70 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 1480 600 0 0 {name=p71 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 1520 600 0 1 {name=p72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 800 0 0 {name=MM
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 80 0 0 {name=MM
 l=1u
 w=1u
 ng=1
@@ -228,11 +413,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 770 0 1 {name=p73 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 830 0 1 {name=p74 sig_type=std_logic lab=ARM}
-C {lab_pin.sym} 180 800 0 0 {name=p75 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 220 800 0 1 {name=p76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 800 0 0 {name=MND
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 640 0 0 {name=MND
 l=10u
 w=0.3u
 ng=1
@@ -240,11 +421,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 480 770 0 1 {name=p77 sig_type=std_logic lab=ARM}
-C {lab_pin.sym} 480 830 0 1 {name=p78 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 800 0 0 {name=p79 sig_type=std_logic lab=ARM}
-C {lab_pin.sym} 480 800 0 1 {name=p80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MA
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 640 0 0 {name=MA
 l=2u
 w=0.3u
 ng=1
@@ -252,11 +429,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 770 0 1 {name=p81 sig_type=std_logic lab=X}
-C {lab_pin.sym} 740 830 0 1 {name=p82 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 700 800 0 0 {name=p83 sig_type=std_logic lab=ARM}
-C {lab_pin.sym} 740 800 0 1 {name=p84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 800 0 0 {name=MPO1
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 80 0 0 {name=MPO1
 l=8u
 w=8u
 ng=2
@@ -264,11 +437,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 770 0 1 {name=p85 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1000 830 0 1 {name=p86 sig_type=std_logic lab=NO1}
-C {lab_pin.sym} 960 800 0 0 {name=p87 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1000 800 0 1 {name=p88 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 800 0 0 {name=MPC1
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 240 0 0 {name=MPC1
 l=1u
 w=1u
 ng=1
@@ -276,11 +445,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 770 0 1 {name=p89 sig_type=std_logic lab=NO1}
-C {lab_pin.sym} 1260 830 0 1 {name=p90 sig_type=std_logic lab=IBP1}
-C {lab_pin.sym} 1220 800 0 0 {name=p91 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1260 800 0 1 {name=p92 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 800 0 0 {name=MPO4
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 80 0 0 {name=MPO4
 l=8u
 w=32u
 ng=8
@@ -288,11 +453,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 770 0 1 {name=p93 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 830 0 1 {name=p94 sig_type=std_logic lab=NO4}
-C {lab_pin.sym} 1480 800 0 0 {name=p95 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1520 800 0 1 {name=p96 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1000 0 0 {name=MPC4
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 240 0 0 {name=MPC4
 l=1u
 w=2u
 ng=1
@@ -300,11 +461,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 970 0 1 {name=p97 sig_type=std_logic lab=NO4}
-C {lab_pin.sym} 220 1030 0 1 {name=p98 sig_type=std_logic lab=IBP4}
-C {lab_pin.sym} 180 1000 0 0 {name=p99 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 220 1000 0 1 {name=p100 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 1000 0 0 {name=MNO1
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 640 0 0 {name=MNO1
 l=8u
 w=8u
 ng=2
@@ -312,11 +469,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 480 970 0 1 {name=p101 sig_type=std_logic lab=NN1}
-C {lab_pin.sym} 480 1030 0 1 {name=p102 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 1000 0 0 {name=p103 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 480 1000 0 1 {name=p104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MNC1
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 480 0 0 {name=MNC1
 l=1u
 w=1u
 ng=1
@@ -324,11 +477,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 970 0 1 {name=p105 sig_type=std_logic lab=IBN1}
-C {lab_pin.sym} 740 1030 0 1 {name=p106 sig_type=std_logic lab=NN1}
-C {lab_pin.sym} 700 1000 0 0 {name=p107 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 740 1000 0 1 {name=p108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 1000 0 0 {name=MNO4
+C {sg13g2_pr/sg13_hv_nmos.sym} 2320 640 0 0 {name=MNO4
 l=8u
 w=32u
 ng=8
@@ -336,11 +485,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 970 0 1 {name=p109 sig_type=std_logic lab=NN4}
-C {lab_pin.sym} 1000 1030 0 1 {name=p110 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 960 1000 0 0 {name=p111 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1000 1000 0 1 {name=p112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1000 0 0 {name=MNC4
+C {sg13g2_pr/sg13_hv_nmos.sym} 2320 480 0 0 {name=MNC4
 l=1u
 w=2u
 ng=1
@@ -348,11 +493,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 970 0 1 {name=p113 sig_type=std_logic lab=IBN4}
-C {lab_pin.sym} 1260 1030 0 1 {name=p114 sig_type=std_logic lab=NN4}
-C {lab_pin.sym} 1220 1000 0 0 {name=p115 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1260 1000 0 1 {name=p116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1500 1200 0 0 {name=R1
+C {sg13g2_pr/rhigh.sym} 1260 790 0 1 {name=R1
 w=0.5e-6
 l=99.73e-6
 model=rhigh
@@ -361,15 +502,23 @@ spiceprefix=X
 b=112
 m=1
 }
-C {lab_pin.sym} 1500 1170 0 1 {name=p117 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 1500 1230 0 1 {name=p118 sig_type=std_logic lab=VSS}
-C {iopin.sym} 40 200 0 0 {name=p100 lab=VDD}
-C {iopin.sym} 40 240 0 0 {name=p101 lab=VSS}
-C {opin.sym} 40 280 0 0 {name=p102 lab=IBP1}
-C {opin.sym} 40 320 0 0 {name=p103 lab=IBP4}
-C {opin.sym} 40 360 0 0 {name=p104 lab=IBN1}
-C {opin.sym} 40 400 0 0 {name=p105 lab=IBN4}
-C {opin.sym} 40 440 0 0 {name=p106 lab=VBP}
-C {opin.sym} 40 480 0 0 {name=p107 lab=VBN}
-C {opin.sym} 40 520 0 0 {name=p108 lab=VCP}
-C {opin.sym} 40 560 0 0 {name=p109 lab=VCN}
+C {lab_wire.sym} 160 180 0 0 {name=l1 sig_type=std_logic lab=PD}
+C {lab_wire.sym} 160 420 0 0 {name=l2 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 100 640 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 340 420 0 0 {name=l4 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 460 80 0 0 {name=l5 sig_type=std_logic lab=VBP}
+C {lab_wire.sym} 520 420 0 0 {name=l6 sig_type=std_logic lab=X}
+C {lab_wire.sym} 1080 190 0 1 {name=l7 sig_type=std_logic lab=NB}
+C {lab_wire.sym} 1260 525 0 0 {name=l8 sig_type=std_logic lab=NA}
+C {lab_wire.sym} 1440 200 0 0 {name=l9 sig_type=std_logic lab=NV}
+C {lab_wire.sym} 1620 525 0 0 {name=l10 sig_type=std_logic lab=NW}
+C {iopin.sym} 0 0 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 0 820 0 1 {name=p2 lab=VSS}
+C {opin.sym} 2480 330 0 0 {name=p3 lab=IBP1}
+C {opin.sym} 2480 300 0 0 {name=p4 lab=IBP4}
+C {opin.sym} 2480 360 0 0 {name=p5 lab=IBN1}
+C {opin.sym} 2480 390 0 0 {name=p6 lab=IBN4}
+C {opin.sym} 2480 140 0 0 {name=p7 lab=VBP}
+C {opin.sym} 2480 570 0 0 {name=p8 lab=VBN}
+C {opin.sym} 2480 170 0 0 {name=p9 lab=VCP}
+C {opin.sym} 2480 540 0 0 {name=p10 lab=VCN}
