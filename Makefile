@@ -7,7 +7,7 @@ PRIMITIVES := signoff/primitives.toml
 SENSOR := signoff/sensor.toml
 TOOLS := signoff ngspice klayout magic netgen xschem patch
 
-.PHONY: all tools venv build schematics sizing-report sizing-tables extract fingers rings pcell-report pictures datasheet doc test signoff check clean
+.PHONY: all tools venv build schematics schematic-pictures sizing-report sizing-tables extract fingers rings pcell-report pictures datasheet doc test signoff check clean
 
 all: build
 
@@ -44,6 +44,21 @@ schematics: tools
 	  test -s build/xschem/$$name.spice || { echo "xschem wrote no netlist of $$schematic; see build/xschem/$$name.xschem.out"; exit 1; }; \
 	  grep -q "^\.subckt $$name " build/xschem/$$name.spice || { echo "build/xschem/$$name.spice has no .subckt $$name"; exit 1; }; \
 	  echo "exported $$schematic -> build/xschem/$$name.spice"; \
+	done
+
+# Export a picture of every block schematic, light colours, at most 200 kB each
+PICTURE_LIMIT := 200000
+
+schematic-pictures: tools
+	@mkdir -p build/xschem doc/images "$$HOME/.xschem"
+	@for schematic in $(SCHEMATICS); do \
+	  name=$$(basename $$schematic .sch); picture=doc/images/$$name.svg; rm -f $$picture; \
+	  xschem -q -x --rcfile $(XSCHEM_RC) --tcl "set undo_type memory; set dark_colorscheme 0; set picture $$picture" \
+	    --command 'source xschem/picture.tcl' $$schematic >build/xschem/$$name.picture.out 2>&1; \
+	  test -s $$picture || { echo "xschem wrote no picture of $$schematic; see build/xschem/$$name.picture.out"; exit 1; }; \
+	  size=$$(wc -c <$$picture); \
+	  test $$size -le $(PICTURE_LIMIT) || { echo "$$picture has $$size bytes, more than $(PICTURE_LIMIT)"; exit 1; }; \
+	  echo "exported $$schematic -> $$picture ($$size bytes)"; \
 	done
 
 # Extract the primitives with signoff's extractor

@@ -8,6 +8,22 @@ supply, and an armed start-up that brings it out of the off state within
 20 ms at the slow corner and -40 C. The schematic is ``xschem/dsc_bias.sch``
 and its symbol ``xschem/dsc_bias.sym``. The block has no layout yet.
 
+.. figure:: images/dsc_bias.svg
+   :width: 100%
+
+   ``dsc_bias``, exported by ``make schematic-pictures`` from
+   ``xschem/dsc_bias.sch``. The start-up is on the left, the constant-gm core
+   and its cascode bias in the middle and the output mirrors on the right.
+
+The schematic names only the internal nets on which the benches set their
+start values (X, REF, PD, ARM, NA, NB, NV and NW). xschem writes the devices
+into the netlist in the order the schematic file stores them, and the
+start-up time moves with that order. An exploratory run of the same circuit
+with its devices in drawing order, which is not kept, gave 7.44 ms instead of
+7.83 ms at ss_cold and 2.0 V. The file therefore keeps the device order of
+the earlier drawing, so that the figures below still hold. Keep that order
+when you edit the schematic, or run the sign-off again.
+
 Ports
 -----
 

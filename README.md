@@ -100,6 +100,7 @@ change that moves their figures.
 |---|---|
 | `make doc` | `doc/pcell_comparison.rst` |
 | `make pictures` | `doc/images/*.png` |
+| `make schematic-pictures` | `doc/images/dsc_*.svg`, a picture of each block schematic |
 | `make datasheet` | `doc/primitives.rst`, from the last sign-off run of the primitives |
 | `python3 -m daylight_sense_cells.arming --out doc/arming_study.csv` | the arming-device study of the bias start-up |
 | `python3 -m daylight_sense_cells.crossings --out doc/bias_crossings.csv` | the bias benches at the crossings outside the sign-off |
