@@ -6,6 +6,12 @@ both ends inside a guard ring. A unit is two fingers with the drain between
 two sources, so every unit starts and ends on the common source and units
 of both devices share their source diffusions in one Activ island.
 
+The dummies sit on the same island. A dummy has both diffusions on the
+common source and its gate on the bulk, so it is off, and the netlist
+lists it. Every active finger then has a shared diffusion of the same
+width on its left and its right, up to the next gate, and the end fingers
+of the output see no island edge that the reference fingers do not.
+
 | Port | Layer | Net |
 |---|---|---|
 | IN | Metal2 | reference drain, joined to the common gate |
@@ -47,12 +53,13 @@ def draw(layout, kind, w, l, units_ref, units_out, dummies=1):
     """Draw the mirror as a new cell of the layout; return the cell."""
     canvas = Canvas(layout, cell_name(kind, w, l, units_ref, units_out, dummies))
     nets = {"A": Finger("REF", "S", "IN", "G"), "B": Finger("OUT", "S", "OUT", "G")}
-    dummy = Finger(DUMMY, "B", "B", "B")
+    dummy = Finger(DUMMY, "S", "S", "B")
     fingers = [dummy] * dummies
     for unit in pair.centroid_order(units_ref, units_out):
         fingers += [nets[unit]] * FINGERS_PER_UNIT
     fingers += [dummy] * dummies
-    row = draw_row(canvas, kind, w, l, fingers, ["S"], ["OUT", "IN"], share=True, dummy_net="B")
+    row = draw_row(canvas, kind, w, l, fingers, ["S"], ["OUT", "IN"], share=True, dummy_net="B",
+                   wire_dummy_diffusions=True)
     tie_gate_to_track(canvas, row, "G", "IN")
     for net in ("IN", "OUT", "S"):
         canvas.port(net, "Metal2", *row.tracks[net])
@@ -61,11 +68,18 @@ def draw(layout, kind, w, l, units_ref, units_out, dummies=1):
 
 
 def netlist_devices(kind, w, l, units_ref, units_out, dummies=1):
-    """One two-finger instance per unit; the dummies are shorted to the bulk and left out."""
+    """One two-finger instance per unit, then one instance per dummy finger.
+
+    A dummy has drain and source on S and its gate on the bulk. LVS keeps
+    such a device, so the netlist lists the dummies of both ends.
+    """
     model = MOS_LIMITS[kind]["model"]
     devices = []
     for name, drain, count in (("R", "IN", units_ref), ("O", "OUT", units_out)):
         for index in range(count):
             devices.append({"name": f"{name}{index + 1}", "d": drain, "g": "IN", "s": "S", "b": "B",
                             "model": model, "w": snap(FINGERS_PER_UNIT * w), "l": l, "ng": FINGERS_PER_UNIT})
+    for index in range(2 * dummies):
+        devices.append({"name": f"D{index + 1}", "d": "S", "g": "B", "s": "S", "b": "B",
+                        "model": model, "w": snap(w), "l": l, "ng": 1})
     return devices

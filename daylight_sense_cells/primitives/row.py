@@ -16,7 +16,10 @@ Wiring, from the bottom up:
 
 A dummy finger has every terminal on the bulk net. Its diffusion strips and
 gate contact are joined by a Metal1 bar at the gate strap level, which the
-caller ties to the bulk ring.
+caller ties to the bulk ring. With wire_dummy_diffusions set, a dummy's
+diffusions are wired to the tracks of their own nets instead, so a dummy
+can share an island with the fingers it protects, and only its gate and
+any diffusion on the dummy net go to the bar.
 """
 
 from dataclasses import dataclass, field
@@ -99,7 +102,8 @@ def orient(fingers, share):
     return islands
 
 
-def draw_row(canvas, kind, w, l, fingers, lower_nets, upper_nets, share=True, dummy_net=None, local_nets=()):
+def draw_row(canvas, kind, w, l, fingers, lower_nets, upper_nets, share=True, dummy_net=None, local_nets=(),
+             wire_dummy_diffusions=False):
     """Draw a row of fingers with its tracks and gate straps; return a Row.
 
     lower_nets and upper_nets list, nearest the Activ first, the diffusion
@@ -107,7 +111,9 @@ def draw_row(canvas, kind, w, l, fingers, lower_nets, upper_nets, share=True, du
     local_nets, the inner node of a series stack, gets neither contact nor
     strip. Dummy fingers carry dummy_net on every terminal and are left to
     the caller to tie. The fingers of each gate net must be neighbours, since
-    each gate net has one strap.
+    each gate net has one strap. With wire_dummy_diffusions set, a dummy
+    finger keeps the diffusion nets of its Finger, and only a diffusion on
+    dummy_net joins the dummy's bar.
     """
     check_size(kind, w, l)
     end = snap(rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f"))        # end diffusion, the models' z1
@@ -115,19 +121,25 @@ def draw_row(canvas, kind, w, l, fingers, lower_nets, upper_nets, share=True, du
     break_space = rule("Act.b")
     row = Row(kind=kind, w=w, l=l)
 
+    def joins_bar(finger, net):
+        if wire_dummy_diffusions:
+            return net == dummy_net
+        return finger.device is DUMMY
+
     # Place islands, gates and diffusions along x
-    diffusions = []   # (x centre, net, is dummy)
+    diffusions = []   # (x centre, net, joins a dummy bar)
     x = 0.0
     for island in orient(fingers, share):
         start = x
-        diffusions.append((x + end - rule("Cnt.f") - rule("Cnt.a") / 2, island[0][1], island[0][0].device is DUMMY))
+        first, first_net = island[0][0], island[0][1]
+        diffusions.append((x + end - rule("Cnt.f") - rule("Cnt.a") / 2, first_net, joins_bar(first, first_net)))
         x += end
         for position, (finger, left, right) in enumerate(island):
             row.gates.append((x, x + l, finger))
             x += l
             last = position == len(island) - 1
             step = end if last else inner
-            diffusions.append((x + rule("Cnt.f") + rule("Cnt.a") / 2, right, finger.device is DUMMY))
+            diffusions.append((x + rule("Cnt.f") + rule("Cnt.a") / 2, right, joins_bar(finger, right)))
             x += step
         canvas.box("Activ", start, 0, x, w)
         row.islands.append((start, x))
