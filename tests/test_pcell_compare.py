@@ -304,6 +304,30 @@ def test_mirror_units_take_neighbouring_fingers():
     assert [round(record.value("AS"), 3) for record in records] == [0.38, 0.38, 0.53, 0.53]
 
 
+def test_dummies_on_the_source_are_left_out():
+    # The same mirror with its dummies on the units' island, drain and source on S and the gate on B
+    text = MIRROR_EXTRACTED.replace("X5 B B B B", "X5 S B S B").replace("X7 B B B B", "X7 S B S B")
+    ext = MIRROR_EXT.replace('"B" "B" 800 0 "B" 0 0 "B" 400 13600,536', '"B" "B" 800 0 "S" 200 7600,276 "S" 200 7600,276')
+    records, dummies = pcell_compare.our_records(MIRROR, MIRROR_DEVICES, text, ext)
+    print(f"dummies left out: {dummies}")
+    assert dummies == 2
+    assert [record.name for record in records] == ["R1", "R2", "O1", "O2"]
+
+
+def test_shorted_finger_with_a_driven_gate_is_no_dummy():
+    text = MIRROR_EXTRACTED.replace("X5 B B B B sg13_hv_nmos ad=0.34p pd=2.68u as=21.1124p ps=0.14734m",
+                                    "X5 S IN S B sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u")
+    ext = MIRROR_EXT.replace('"B" "B" 800 0 "B" 0 0 "B" 400 13600,536', '"B" "IN" 800 0 "S" 200 7600,276 "S" 200 7600,276', 1)
+    with pytest.raises(ExtractError, match="matches no device"):
+        pcell_compare.our_records(MIRROR, MIRROR_DEVICES, text, ext)
+
+
+def test_netlist_dummies_are_left_out():
+    devices = pcell_compare.netlist_devices("dsc_nmirror_w1u0_l2u0_r1_o4_d1")
+    print([device["name"] for device in devices])
+    assert [device["name"] for device in devices] == ["R1", "O1", "O2", "O3", "O4"]
+
+
 def test_source_shared_with_the_next_unit_is_named():
     records, _ = pcell_compare.our_records(MIRROR, MIRROR_DEVICES, MIRROR_EXTRACTED, MIRROR_EXT)
     rows = rows_by_quantity(records[0], MIRROR_PCELL)

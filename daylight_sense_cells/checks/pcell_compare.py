@@ -401,8 +401,14 @@ def extracted_devices(text, top):
 
 
 def is_dummy(device):
+    """A shorted dummy finger: drain and source on one net, the gate on the bulk."""
     terminals = device.terminals
-    return terminals["d"] == terminals["g"] == terminals["s"] == terminals["b"]
+    return terminals["d"] == terminals["s"] and terminals["g"] == terminals["b"]
+
+
+def is_netlist_dummy(device):
+    """A dummy of a generated netlist, written as is_dummy finds it in the extraction."""
+    return device["model"] in MOS_PCELLS and device["d"] == device["s"] and device["g"] == device["b"]
 
 
 def finger(device, source_net, position=(0.0, 0.0)):
@@ -860,9 +866,9 @@ class CellNotes:
 
 
 def netlist_devices(cell):
-    """The devices of a cell's netlist; fails on a model that no kit PCell draws here."""
+    """The devices of a cell's netlist without its dummies; fails on a model that no kit PCell draws here."""
     module, parameters = primitives.find(cell)
-    devices = module.netlist_devices(**parameters)
+    devices = [device for device in module.netlist_devices(**parameters) if not is_netlist_dummy(device)]
     for device in devices:
         if device["model"] not in MOS_PCELLS and device["model"] not in PASSIVE_PCELLS:
             known = ", ".join(sorted(MOS_PCELLS) + sorted(PASSIVE_PCELLS))
