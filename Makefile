@@ -7,7 +7,7 @@ PRIMITIVES := signoff/primitives.toml
 SENSOR := signoff/sensor.toml
 TOOLS := signoff ngspice klayout magic netgen xschem patch
 
-.PHONY: all tools venv build schematics sizing-report sizing-tables extract fingers rings pcell-report pictures datasheet doc test signoff check clean
+.PHONY: all tools venv build schematics sizing-report sizing-tables extract fingers rings diffusion pcell-report pictures datasheet doc test signoff check clean
 
 all: build
 
@@ -58,6 +58,10 @@ fingers: build
 rings: build
 	$(PY) -m daylight_sense_cells.checks.ring_closure build/gds
 
+# Check the diffusion on both sides of every active mirror finger
+diffusion: build
+	$(PY) -m daylight_sense_cells.checks.diffusion $(PRIMITIVES)
+
 # Compare the MOS devices with the kit's PCells
 pcell-report: build
 	mkdir -p build/doc
@@ -91,7 +95,7 @@ signoff: build pcell-report
 	signoff run $(PRIMITIVES)
 	signoff run $(SENSOR)
 
-check: test fingers rings signoff
+check: test fingers rings diffusion signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

@@ -37,7 +37,8 @@ Run these two commands from the repository's root.
 `make` creates the Python venv `.venv` with numpy, scipy, jinja2, klayout and
 pytest, then draws every layout and writes every netlist into `build/`.
 `make check` runs the tests, the project's own checks (finger count, guard-ring
-closure, PCell comparison) and both sign-off runs, then prints the pending list.
+closure, mirror diffusion, PCell comparison) and both sign-off runs, then
+prints the pending list.
 
 Only a sign-off run whose last line reads `SIGNOFF PASS` is signed off. A run
 that ends in `SIGNOFF OPEN` has failed items, all of which stand in
@@ -89,6 +90,7 @@ of the signed-off instances.
 |---|---|
 | `make fingers` | Finger count of each extracted MOS group against the generated netlist, since signoff's LVS judges only the summed width |
 | `make rings` | Every guard ring is one closed loop of Activ, contacts and Metal1 around the devices it guards |
+| `make diffusion` | Every active finger of each mirror has the same diffusion on its left and its right, up to the next gate or the island's edge, since the kit's hv models have no SA and SB |
 | `make pcell-report` | W, L and finger count of every MOS device against the kit's SG13_dev PCell, extracted by the same extractor |
 | `make test` | The pytest suite |
 | `make signoff` | `signoff run` on both configurations |
