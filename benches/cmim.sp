@@ -17,17 +17,17 @@ Vtarget_integrator target_integrator 0 dc 0 ac {target_dsc_cmim_w18u2_l18u2_r1_c
 
 * Array of 2 x 2 units of 5 um
 Vsmall top_small 0 dc 0 ac 1
-Xsmall top_small bottom_small dsc_cmim_w5u0_l5u0_r2_c2
+Xsmall top_small bottom_small 0 dsc_cmim_w5u0_l5u0_r2_c2
 Vsense_small bottom_small 0 0
 
 * Hold capacitor, 2 x 2 units of 18.2 um
 Vhold top_hold 0 dc 0 ac 1
-Xhold top_hold bottom_hold dsc_cmim_w18u2_l18u2_r2_c2
+Xhold top_hold bottom_hold 0 dsc_cmim_w18u2_l18u2_r2_c2
 Vsense_hold bottom_hold 0 0
 
 * Integrator capacitor, 1 x 2 units of 18.2 um
 Vintegrator top_integrator 0 dc 0 ac 1
-Xintegrator top_integrator bottom_integrator dsc_cmim_w18u2_l18u2_r1_c2
+Xintegrator top_integrator bottom_integrator 0 dsc_cmim_w18u2_l18u2_r1_c2
 Vsense_integrator bottom_integrator 0 0
 
 * Small-signal run and figures

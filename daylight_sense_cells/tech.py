@@ -5,6 +5,8 @@ the rule name given as the key. The generators ask for a rule by its name,
 so every dimension in a drawing can be traced back to the document.
 """
 
+import math
+
 # Layout database unit in microns
 DBU = 0.001
 
@@ -36,6 +38,8 @@ LAYERS = {
     "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "Via4": (66, 0),
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
@@ -120,6 +124,8 @@ RULES = {
     "M3.a": 0.20,    # min Metal3 width
     "M3.b": 0.21,    # min Metal3 space
     "M3.c1": 0.05,   # min Metal3 endcap enclosure of Via2
+    "M4.f": 0.60,    # min Metal4 space beside a line wider than 10 um over 10 um
+    "Slt.c": 30.0,   # max metal width without a slit
     # Passive devices
     "Rhi.a":   0.50,    # min GatPoly width of rhigh
     "Rhi.c":   0.18,    # min pSD and nSD enclosure of GatPoly
@@ -155,6 +161,15 @@ def rule(name):
 def snap(value, grid=GRID):
     """Round a length in microns to the manufacturing grid."""
     return round(round(value / grid) * grid, 6)
+
+
+def snap_down(value, grid=GRID):
+    """Round a length in microns down to the manufacturing grid."""
+    steps = value / grid
+    whole = round(steps)
+    if abs(steps - whole) < 1e-6:
+        return round(whole * grid, 6)
+    return round(math.floor(steps) * grid, 6)
 
 
 def snap_up(value, grid=GRID):

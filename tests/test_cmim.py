@@ -2,7 +2,9 @@
 
 Each unit must be one MIM rectangle of w by l with its Vmim cuts MIM.d
 inside it, all under one Metal5 and one TopMetal1 plate, and the netlist
-must hold one cap_cmim per unit. Units the rules refuse must fail.
+must hold one cap_cmim per unit. A Metal4 shield with the port VSS must
+cover the bottom plate in strips no wider than Slt.c allows. Units the
+rules refuse must fail.
 """
 
 
@@ -10,7 +12,7 @@ import klayout.db as db
 import pytest
 
 from daylight_sense_cells.primitives import cmim
-from daylight_sense_cells.tech import DBU, LAYERS, rule
+from daylight_sense_cells.tech import DBU, LAYERS, rule, snap_down
 
 CELLS = ["dsc_cmim_w5u0_l5u0_r2_c2", "dsc_cmim_w18u2_l18u2_r2_c2", "dsc_cmim_w18u2_l18u2_r1_c2",
          "dsc_cmim_w3u0_l7u5_r3_c1"]
@@ -24,6 +26,19 @@ def drawn(name):
 
 def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+
+def microns(value):
+    return round(value / DBU)
+
+
+def labels(layout, cell, name):
+    """{text: point} of the labels on a layer."""
+    found = {}
+    for shape in cell.shapes(layout.layer(*LAYERS[name])).each():
+        if shape.is_text():
+            found[shape.text.string] = db.Point(shape.text.x, shape.text.y)
+    return found
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -52,6 +67,57 @@ def test_cuts_keep_inside_the_units(name):
     inside = region(layout, cell, "MIM").sized(-enclosure)
     assert cuts.count() > 0
     assert (cuts - inside).is_empty()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_shield_covers_the_bottom_plate(name):
+    layout, cell = drawn(name)
+    bottom = region(layout, cell, "Metal5")
+    shield = region(layout, cell, "Metal4")
+    outline = db.Region(shield.bbox())
+    gaps = outline - shield
+    print(f"{name}: shield {shield.bbox()}, {gaps.count()} gaps")
+    assert shield.count() == 1
+    assert (bottom.sized(microns(cmim.SHIELD_MARGIN)) - outline).is_empty()
+    assert all(gap.bbox().width() == microns(rule("M4.f")) for gap in gaps.each())
+    assert (gaps - bottom).is_empty()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_shield_needs_no_slit(name):
+    # Slt.c as the deck measures it: metal that survives a shrink by half of 30 um
+    layout, cell = drawn(name)
+    shield = region(layout, cell, "Metal4")
+    assert shield.sized(-microns(rule("Slt.c") / 2)).is_empty()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ports_sit_on_their_plates(name):
+    layout, cell = drawn(name)
+    for port, layer in (("PLUS", "TopMetal1"), ("MINUS", "Metal5"), ("VSS", "Metal4")):
+        found = labels(layout, cell, f"{layer}.text")
+        print(f"{name}: {port} on {layer} at {found.get(port)}")
+        assert port in found
+        assert region(layout, cell, layer).interacting(db.Region(db.Box(found[port], found[port]).enlarged(1, 1))).count()
+    assert cmim.PORTS == ("PLUS", "MINUS", "VSS")
+
+
+@pytest.mark.parametrize("width, count", [
+    (cmim.SHIELD_STRIP_MOST, 1), (cmim.SHIELD_STRIP_MOST + 0.005, 2),
+    (2 * cmim.SHIELD_STRIP_MOST + rule("M4.f"), 2), (2 * cmim.SHIELD_STRIP_MOST + rule("M4.f") + 0.005, 3),
+])
+def test_shield_strips_just_inside_and_past_the_width(width, count):
+    strips = cmim.shield_strips(-1.6, -1.6 + width)
+    print(f"{width:.3f} um: {strips}")
+    assert len(strips) == count
+    assert strips[0][0] == -1.6 and strips[-1][1] == pytest.approx(-1.6 + width)
+    assert all(right - left <= cmim.SHIELD_STRIP_MOST + 1e-9 for left, right in strips)
+    assert all(after[0] - before[1] == pytest.approx(rule("M4.f")) for before, after in zip(strips, strips[1:]))
+
+
+@pytest.mark.parametrize("value, expected", [(1.2349, 1.23), (1.235, 1.235), (-0.0001, -0.005), (2.0, 2.0)])
+def test_snap_down(value, expected):
+    assert snap_down(value) == expected
 
 
 def test_netlist_repeats_the_unit():

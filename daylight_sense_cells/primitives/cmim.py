@@ -3,7 +3,12 @@
 Rows by columns of unit cap_cmim, each a MIM rectangle of w by l with its
 own array of Vmim cuts. All units share one Metal5 bottom plate, and one
 TopMetal1 plate over the whole array joins their top plates. The units sit
-MIM.b apart.
+MIM.b apart. A Metal4 shield under the bottom plate, tied to VSS by the
+cell above, keeps the wiring and devices below from coupling into the
+array. The top plate PLUS faces away from the shield, so connect the
+high-impedance node, such as a hold or integration node, to PLUS. The
+bottom plate MINUS faces the shield and carries the shield's capacitance,
+so connect it to the low-impedance side.
 
 The array has no dummy units and no ring. The DRC deck asks for neither, as
 each unit meets MIM.a to MIM.h by itself and the metal outside the MIM stays
@@ -12,10 +17,17 @@ need no dummies to match inner ones: the model's perimeter term counts
 their edges, and the sizing counts that term. Two arrays that must match
 each other should be drawn from the same unit.
 
+The shield reaches SHIELD_MARGIN past the bottom plate on every side, so
+the plate's fringe field ends on the shield as well. The MIM frees Metal5
+and TopMetal1 from Slt.c but not Metal4, so a shield wider than
+SHIELD_STRIP_MOST is drawn as strips of that width at most, M4.f apart and
+joined by the rims at both ends.
+
 | Port | Layer | Net |
 |---|---|---|
-| PLUS | TopMetal1 | top plates (model pin PLUS) |
-| MINUS | Metal5 | shared bottom plate (model pin MINUS) |
+| PLUS | TopMetal1 | top plates (model pin PLUS), the side for a high-impedance node |
+| MINUS | Metal5 | shared bottom plate (model pin MINUS), facing the shield |
+| VSS | Metal4 | shield under the bottom plate, tied to VSS by the cell above |
 """
 
 import math
@@ -23,9 +35,15 @@ import re
 
 from daylight_sense_cells.primitives.draw import Canvas, grown
 from daylight_sense_cells.primitives.mos import size_text, size_value
-from daylight_sense_cells.tech import rule, snap
+from daylight_sense_cells.tech import rule, snap, snap_down
 
-PORTS = ("PLUS", "MINUS")
+PORTS = ("PLUS", "MINUS", "VSS")
+
+# Shield past the bottom plate on every side
+SHIELD_MARGIN = 1.0
+
+# Widest shield strip, well under Slt.c
+SHIELD_STRIP_MOST = 25.0
 
 # Space between Vmim cuts, as the kit's cmim PCell draws them. No rule of
 # the deck names a Vmim space, and TV1.b (0.42 um) is for TopVia1 only.
@@ -65,6 +83,18 @@ def cut_positions(length):
     return [snap(start + index * (size + space)) for index in range(count)]
 
 
+def shield_strips(x1, x2):
+    """(left, right) of each shield strip between x1 and x2, of equal width on the grid but the last."""
+    gap = rule("M4.f")
+    count = max(1, math.ceil((x2 - x1 + gap) / (SHIELD_STRIP_MOST + gap) - 1e-9))
+    width = snap_down((x2 - x1 - (count - 1) * gap) / count)
+    strips = []
+    for index in range(count):
+        left = snap(x1 + index * (width + gap))
+        strips.append((left, x2 if index == count - 1 else snap(left + width)))
+    return strips
+
+
 def draw(layout, w, l, rows, columns):
     """Draw the array as a new cell of the layout; return the cell."""
     check_unit(w, l, rows, columns)
@@ -86,13 +116,21 @@ def draw(layout, w, l, rows, columns):
     bottom = canvas.box("Metal5", *grown(mim, rule("MIM.c")))
     top = canvas.box("TopMetal1", *grown(mim, snap(rule("TV1.d") - rule("MIM.d"))))
 
-    # Label the top plate, and the bottom plate where it shows below the top
+    # Add the shield below the bottom plate, in strips joined by its rims
+    shield = grown(bottom, SHIELD_MARGIN)
+    for left, right in shield_strips(shield[0], shield[2]):
+        canvas.box("Metal4", left, shield[1], right, shield[3])
+    canvas.box("Metal4", shield[0], shield[1], shield[2], bottom[1])
+    canvas.box("Metal4", shield[0], bottom[3], shield[2], shield[3])
+
+    # Label the top plate, and each lower plate where it shows below the one above
     canvas.port("PLUS", "TopMetal1", *top)
     canvas.port("MINUS", "Metal5", bottom[0], bottom[1], bottom[2], top[1])
+    canvas.port("VSS", "Metal4", shield[0], shield[1], shield[2], bottom[1])
     return canvas.cell
 
 
 def netlist_devices(w, l, rows, columns):
-    """One cap_cmim per unit, top plate first."""
+    """One cap_cmim per unit, top plate first; the shield VSS has no device."""
     return [{"name": f"C{index + 1}", "pins": ["PLUS", "MINUS"], "model": "cap_cmim",
              "parameters": {"w": w, "l": l}} for index in range(rows * columns)]

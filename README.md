@@ -64,15 +64,18 @@ that ends in `SIGNOFF OPEN` has failed items, all of which stand in
 | Mirror | `dsc_{n,p}mirror_wW_lL_rR_oO_dD` | IN, OUT, S, B |
 | Sense array | `dsc_sense_nN_wW_lL` | VIN, VOUT, VG, SEL1..., SELN1..., VSS, WELL |
 | rhigh serpentine | `dsc_rhigh_wW_lL_bB` | PLUS, MINUS, B |
-| cap_cmim array | `dsc_cmim_wW_lL_rR_cC` | PLUS, MINUS |
+| cap_cmim array | `dsc_cmim_wW_lL_rR_cC` | PLUS, MINUS, VSS |
 | Guard rings | drawn inside the cells above | B, WELL, VSS |
 
 Sizes are written with `u` for the decimal point, so `w2u5` is 2.5 um. The
 pair has A and B units of the given unit size and D dummy fingers at each
-end. The mirror has R reference and O output units of two fingers each. The
+end. The mirror has R reference and O output units of two fingers each and D
+dummy fingers at each end of the same Activ island. The
 sense array has N stages, and W and L are those of stage 0. The rhigh
 serpentine has B bends between segments of length L. The cap_cmim array has
-R rows and C columns of W by L units. `doc/primitives.rst` is the datasheet
+R rows and C columns of W by L units over a Metal4 shield, whose port VSS
+the cell above ties to VSS. Connect a high-impedance node to the top plate
+PLUS, which faces away from the shield. `doc/primitives.rst` is the datasheet
 of the signed-off instances.
 
 ## Blocks
