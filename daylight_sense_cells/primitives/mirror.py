@@ -1,16 +1,16 @@
 """Current mirror with dummies.
 
 A diode-connected reference and an output of one type at a ratio of r:o
-units, in common centroid where the ratio allows it, with dummy fingers at
-both ends inside a guard ring. A unit is two fingers with the drain between
-two sources, so every unit starts and ends on the common source and units
-of both devices share their source diffusions in one Activ island.
+units, in common centroid where the ratio allows it, inside a guard ring.
+A unit is two fingers with the drain between two sources, so every unit
+starts and ends on the common source, and the units of both devices and
+the dummy fingers at both ends share one Activ island. Every active finger
+thus has a shared diffusion of the same width on both sides.
 
-The dummies sit on the same island. A dummy has both diffusions on the
-common source and its gate on the bulk, so it is off, and the netlist
-lists it. Every active finger then has a shared diffusion of the same
-width on its left and its right, up to the next gate, and the end fingers
-of the output see no island edge that the reference fingers do not.
+A dummy has both diffusions on the common source and its gate on the bulk,
+so it is off, and the netlist lists it. The kit's hv models have no SA and
+SB, so no bench sees a finger whose two sides differ, and the project's
+diffusion check judges the drawn layout instead.
 
 | Port | Layer | Net |
 |---|---|---|
