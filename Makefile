@@ -7,7 +7,7 @@ PRIMITIVES := signoff/primitives.toml
 SENSOR := signoff/sensor.toml
 TOOLS := signoff ngspice klayout magic netgen xschem patch
 
-.PHONY: all tools venv build schematics sizing-report sizing-tables extract fingers rings pcell-report pictures datasheet doc test signoff check clean
+.PHONY: all tools venv build schematics schematic-pictures sizing-report sizing-tables extract fingers rings diffusion pcell-report pictures datasheet doc test signoff check clean
 
 all: build
 
@@ -46,6 +46,21 @@ schematics: tools
 	  echo "exported $$schematic -> build/xschem/$$name.spice"; \
 	done
 
+# Export a picture of every block schematic, light colours, at most 200 kB each
+PICTURE_LIMIT := 200000
+
+schematic-pictures: tools
+	@mkdir -p build/xschem doc/images "$$HOME/.xschem"
+	@for schematic in $(SCHEMATICS); do \
+	  name=$$(basename $$schematic .sch); picture=doc/images/$$name.svg; rm -f $$picture; \
+	  xschem -q -x --rcfile $(XSCHEM_RC) --tcl "set undo_type memory; set dark_colorscheme 0; set picture $$picture" \
+	    --command 'source xschem/picture.tcl' $$schematic >build/xschem/$$name.picture.out 2>&1; \
+	  test -s $$picture || { echo "xschem wrote no picture of $$schematic; see build/xschem/$$name.picture.out"; exit 1; }; \
+	  size=$$(wc -c <$$picture); \
+	  test $$size -le $(PICTURE_LIMIT) || { echo "$$picture has $$size bytes, more than $(PICTURE_LIMIT)"; exit 1; }; \
+	  echo "exported $$schematic -> $$picture ($$size bytes)"; \
+	done
+
 # Extract the primitives with signoff's extractor
 extract: build
 	signoff extract $(PRIMITIVES)
@@ -57,6 +72,10 @@ fingers: build
 # Check that every guard ring is closed
 rings: build
 	$(PY) -m daylight_sense_cells.checks.ring_closure build/gds
+
+# Check the diffusion on both sides of every active mirror finger
+diffusion: build
+	$(PY) -m daylight_sense_cells.checks.diffusion $(PRIMITIVES)
 
 # Compare the MOS devices with the kit's PCells
 pcell-report: build
@@ -91,7 +110,7 @@ signoff: build pcell-report
 	signoff run $(PRIMITIVES)
 	signoff run $(SENSOR)
 
-check: test fingers rings signoff
+check: test fingers rings diffusion signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

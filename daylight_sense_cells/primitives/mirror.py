@@ -1,10 +1,16 @@
 """Current mirror with dummies.
 
 A diode-connected reference and an output of one type at a ratio of r:o
-units, in common centroid where the ratio allows it, with dummy fingers at
-both ends inside a guard ring. A unit is two fingers with the drain between
-two sources, so every unit starts and ends on the common source and units
-of both devices share their source diffusions in one Activ island.
+units, in common centroid where the ratio allows it, inside a guard ring.
+A unit is two fingers with the drain between two sources, so every unit
+starts and ends on the common source, and the units of both devices and
+the dummy fingers at both ends share one Activ island. Every active finger
+thus has a shared diffusion of the same width on both sides.
+
+A dummy has both diffusions on the common source and its gate on the bulk,
+so it is off, and the netlist lists it. The kit's hv models have no SA and
+SB, so no bench sees a finger whose two sides differ, and the project's
+diffusion check judges the drawn layout instead.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -47,12 +53,13 @@ def draw(layout, kind, w, l, units_ref, units_out, dummies=1):
     """Draw the mirror as a new cell of the layout; return the cell."""
     canvas = Canvas(layout, cell_name(kind, w, l, units_ref, units_out, dummies))
     nets = {"A": Finger("REF", "S", "IN", "G"), "B": Finger("OUT", "S", "OUT", "G")}
-    dummy = Finger(DUMMY, "B", "B", "B")
+    dummy = Finger(DUMMY, "S", "S", "B")
     fingers = [dummy] * dummies
     for unit in pair.centroid_order(units_ref, units_out):
         fingers += [nets[unit]] * FINGERS_PER_UNIT
     fingers += [dummy] * dummies
-    row = draw_row(canvas, kind, w, l, fingers, ["S"], ["OUT", "IN"], share=True, dummy_net="B")
+    row = draw_row(canvas, kind, w, l, fingers, ["S"], ["OUT", "IN"], share=True, dummy_net="B",
+                   wire_dummy_diffusions=True)
     tie_gate_to_track(canvas, row, "G", "IN")
     for net in ("IN", "OUT", "S"):
         canvas.port(net, "Metal2", *row.tracks[net])
@@ -61,11 +68,18 @@ def draw(layout, kind, w, l, units_ref, units_out, dummies=1):
 
 
 def netlist_devices(kind, w, l, units_ref, units_out, dummies=1):
-    """One two-finger instance per unit; the dummies are shorted to the bulk and left out."""
+    """One two-finger instance per unit, then one instance per dummy finger.
+
+    A dummy has drain and source on S and its gate on the bulk. LVS keeps
+    such a device, so the netlist lists the dummies of both ends.
+    """
     model = MOS_LIMITS[kind]["model"]
     devices = []
     for name, drain, count in (("R", "IN", units_ref), ("O", "OUT", units_out)):
         for index in range(count):
             devices.append({"name": f"{name}{index + 1}", "d": drain, "g": "IN", "s": "S", "b": "B",
                             "model": model, "w": snap(FINGERS_PER_UNIT * w), "l": l, "ng": FINGERS_PER_UNIT})
+    for index in range(2 * dummies):
+        devices.append({"name": f"D{index + 1}", "d": "S", "g": "B", "s": "S", "b": "B",
+                        "model": model, "w": snap(w), "l": l, "ng": 1})
     return devices

@@ -37,7 +37,8 @@ Run these two commands from the repository's root.
 `make` creates the Python venv `.venv` with numpy, scipy, jinja2, klayout and
 pytest, then draws every layout and writes every netlist into `build/`.
 `make check` runs the tests, the project's own checks (finger count, guard-ring
-closure, PCell comparison) and both sign-off runs, then prints the pending list.
+closure, mirror diffusion, PCell comparison) and both sign-off runs, then
+prints the pending list.
 
 Only a sign-off run whose last line reads `SIGNOFF PASS` is signed off. A run
 that ends in `SIGNOFF OPEN` has failed items, all of which stand in
@@ -63,15 +64,18 @@ that ends in `SIGNOFF OPEN` has failed items, all of which stand in
 | Mirror | `dsc_{n,p}mirror_wW_lL_rR_oO_dD` | IN, OUT, S, B |
 | Sense array | `dsc_sense_nN_wW_lL` | VIN, VOUT, VG, SEL1..., SELN1..., VSS, WELL, VIN_S, VOUT_S |
 | rhigh serpentine | `dsc_rhigh_wW_lL_bB` | PLUS, MINUS, B |
-| cap_cmim array | `dsc_cmim_wW_lL_rR_cC` | PLUS, MINUS |
+| cap_cmim array | `dsc_cmim_wW_lL_rR_cC` | PLUS, MINUS, VSS |
 | Guard rings | drawn inside the cells above | B, WELL, VSS |
 
 Sizes are written with `u` for the decimal point, so `w2u5` is 2.5 um. The
 pair has A and B units of the given unit size and D dummy fingers at each
-end. The mirror has R reference and O output units of two fingers each. The
+end. The mirror has R reference and O output units of two fingers each and D
+dummy fingers at each end of the same Activ island. The
 sense array has N stages, and W and L are those of stage 0. The rhigh
 serpentine has B bends between segments of length L. The cap_cmim array has
-R rows and C columns of W by L units. `doc/primitives.rst` is the datasheet
+R rows and C columns of W by L units over a Metal4 shield, whose port VSS
+the cell above ties to VSS. Connect a high-impedance node to the top plate
+PLUS, which faces away from the shield. `doc/primitives.rst` is the datasheet
 of the signed-off instances.
 
 ## Blocks
@@ -89,6 +93,7 @@ of the signed-off instances.
 |---|---|
 | `make fingers` | Finger count of each extracted MOS group against the generated netlist, since signoff's LVS judges only the summed width |
 | `make rings` | Every guard ring is one closed loop of Activ, contacts and Metal1 around the devices it guards |
+| `make diffusion` | Every active finger of each mirror has the same diffusion on its left and its right, up to the next gate or the island's edge, since the kit's hv models have no SA and SB |
 | `make pcell-report` | W, L and finger count of every MOS device against the kit's SG13_dev PCell, extracted by the same extractor |
 | `make test` | The pytest suite |
 | `make signoff` | `signoff run` on both configurations |
@@ -100,6 +105,7 @@ change that moves their figures.
 |---|---|
 | `make doc` | `doc/pcell_comparison.rst` |
 | `make pictures` | `doc/images/*.png` |
+| `make schematic-pictures` | `doc/images/dsc_*.svg`, a picture of each block schematic |
 | `make datasheet` | `doc/primitives.rst`, from the last sign-off run of the primitives |
 | `python3 -m daylight_sense_cells.studies.arming --out doc/arming_study.csv` | the arming-device study of the bias start-up |
 | `python3 -m daylight_sense_cells.studies.crossings --out doc/bias_crossings.csv` | the bias benches at the crossings outside the sign-off |
