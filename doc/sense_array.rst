@@ -76,48 +76,119 @@ In the regulated state VIN - VOUT is only the amplifier's offset, about
 other path to the well, and the stage ratio bench then found the well
 floating up to 340 mV below VIN at ss_cold. The deselected stages, whose
 gates sit on the well, conducted, and every shift of the well moved all
-stages through the body effect. The keeper Mk, a 1/1 um PMOS from VIN to the
-well with its gate on VG, now holds the well at VIN whenever the sense
-element is on, that is whenever VG lies a threshold below VIN. It sits in
-the switch column beside stage 0.
+stages through the body effect. The keeper Mk, a PMOS from VIN to the well
+with its gate on VG, now holds the well at VIN whenever the sense element
+is on, that is whenever VG lies a threshold below VIN.
+
+Ma, Mb and Mk share one row below the stages. Each has half a finger per
+stage row of the array, at least 2 and at most 16 fingers of W 1.0 µm and
+L 1.0 µm, so the 13-stage array has 16 fingers of each and the 4-stage
+array 2. The earlier single fingers of 1 µm by 1 µm tied the well weakly.
+
+Layout
+~~~~~~
+
+The array carries the whole sensed current, up to 1 mA, while the loop
+holds its drop at about 20 mV, so its wiring must drop well under a
+millivolt. The layout follows from that.
+
+.. list-table:: Layers of the sense path
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - Metal1
+     - One strip per source or drain diffusion, down or up to its row track
+   * - Metal2
+     - One VIN track below and one VOUT track above every row, each run
+       across the whole width of the strap field
+   * - Metal3
+     - Vertical VIN straps, 2 µm wide every 8 µm, with a row of Via2 at
+       every VIN track
+   * - Metal4
+     - Vertical VOUT straps, 2 µm wide every 8 µm and 4 µm from the VIN
+       straps, reached from every VOUT track through a Via2 and Via3 stack
+   * - Metal5, TopMetal1
+     - Two horizontal TopMetal1 feed bars, VIN below VOUT, each reaching
+       every strap of its net through a via stack up from the strap
+
+The feed bars sit at the current centroid. The rows of the large stages lie
+next to the bars, half of each stage's rows on either side, and each stage
+of one row goes to the side that carries fewer fingers so far. A row track
+therefore meets a strap of its net at most 4 µm from any finger, and a
+strap carries its share of the current at most half the array's height to
+its bar. Each bar is a quarter of the strap field high, at most 10 µm, and
+TopMetal1 has about a fifth of the sheet resistance of Metal3.
+
+The sense pins VIN_S and VOUT_S read the mesh, not the bars. Each joins the
+top end of a middle strap of its net through a short rhigh of w 0.5 µm and
+l 1.0 µm, drawn by the project's rhigh primitive. The resistor keeps the
+sense pin a net of its own for LVS. Note that the sense pins give the drop
+across the devices only while they carry almost no current. The
+amplifier's common-gate branches draw a few nanoamperes through them,
+which drops a few tens of microvolts on about 3.2 kΩ.
+
+The switched n-well has its n-well ring and a tie stripe between every two
+rows. One closed substrate ring (VSS) runs around the whole well and the
+NMOS switches. The PMOS switches sit in a column right of the stages, with
+one Metal3 gate column per stage between them and the stage rows. The NMOS
+switches sit right of the well, and the VG column and the select lines
+right of the substrate ring.
 
 Ports
 -----
+
+Every port reaches the edge of the cell on its own layer, so you can wire
+the array into a block without a router.
 
 .. list-table::
    :header-rows: 1
 
    * - Port
      - Layer
+     - Edge
      - Net
-   * - VIN, VOUT
+   * - VIN
+     - TopMetal1
+     - left
+     - High side of the sense path, the lower feed bar
+   * - VOUT
+     - TopMetal1
+     - right
+     - Low side of the sense path, the upper feed bar
+   * - VIN_S, VOUT_S
      - Metal3
-     - The sense path
+     - top
+     - Sense pins of VIN and VOUT at the devices, for the amplifier
    * - VG
      - Metal3
-     - Gate of stage 0 and input of every transmission gate
-   * - SEL1 to SEL(N-1)
-     - Metal2
-     - Select of stage k, high to switch it on
-   * - SELN1 to SELN(N-1)
-     - Metal1
-     - Complement of SELk
+     - top
+     - Gate of stage 0 and of the keeper, input of every transmission gate
+   * - SEL1 to SEL(N-1), SELN1 to SELN(N-1)
+     - Metal3
+     - bottom
+     - Select of stage k, high to switch it on, and its complement, in
+       pairs at a pitch of 0.8 µm in the order SEL1, SELN1, SEL2 and on
    * - VSS
      - Metal1
-     - Substrate ring of the NMOS switches
+     - bottom
+     - Substrate ring
    * - WELL
-     - Metal1
+     - Metal2
+     - left
      - n-well ring, for monitoring only
 
 The subcircuit's ports come in the order VIN VOUT VG SEL1 ... SEL(N-1)
-SELN1 ... SELN(N-1) VSS WELL.
+SELN1 ... SELN(N-1) VSS WELL VIN_S VOUT_S.
 
 Normal operation
 ----------------
 
 Drive VIN and VOUT from the sense path, VG from the sensor's loop and VSS
-from ground. Drive each SELk and its SELNk as a complementary pair from the
-supply and ground. Leave WELL to the bulk switch. The sensor selects the
+from ground. Connect the amplifier's sense inputs to VIN_S and VOUT_S, so
+that it regulates the drop across the devices and not across the wiring.
+Drive each SELk and its SELNk as a complementary pair from the supply and
+ground. Leave WELL to the bulk switch. The sensor selects the
 stages with a thermometer code, so at code c stages 0 to c are on and the
 array's W/L is 2^(c+1) - 1 times that of stage 0.
 
