@@ -13,13 +13,13 @@ Stand-in mirrors with a known error law then check the deck's own choice
 of the worst error, in both orders of sign, sweep end and supply.
 """
 
-import re
 from pathlib import Path
 
 import pytest
 
 from daylight_sense_cells import ngspice
 from daylight_sense_cells.ngspice import FigureError
+from daylight_sense_cells.primitives import mirror
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "mirror.sp"
@@ -49,8 +49,6 @@ MIRRORS = [
 ]
 CELLS = [cell for cell, _ in MIRRORS]
 
-CELL_NAME = re.compile(r"^dsc_(?P<kind>[np])mirror_w\d+u\d+_l\d+u\d+_r(?P<ref>\d+)_o(?P<out>\d+)_d\d+$")
-
 # Bench figure against the device currents, in percentage points
 AGREEMENT_PCT = 0.01
 # Reference current against the fixture, relative
@@ -63,10 +61,10 @@ LAW_AGREEMENT_PCT = 1e-3
 
 def units(cell):
     """Type letter, reference units and output units of a mirror cell."""
-    found = CELL_NAME.match(cell)
-    if not found:
+    parameters = mirror.parse(cell)
+    if parameters is None:
         raise ValueError(f"not a mirror cell name: {cell!r}")
-    return found["kind"], int(found["ref"]), int(found["out"])
+    return parameters["kind"][0], parameters["units_ref"], parameters["units_out"]
 
 
 def tag(instance):

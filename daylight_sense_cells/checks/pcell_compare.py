@@ -45,7 +45,7 @@ from daylight_sense_cells.checks import spice
 from daylight_sense_cells.checks.extract import ExtractError, check_layout, run_magic
 from daylight_sense_cells.netlist import microns
 from daylight_sense_cells.primitives import rhigh
-from daylight_sense_cells.primitives.mos import size_text
+from daylight_sense_cells.primitives.names import size_text
 from daylight_sense_cells.tech import rule, snap
 
 # Kit PCell that draws each MOS model

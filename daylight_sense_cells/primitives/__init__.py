@@ -1,19 +1,16 @@
-"""Layout primitives of daylight-sense-cells.
+"""Layout primitives of daylight-sense-cells."""
 
-Each primitive module offers parse(name), draw(layout, **parameters),
-netlist_devices(**parameters) and PORTS. A cell's name carries its
-parameters, so the same name always gives the same cell.
-"""
-
-from daylight_sense_cells.primitives import cmim, mirror, mos, pair, rhigh, sense_array
+from daylight_sense_cells.primitives import cmim, mirror, mos, names, pair, rhigh, sense_array
 
 GENERATORS = (mos, pair, mirror, sense_array, rhigh, cmim)
+
+# Generator module of each primitive, by the key of its name pattern
+BY_PRIMITIVE = {module.__name__.rsplit(".", 1)[1]: module for module in GENERATORS}
 
 
 def find(name):
     """The generator module and parameters of a cell name; raises ValueError for an unknown name."""
-    for module in GENERATORS:
-        parameters = module.parse(name)
-        if parameters is not None:
-            return module, parameters
-    raise ValueError(f"no primitive draws a cell named {name!r}")
+    decoded = names.decode(name)
+    if decoded is None:
+        raise ValueError(f"no primitive draws a cell named {name!r}")
+    return BY_PRIMITIVE[decoded.primitive], decoded.parameters

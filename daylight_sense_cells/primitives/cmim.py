@@ -31,10 +31,9 @@ joined by the rims at both ends.
 """
 
 import math
-import re
 
+from daylight_sense_cells.primitives import names
 from daylight_sense_cells.primitives.draw import Canvas, grown
-from daylight_sense_cells.primitives.mos import size_text, size_value
 from daylight_sense_cells.tech import rule, snap, snap_down
 
 PORTS = ("PLUS", "MINUS", "VSS")
@@ -49,19 +48,13 @@ SHIELD_STRIP_MOST = 25.0
 # the deck names a Vmim space, and TV1.b (0.42 um) is for TopVia1 only.
 VMIM_SPACE = 0.84
 
-NAME = re.compile(r"^dsc_cmim_w(?P<w>\d+u\d+)_l(?P<l>\d+u\d+)_r(?P<rows>\d+)_c(?P<columns>\d+)$")
-
 
 def cell_name(w, l, rows, columns):
-    return f"dsc_cmim_w{size_text(w)}_l{size_text(l)}_r{rows}_c{columns}"
+    return names.encode("cmim", w=w, l=l, rows=rows, columns=columns)
 
 
 def parse(name):
-    found = NAME.match(name)
-    if not found:
-        return None
-    return {"w": size_value(found["w"]), "l": size_value(found["l"]),
-            "rows": int(found["rows"]), "columns": int(found["columns"])}
+    return names.parameters_of(name, "cmim")
 
 
 def check_unit(w, l, rows, columns):

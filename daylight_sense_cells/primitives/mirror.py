@@ -20,9 +20,7 @@ diffusion check judges the drawn layout instead.
 | B | Metal1 | bulk (guard ring) |
 """
 
-import re
-
-from daylight_sense_cells.primitives import mos, pair
+from daylight_sense_cells.primitives import mos, names, pair
 from daylight_sense_cells.primitives.draw import Canvas
 from daylight_sense_cells.primitives.row import DUMMY, Finger, draw_row, tie_gate_to_track
 from daylight_sense_cells.tech import MOS_LIMITS, snap
@@ -31,22 +29,13 @@ PORTS = ("IN", "OUT", "S", "B")
 
 FINGERS_PER_UNIT = 2
 
-NAME = re.compile(r"^dsc_(?P<kind>n|p)mirror_w(?P<w>\d+u\d+)_l(?P<l>\d+u\d+)"
-                  r"_r(?P<units_ref>\d+)_o(?P<units_out>\d+)_d(?P<dummies>\d+)$")
-
 
 def cell_name(kind, w, l, units_ref, units_out, dummies=1):
-    return (f"dsc_{kind[0]}mirror_w{mos.size_text(w)}_l{mos.size_text(l)}"
-            f"_r{units_ref}_o{units_out}_d{dummies}")
+    return names.encode("mirror", kind=kind, w=w, l=l, units_ref=units_ref, units_out=units_out, dummies=dummies)
 
 
 def parse(name):
-    found = NAME.match(name)
-    if not found:
-        return None
-    return {"kind": found["kind"] + "mos", "w": mos.size_value(found["w"]), "l": mos.size_value(found["l"]),
-            "units_ref": int(found["units_ref"]), "units_out": int(found["units_out"]),
-            "dummies": int(found["dummies"])}
+    return names.parameters_of(name, "mirror")
 
 
 def draw(layout, kind, w, l, units_ref, units_out, dummies=1):

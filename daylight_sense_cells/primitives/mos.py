@@ -13,9 +13,7 @@ The bulk is tied either by a tap beside the row or by a closed guard ring.
 | B | Metal1 | bulk (tap or ring) |
 """
 
-import re
-
-from daylight_sense_cells.primitives import guard
+from daylight_sense_cells.primitives import guard, names
 from daylight_sense_cells.primitives.draw import Canvas, contact_row, grown, merged_box
 from daylight_sense_cells.primitives.row import Finger, draw_row, implants
 from daylight_sense_cells.tech import MOS_LIMITS, rule, snap, snap_up
@@ -28,33 +26,12 @@ PORTS = ("D", "G", "S", "B")
 RING_MARGIN = 0.25
 
 
-def size_text(value):
-    """A length in microns as it stands in a cell name: 0.45 -> 0u45."""
-    whole, part = f"{snap(value):.3f}".split(".")
-    part = part.rstrip("0") or "0"
-    return f"{whole}u{part}"
-
-
-def size_value(text):
-    """The inverse of size_text: 0u45 -> 0.45."""
-    whole, part = text.split("u")
-    return float(f"{whole}.{part}")
-
-
 def cell_name(kind, w, l, fingers, ring=False):
-    return f"dsc_{kind}_w{size_text(w)}_l{size_text(l)}_f{fingers}" + ("_ring" if ring else "")
-
-
-NAME = re.compile(r"^dsc_(?P<kind>nmos|pmos)_w(?P<w>\d+u\d+)_l(?P<l>\d+u\d+)_f(?P<fingers>\d+)(?P<ring>_ring)?$")
+    return names.encode("mos", kind=kind, w=w, l=l, fingers=fingers, ring=ring)
 
 
 def parse(name):
-    """Parameters of a cell name of this primitive, or None for another name."""
-    found = NAME.match(name)
-    if not found:
-        return None
-    return {"kind": found["kind"], "w": size_value(found["w"]), "l": size_value(found["l"]),
-            "fingers": int(found["fingers"]), "ring": bool(found["ring"])}
+    return names.parameters_of(name, "mos")
 
 
 def bulk_kind(kind):

@@ -14,30 +14,20 @@ the unit count alone. The dummies have drain, gate and source on the bulk.
 | B | Metal1 | bulk (guard ring) |
 """
 
-import re
-
-from daylight_sense_cells.primitives import mos
+from daylight_sense_cells.primitives import mos, names
 from daylight_sense_cells.primitives.draw import Canvas
 from daylight_sense_cells.primitives.row import DUMMY, Finger, draw_row
 from daylight_sense_cells.tech import MOS_LIMITS, snap
 
 PORTS = ("DA", "DB", "G", "SA", "SB", "B")
 
-NAME = re.compile(r"^dsc_(?P<kind>n|p)pair_w(?P<w>\d+u\d+)_l(?P<l>\d+u\d+)"
-                  r"_a(?P<units_a>\d+)_b(?P<units_b>\d+)_d(?P<dummies>\d+)$")
-
 
 def cell_name(kind, w, l, units_a, units_b, dummies=1):
-    return (f"dsc_{kind[0]}pair_w{mos.size_text(w)}_l{mos.size_text(l)}"
-            f"_a{units_a}_b{units_b}_d{dummies}")
+    return names.encode("pair", kind=kind, w=w, l=l, units_a=units_a, units_b=units_b, dummies=dummies)
 
 
 def parse(name):
-    found = NAME.match(name)
-    if not found:
-        return None
-    return {"kind": found["kind"] + "mos", "w": mos.size_value(found["w"]), "l": mos.size_value(found["l"]),
-            "units_a": int(found["units_a"]), "units_b": int(found["units_b"]), "dummies": int(found["dummies"])}
+    return names.parameters_of(name, "pair")
 
 
 def centroid_order(units_a, units_b):

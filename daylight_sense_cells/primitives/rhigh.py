@@ -21,13 +21,10 @@ model's straight length, to which the model adds the length of each U-turn.
 | B | Metal1 | substrate tie (model pin bn) |
 """
 
-import re
-
 import klayout.db as db
 
-from daylight_sense_cells.primitives import guard
+from daylight_sense_cells.primitives import guard, names
 from daylight_sense_cells.primitives.draw import Canvas, contact_row, grown, merged_box, units
-from daylight_sense_cells.primitives.mos import size_text, size_value
 from daylight_sense_cells.tech import GRID, rule, snap
 
 PORTS = ("PLUS", "MINUS", "B")
@@ -44,18 +41,13 @@ SPACE = rule("Gat.b")
 # pSD reaches pSD.c1 past its Activ and must keep EXTB.c from the EXTBlock.
 TIE_SPACE = snap(rule("EXTB.c") + rule("pSD.c1"))
 
-NAME = re.compile(r"^dsc_rhigh_w(?P<w>\d+u\d+)_l(?P<length>\d+u\d+)_b(?P<bends>\d+)$")
-
 
 def cell_name(w, length, bends):
-    return f"dsc_rhigh_w{size_text(w)}_l{size_text(length)}_b{bends}"
+    return names.encode("rhigh", w=w, length=length, bends=bends)
 
 
 def parse(name):
-    found = NAME.match(name)
-    if not found:
-        return None
-    return {"w": size_value(found["w"]), "length": size_value(found["length"]), "bends": int(found["bends"])}
+    return names.parameters_of(name, "rhigh")
 
 
 def head_length():

@@ -1,9 +1,8 @@
 """Switched sense array with its bulk switch."""
 
 import math
-import re
 
-from daylight_sense_cells.primitives import guard, mos, rhigh
+from daylight_sense_cells.primitives import guard, mos, names, rhigh
 from daylight_sense_cells.primitives.draw import Canvas, contact_row, cut, cut_array, grown, merged_box
 from daylight_sense_cells.primitives.row import TRACK_WIDTH, Finger, draw_row, implants
 from daylight_sense_cells.tech import LAYERS, MOS_LIMITS, rule, snap
@@ -46,18 +45,13 @@ CHANNEL_WIDTH = 0.28
 # Height of a pin shape at the cell's edge
 PIN_DEPTH = 0.5
 
-NAME = re.compile(r"^dsc_sense_n(?P<stages>\d+)_w(?P<w>\d+u\d+)_l(?P<l>\d+u\d+)$")
-
 
 def cell_name(stages, w, l):
-    return f"dsc_sense_n{stages}_w{mos.size_text(w)}_l{mos.size_text(l)}"
+    return names.encode("sense_array", stages=stages, w=w, l=l)
 
 
 def parse(name):
-    found = NAME.match(name)
-    if not found:
-        return None
-    return {"stages": int(found["stages"]), "w": mos.size_value(found["w"]), "l": mos.size_value(found["l"])}
+    return names.parameters_of(name, "sense_array")
 
 
 def ports(stages, w=None, l=None):
