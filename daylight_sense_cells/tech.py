@@ -1,9 +1,4 @@
-"""SG13G2 layers and layout rules.
-
-Each rule value is the one of the kit's SG13G2 Layout Rules document, under
-the rule name given as the key. The generators ask for a rule by its name,
-so every dimension in a drawing can be traced back to the document.
-"""
+"""SG13G2 layers and layout rules."""
 
 import math
 

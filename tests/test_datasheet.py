@@ -4,6 +4,8 @@ import json
 
 import pytest
 
+from daylight_sense_cells import primitives
+from daylight_sense_cells.netlist import TEMPLATES
 from daylight_sense_cells.views import datasheet
 
 ROW = {"name": "mirror_ratio", "figure": "mirror.ratio_error_pct", "min": -2, "max": 2, "unit": "%"}
@@ -55,8 +57,68 @@ def test_report_without_spec_check_fails(tmp_path):
         datasheet.main(["signoff/primitives.toml", "--run", str(tmp_path), "--out", str(tmp_path / "out.rst")])
 
 
-def test_every_primitive_has_a_port_table():
-    from daylight_sense_cells import primitives
-    for module in primitives.GENERATORS:
-        rows = datasheet.port_table(module)
-        assert rows[0][0] == "Port", module.__name__
+# One instance of each primitive for the rendering tests
+CELLS = ["dsc_nmos_w1u0_l0u45_f3", "dsc_ppair_w1u0_l1u0_a1_b2_d1", "dsc_nmirror_w1u0_l2u0_r2_o2_d1",
+         "dsc_sense_n4_w1u0_l2u0", "dsc_rhigh_w0u5_l10u0_b0", "dsc_cmim_w5u0_l5u0_r2_c2"]
+
+
+def data(cells=CELLS):
+    """Template data of one made-up run with one instance of each cell."""
+    entries = {}
+    for cell in cells:
+        module, parameters = primitives.find(cell)
+        key = module.__name__.rsplit(".", 1)[1]
+        entries[key] = {"instances": [{"name": cell, "parameters": datasheet.parameter_text(parameters),
+                                       "area": "1", "wiring": "2",
+                                       "ports": datasheet.instance_ports(module, parameters)}], "rows": []}
+    return {"run": {"tag": "0123456789ab", "version": "1", "verdict": "PASS"},
+            "checks": [{"name": "spec", "status": "pass"}], "primitives": entries,
+            "constants": datasheet.CONSTANTS, "example": cells[0], "generator": "test"}
+
+
+def changed_template(tmp_path, old, new):
+    """A copy of the datasheet template with one piece of text replaced."""
+    text = (TEMPLATES / "primitives.rst.j2").read_text()
+    assert text.count(old) == 1
+    (tmp_path / "primitives.rst.j2").write_text(text.replace(old, new))
+    return tmp_path
+
+
+def test_every_primitive_has_its_ports_in_the_template():
+    text = datasheet.render(data())
+    tables = datasheet.port_tables(text)
+    print(f"port tables: {tables}")
+    assert set(tables) == set(primitives.BY_PRIMITIVE)
+    for cell in CELLS:
+        module, parameters = primitives.find(cell)
+        assert tables[module.__name__.rsplit(".", 1)[1]] == datasheet.instance_ports(module, parameters), cell
+        assert f"``{cell}``" in text
+
+
+def test_numbered_ports_are_written_once():
+    module, parameters = primitives.find("dsc_sense_n13_w1u0_l4u0")
+    ports = datasheet.instance_ports(module, parameters)
+    assert "SELk" in ports and "SELNk" in ports and "SEL12" not in ports
+
+
+def test_port_missing_from_the_template_fails(tmp_path):
+    folder = changed_template(tmp_path, "   * - OUT\n     - Metal2\n     - Output drain\n", "")
+    with pytest.raises(datasheet.DatasheetError, match="port table of mirror lists"):
+        datasheet.render(data(), folder)
+
+
+def test_port_table_without_port_column_fails(tmp_path):
+    folder = changed_template(tmp_path, "   :name: ports-cmim\n\n   * - Port\n", "   :name: ports-cmim\n\n   * - Pin\n")
+    with pytest.raises(datasheet.DatasheetError, match="column Port"):
+        datasheet.render(data(), folder)
+
+
+def test_primitive_left_out_of_the_template_fails(tmp_path):
+    folder = changed_template(tmp_path, '{{ results("rhigh") }}', "")
+    with pytest.raises(datasheet.DatasheetError, match="no results of rhigh"):
+        datasheet.render(data(), folder)
+
+
+def test_primitive_without_instances_says_so():
+    text = datasheet.render(data(CELLS[:2]))
+    assert text.count("signs off no instance of this primitive") == 4

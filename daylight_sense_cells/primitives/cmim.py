@@ -1,34 +1,4 @@
-"""MIM capacitor array.
-
-Rows by columns of unit cap_cmim, each a MIM rectangle of w by l with its
-own array of Vmim cuts. All units share one Metal5 bottom plate, and one
-TopMetal1 plate over the whole array joins their top plates. The units sit
-MIM.b apart. A Metal4 shield under the bottom plate, tied to VSS by the
-cell above, keeps the wiring and devices below from coupling into the
-array. The top plate PLUS faces away from the shield, so connect the
-high-impedance node, such as a hold or integration node, to PLUS. The
-bottom plate MINUS faces the shield and carries the shield's capacitance,
-so connect it to the low-impedance side.
-
-The array has no dummy units and no ring. The DRC deck asks for neither, as
-each unit meets MIM.a to MIM.h by itself and the metal outside the MIM stays
-far below the 30 um of Slt.c. The array is one capacitor, so its edge units
-need no dummies to match inner ones: the model's perimeter term counts
-their edges, and the sizing counts that term. Two arrays that must match
-each other should be drawn from the same unit.
-
-The shield reaches SHIELD_MARGIN past the bottom plate on every side, so
-the plate's fringe field ends on the shield as well. The MIM frees Metal5
-and TopMetal1 from Slt.c but not Metal4, so a shield wider than
-SHIELD_STRIP_MOST is drawn as strips of that width at most, M4.f apart and
-joined by the rims at both ends.
-
-| Port | Layer | Net |
-|---|---|---|
-| PLUS | TopMetal1 | top plates (model pin PLUS), the side for a high-impedance node |
-| MINUS | Metal5 | shared bottom plate (model pin MINUS), facing the shield |
-| VSS | Metal4 | shield under the bottom plate, tied to VSS by the cell above |
-"""
+"""MIM capacitor array."""
 
 import math
 

@@ -1,8 +1,4 @@
-"""Drawing helpers shared by the primitives.
-
-Coordinates are in microns. Every shape is snapped to the manufacturing
-grid when it enters the layout.
-"""
+"""Drawing helpers of the primitives."""
 
 import math
 

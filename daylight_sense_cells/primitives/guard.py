@@ -1,11 +1,4 @@
-"""Substrate and n-well guard rings.
-
-A ring is a closed band of Activ with a row of contacts and Metal1 on top.
-The substrate ring is P+ (pSD over the Activ) and ties the p-substrate. The
-n-well ring is N+ (Activ without pSD, as the kit's ntap1 draws it) inside an
-NWell that also covers everything the ring guards. Each ring carries a marker
-shape on RING_MARKER, the band it should fill, for the ring-closure check.
-"""
+"""Substrate and n-well guard rings."""
 
 import klayout.db as db
 

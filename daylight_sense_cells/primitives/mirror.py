@@ -1,24 +1,4 @@
-"""Current mirror with dummies.
-
-A diode-connected reference and an output of one type at a ratio of r:o
-units, in common centroid where the ratio allows it, inside a guard ring.
-A unit is two fingers with the drain between two sources, so every unit
-starts and ends on the common source, and the units of both devices and
-the dummy fingers at both ends share one Activ island. Every active finger
-thus has a shared diffusion of the same width on both sides.
-
-A dummy has both diffusions on the common source and its gate on the bulk,
-so it is off, and the netlist lists it. The kit's hv models have no SA and
-SB, so no bench sees a finger whose two sides differ, and the project's
-diffusion check judges the drawn layout instead.
-
-| Port | Layer | Net |
-|---|---|---|
-| IN | Metal2 | reference drain, joined to the common gate |
-| OUT | Metal2 | output drain |
-| S | Metal2 | common source |
-| B | Metal1 | bulk (guard ring) |
-"""
+"""Current mirror with dummies."""
 
 from daylight_sense_cells.primitives import mos, names, pair
 from daylight_sense_cells.primitives.draw import Canvas

@@ -1,17 +1,4 @@
-"""MOS device with fingers.
-
-One sg13_hv_nmos or sg13_hv_pmos of a given finger width, length and
-finger count, with shared source and drain diffusions, the gate strap on
-top, sources on a Metal2 track below and drains on a Metal2 track above.
-The bulk is tied either by a tap beside the row or by a closed guard ring.
-
-| Port | Layer | Net |
-|---|---|---|
-| D | Metal2 | drain |
-| G | Metal1 | gate |
-| S | Metal2 | source |
-| B | Metal1 | bulk (tap or ring) |
-"""
+"""MOS device with fingers."""
 
 from daylight_sense_cells.primitives import guard, names
 from daylight_sense_cells.primitives.draw import Canvas, contact_row, grown, merged_box

@@ -1,18 +1,4 @@
-"""Ratioed pair.
-
-Two devices A and B of one type at a ratio of a:b unit fingers, interleaved
-in common centroid in one row, with dummy fingers at both ends and a guard
-ring that ties the shared bulk. Every unit sits on its own Activ island, so
-all units have the same source and drain diffusions and the ratio is set by
-the unit count alone. The dummies have drain, gate and source on the bulk.
-
-| Port | Layer | Net |
-|---|---|---|
-| DA, DB | Metal2 | drains of A and B |
-| G | Metal1 | common gate |
-| SA, SB | Metal2 | sources of A and B |
-| B | Metal1 | bulk (guard ring) |
-"""
+"""Ratioed pair."""
 
 from daylight_sense_cells.primitives import mos, names
 from daylight_sense_cells.primitives.draw import Canvas

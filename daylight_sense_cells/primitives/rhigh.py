@@ -1,25 +1,4 @@
-"""High-resistance poly serpentine.
-
-One continuous rhigh body of a given drawn width w, made of bends + 1
-straight segments joined by U-turns, as the kit's rhigh model counts it.
-The body lies on PolyRes under SalBlock, with pSD, nSD and EXTBlock over the
-whole resistor. Each end has a GatPoly head with a row of contacts and
-Metal1. A P+ substrate tie along the bottom ties the body node bn of the
-model. It is a strip and not a closed ring, since the ring-closure check
-asks each ring to guard MOS gates.
-
-The cell name carries the model's segment length l. From two bends on, a
-head would sit beside the U-turn of the next segments, so the end segments
-run on past the U-turns by w plus Sal.c and the inner segments are drawn
-that much shorter. The sum of the straight lengths stays (bends + 1) l, the
-model's straight length, to which the model adds the length of each U-turn.
-
-| Port | Layer | Net |
-|---|---|---|
-| PLUS | Metal1 | head of the first segment (model pin 1) |
-| MINUS | Metal1 | head of the last segment (model pin 2) |
-| B | Metal1 | substrate tie (model pin bn) |
-"""
+"""High-resistance poly serpentine."""
 
 import klayout.db as db
 

@@ -1,26 +1,4 @@
-"""A row of MOS fingers with its wiring.
-
-Every primitive with transistors is drawn as one or more rows. A row is a
-list of fingers, each naming the device it belongs to, on islands of Activ.
-Neighbouring fingers share a source or drain diffusion where their nets
-allow it and sharing is asked for; elsewhere the Activ is broken.
-
-Wiring, from the bottom up:
-
-| Level | Layer | Use |
-|---|---|---|
-| lower tracks | Metal2 | one track per net of the diffusions wired downwards (sources) |
-| Activ | Metal1 | one vertical strip per diffusion, with a Via1 at its net's track |
-| upper tracks | Metal2 | one track per net of the diffusions wired upwards (drains) |
-| gate strap | GatPoly, Metal1 | one strap per gate net over the fingers of that net |
-
-A dummy finger has every terminal on the bulk net. Its diffusion strips and
-gate contact are joined by a Metal1 bar at the gate strap level, which the
-caller ties to the bulk ring. With wire_dummy_diffusions set, a dummy's
-diffusions are wired to the tracks of their own nets instead, so a dummy
-can share an island with the fingers it protects, and only its gate and
-any diffusion on the dummy net go to the bar.
-"""
+"""Row of MOS fingers with its wiring."""
 
 from dataclasses import dataclass, field
 

@@ -1,17 +1,10 @@
-"""Datasheet of the primitive library.
-
-Reads the last sign-off run of the primitives (report.json and
-spec/values.csv under build/signoff/primitives) and writes
-doc/primitives.rst from a jinja2 template. Every figure names the run that
-made it by a tag derived from the run's input digests.
-
-    python3 -m daylight_sense_cells.views.datasheet signoff/primitives.toml
-"""
+"""Datasheet of the primitive library."""
 
 import argparse
 import csv
 import hashlib
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -21,12 +14,22 @@ import jinja2
 from daylight_sense_cells import primitives
 from daylight_sense_cells.build import listed_cells
 from daylight_sense_cells.netlist import TEMPLATES
+from daylight_sense_cells.primitives import cmim
+from daylight_sense_cells.tech import GRID
 
 # Bench of each primitive module's specification rows
 BENCHES = {"pair": ["pair"], "mirror": ["mirror"], "sense_array": ["sense_array"],
            "rhigh": ["rhigh"], "cmim": ["cmim"]}
 
 UNITS = {"w": "um", "l": "um", "length": "um"}
+
+# Drawing constants that the template quotes
+CONSTANTS = {"grid_nm": f"{GRID * 1000:g}", "shield_margin": f"{cmim.SHIELD_MARGIN:g}",
+             "shield_strip": f"{cmim.SHIELD_STRIP_MOST:g}"}
+
+# A port table of the template, named ports-KEY after its primitive
+PORT_TABLE = re.compile(r"^\.\. list-table:: Ports\n   :header-rows: 1\n   :name: ports-(?P<key>\w+)\n\n"
+                        r"(?P<rows>(?:   .*\n)+)", re.MULTILINE)
 
 
 class DatasheetError(Exception):
@@ -39,24 +42,6 @@ def run_tag(report):
     if not inputs:
         raise DatasheetError("report.json lists no inputs, so the run has no name")
     return hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest()[:12]
-
-
-def port_table(module):
-    """The port table of a primitive module's docstring, as rows of cells."""
-    rows = []
-    for line in (module.__doc__ or "").splitlines():
-        line = line.strip()
-        if line.startswith("|") and not set(line) <= set("|-: "):
-            rows.append([cell.strip() for cell in line.strip("|").split("|")])
-    if len(rows) < 2:
-        raise DatasheetError(f"{module.__name__} has no port table in its docstring")
-    return rows
-
-
-def summary(module):
-    """The docstring's first paragraph after the title."""
-    paragraphs = (module.__doc__ or "").strip().split("\n\n")
-    return " ".join(paragraphs[1].split()) if len(paragraphs) > 1 else ""
 
 
 def parameter_text(parameters):
@@ -128,38 +113,77 @@ def gather(config, report, values):
         raise DatasheetError("report.json has no spec check")
     statuses = {item["name"]: item["status"] for item in checks["spec"].get("items", [])}
     figures = report.get("figures", {})
-    by_module = {}
+
+    # Gather the signed-off instances of each primitive
+    entries = {}
     for cell in listed_cells(config):
         module, parameters = primitives.find(cell)
         area = figures.get(f"{cell}.area_um2")
         if area is None:
             raise DatasheetError(f"report.json has no area of {cell}; was it signed off in this run?")
         wiring = figures.get(f"{cell}.wiring_fF")
-        by_module.setdefault(module, []).append({
+        key = module.__name__.rsplit(".", 1)[1]
+        entries.setdefault(key, {"instances": [], "rows": []})["instances"].append({
             "name": cell, "parameters": parameter_text(parameters), "area": f"{area:.4g}",
+            "ports": instance_ports(module, parameters),
             "wiring": f"{wiring:.4g}" if wiring is not None else "not extracted"})
-    entries = []
-    for module, instances in by_module.items():
-        short = module.__name__.rsplit(".", 1)[1]
-        benches = BENCHES.get(short, [])
+
+    # Add the specification rows of each primitive's benches
+    for key, entry in entries.items():
+        benches = BENCHES.get(key, [])
         names = [name for name, row in limits.items() if row["figure"].split(".")[0] in benches]
-        title = (module.__doc__ or short).strip().splitlines()[0].rstrip(".")
-        entries.append({"title": title, "summary": summary(module), "ports": port_table(module),
-                        "instances": instances, "rows": row_entries(names, limits, values, statuses)})
+        entry["rows"] = row_entries(names, limits, values, statuses)
+
     run = {"tag": run_tag(report), "version": report.get("version", "?"), "verdict": report.get("verdict", "?")}
     check_rows = [{"name": name, "status": check.get("status", "?")} for name, check in checks.items()]
-    return {"run": run, "checks": check_rows, "primitives": entries,
-            "example": entries[0]["instances"][0]["name"], "generator": "daylight_sense_cells.views.datasheet"}
+    return {"run": run, "checks": check_rows, "primitives": entries, "constants": CONSTANTS,
+            "example": listed_cells(config)[0], "generator": "daylight_sense_cells.views.datasheet"}
 
 
-def render(data):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+def instance_ports(module, parameters):
+    """The ports of one instance, with a numbered port such as SEL3 written as SELk."""
+    ports = module.ports(**parameters) if hasattr(module, "ports") else module.PORTS
+    return sorted({re.sub(r"\d+$", "k", port) for port in ports})
+
+
+def port_tables(text):
+    """The port names of each primitive's port table in a rendered datasheet, by primitive."""
+    tables = {}
+    for found in PORT_TABLE.finditer(text):
+        rows = [row.strip() for row in found["rows"].split("   * - ")[1:]]
+        ports = [row.splitlines()[0] for row in rows]
+        if ports[:1] != ["Port"]:
+            raise DatasheetError(f"the port table of {found['key']} does not start with the column Port")
+        tables[found["key"]] = sorted(name.strip() for cell in ports[1:] for name in cell.split(","))
+    return tables
+
+
+def check_text(text, data):
+    """Refuse a rendered datasheet that leaves out a signed-off primitive or gives it other ports."""
+    tables = port_tables(text)
+    for key, entry in data["primitives"].items():
+        if key not in tables:
+            raise DatasheetError(f"the template has no port table of {key}")
+        for instance in entry["instances"]:
+            if f"``{instance['name']}``" not in text:
+                raise DatasheetError(f"the template shows no results of {key}")
+            if instance["ports"] != tables[key]:
+                raise DatasheetError(f"the port table of {key} lists {', '.join(tables[key])}, "
+                                     f"but {instance['name']} has {', '.join(instance['ports'])}")
+
+
+def render(data, templates=TEMPLATES):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(templates), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    return environment.get_template("primitives.rst.j2").render(**data)
+    text = environment.get_template("primitives.rst.j2").render(**data)
+    check_text(text, data)
+    return text
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the primitives' datasheet from the last sign-off run.")
+    parser = argparse.ArgumentParser(
+        description="Write the primitives' datasheet doc/primitives.rst from the last sign-off run "
+                    "(report.json and spec/values.csv) and the template primitives.rst.j2.")
     parser.add_argument("config", help="sign-off configuration of the primitives")
     parser.add_argument("--run", default="build/signoff/primitives", help="folder of the sign-off run")
     parser.add_argument("--out", default="doc/primitives.rst")
