@@ -1,7 +1,4 @@
-"""Sense path current-density check.
-
-    python3 -m daylight_sense_cells.checks.current_path build/gds/CELL.gds ...
-"""
+"""Sense path current-density check."""
 
 import argparse
 import sys

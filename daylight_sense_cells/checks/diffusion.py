@@ -1,22 +1,4 @@
-"""Diffusion on both sides of every active mirror finger.
-
-The kit's hv models have no SA and SB parameters, so no bench sees a finger
-whose diffusion differs between its two sides. This check reads the drawn
-layout instead. A finger is a GatPoly over Activ, and its diffusion on one
-side runs from its gate edge to the next gate on the same Activ island or,
-where there is none, to the island's edge. Every active finger must have
-the same diffusion on its left and its right.
-
-The mirror's name gives the finger count and the dummies, which are the
-outermost gates at each end of the row, so a layout with a different gate
-count fails. Each island must be a rectangle with its gates across its
-full height.
-
-    python3 -m daylight_sense_cells.checks.diffusion signoff/primitives.toml
-
-Any failure, a missing or unreadable layout, or a listed configuration
-without a mirror gives exit 1.
-"""
+"""Diffusion on both sides of every active mirror finger."""
 
 import argparse
 import sys

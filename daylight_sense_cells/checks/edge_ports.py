@@ -1,7 +1,4 @@
-"""Port reach check.
-
-    python3 -m daylight_sense_cells.checks.edge_ports build/gds/CELL.gds ...
-"""
+"""Port reach check."""
 
 import argparse
 import sys

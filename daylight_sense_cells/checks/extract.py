@@ -1,10 +1,4 @@
-"""Flat Magic extraction of a layout.
-
-The project's own checks extract layouts with Magic and the kit's Magic
-technology, the extractor that signoff's LVS uses too. Both the finger-count
-check and the PCell comparison call it, so that a layout that fails LVS can
-still be extracted and judged.
-"""
+"""Flat Magic extraction of a layout."""
 
 import os
 import shutil

@@ -1,22 +1,4 @@
-"""Finger-count check of extracted MOS devices.
-
-signoff's LVS merges parallel fingers and compares only the summed width
-within 1 %, so a finger lost in the drawing of a wide device passes it. This
-check extracts each layout with Magic itself, so it also judges a layout
-that fails LVS, and compares the parallel groups of MOS fingers of the
-extraction with those of the generated netlist.
-
-A group is the devices of one model and length that share gate, bulk and
-the pair of diffusion nets. Each extracted device is one finger; a device
-of the generated netlist counts its ng. Extracted devices with drain, gate
-and source all on the bulk are shorted dummies and are left out, as LVS
-leaves them out. An internal net has a name of its own in each netlist, so
-groups are compared by their port nets, with every internal net written
-as *, and the finger counts of the groups under one such key must agree as
-sorted lists.
-
-    python3 -m daylight_sense_cells.checks.fingers signoff/primitives.toml
-"""
+"""Finger-count check of extracted MOS devices."""
 
 import argparse
 import sys

@@ -1,20 +1,4 @@
-"""Comparison of two netlists of one cell, internal net names aside.
-
-Two netlists hold the same circuit when the cell has the same ports in the
-same order, and some one-to-one renaming of the internal nets maps each kit
-device of one onto a device of the other with the same model, the same
-parameters and the same net on each terminal. Port nets keep their names.
-Drain and source are distinct terminals here, so a device drawn the other
-way round counts as a difference.
-
-The renaming is searched by colour refinement: each device starts with the
-colour of its model and parameters, each port net with its name and each
-internal net with a common colour, and colours are refined from the
-neighbours' colours until they stop splitting. Nets left with equal colours
-are then tried one pairing at a time.
-
-    python3 -m daylight_sense_cells.checks.netlist_compare dsc_bias reference.spice exported.spice
-"""
+"""Comparison of two netlists of one cell."""
 
 import argparse
 import sys

@@ -1,30 +1,4 @@
-"""PCell comparison of the primitives.
-
-For every device of every cell that a sign-off configuration lists, the
-kit's SG13_dev PCell of the same parameters is drawn in KLayout, and both
-layouts are extracted with Magic and the kit's Magic technology. A MOS
-device is compared with nmosHV or pmosHV, a resistor with rhigh and each
-capacitor unit with cmim.
-
-| Model | Quantity | Value | Limit |
-|---|---|---|---|
-| MOS | W | sum of finger widths | within 1 % of the PCell's, else the check fails |
-| MOS | L | mean of finger lengths | within 1 % of the PCell's, else the check fails |
-| MOS | fingers | count | equal, else the check fails |
-| MOS | AS, AD, PS, PD | sum over fingers | listed with a reason, never failing |
-| rhigh | W | body width | within 1 % of the PCell's, else the check fails |
-| rhigh | L | centre-line length of the whole body | within 1 % of the PCell's, else the check fails |
-| rhigh | head area, head perimeter | sum over both contact heads | listed with a reason, never failing |
-| cap_cmim | W, L | MIM width and length | within 1 % of the PCell's, else the check fails |
-| cap_cmim | plate area, plate perimeter | Metal5 bottom plate | listed with a reason, never failing |
-
-A device of the netlist with ng fingers is compared with a PCell of the
-same total w and ng. The pair's netlist has one device per unit finger, so
-each unit is compared with a one-finger PCell of the unit size. Magic gives
-a resistor no bend count, so its total length stands in for the bends.
-
-    python3 -m daylight_sense_cells.checks.pcell_compare signoff/primitives.toml --report doc/pcell_comparison.rst
-"""
+"""PCell comparison of the primitives."""
 
 import argparse
 import json

@@ -1,26 +1,4 @@
-"""Reference drawings of the kit's PCells.
-
-KLayout runs this script for the PCell comparison:
-
-    klayout -zz -r pcell_draw.py -rd request_file=REQUESTS.json
-
-with KLAYOUT_PATH set to the kit's KLayout folder, so that the SG13_dev
-library is registered. REQUESTS.json lists one entry per reference layout
-with the keys gds, top, pcell, parameters and labels. The parameters are
-the PCell's own strings ({"w": "2u", "l": "0.45u", "ng": "2"} for nmosHV,
-{"w": "0.5u", "l": "10u", "b": "0", "ps": "0.18u"} for rhigh).
-
-Each layout gets the PCell as a flat top cell. The PCells draw no text, so
-the script puts each requested label, [text, [layer, datatype], place], on
-a shape of that layer: the shapes are taken from the left and then from
-the bottom, one for each label on the layer, and the text goes on the
-layer's text datatype 25, at the shape's centre or its lower left corner.
-Magic makes a port only of text over a pin shape, so a corner label also
-gets a small square on the layer's pin datatype 2.
-The nmosHV and pmosHV PCells start the row with the source diffusion and
-draw the drain after the first gate, so their left Metal1 pin is the
-source.
-"""
+"""Reference drawings of the kit's PCells."""
 
 import json
 import sys
@@ -37,7 +15,15 @@ CORNER_PIN = 100
 
 
 def place_labels(layout, top, request):
-    """Put the requested labels on their shapes, from the left and then from the bottom."""
+    """Put the requested labels on their shapes, from the left and then from the bottom.
+
+    The PCells draw no text. Each label [text, [layer, datatype], place]
+    goes on the layer's text datatype, at the centre of its shape or at its
+    lower left corner. Magic makes a port only of text over a pin shape, so a
+    corner label also gets a small square on the pin datatype. The nmosHV
+    and pmosHV PCells start the row with the source diffusion, so their left
+    Metal1 pin is the source.
+    """
     layers = {}
     for name, layer, place in request["labels"]:
         layers.setdefault(tuple(layer), []).append((name, place))
@@ -80,6 +66,14 @@ def draw(request):
 
 
 def main():
+    """Draw every request of request_file, each PCell as the flat top cell of its own GDS.
+
+    Run it as klayout -zz -r pcell_draw.py -rd request_file=REQUESTS.json
+    with KLAYOUT_PATH on the kit's KLayout folder, so that the SG13_dev
+    library is registered. Each request has the keys gds, top, pcell,
+    parameters and labels. The parameters are the PCell's own strings, such
+    as {"w": "2u", "l": "0.45u", "ng": "2"} for nmosHV.
+    """
     if pya.Library.library_by_name(LIBRARY, TECHNOLOGY) is None:
         raise RuntimeError(f"no {LIBRARY} library for technology {TECHNOLOGY}; is KLAYOUT_PATH set to the kit?")
     with open(request_file) as handle:   # noqa: F821, set by klayout -rd

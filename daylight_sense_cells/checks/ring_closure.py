@@ -1,18 +1,4 @@
-"""Guard-ring closure check.
-
-Every guard ring carries a marker on RING_MARKER, the band it should fill.
-For each marker polygon of a layout's top cell, flattened, the check asks
-that the Activ, the Metal1 and the contact row in the band each close into
-one loop round the ring's opening, and that the opening holds the cell's
-devices (GatPoly over Activ).
-
-    python3 -m daylight_sense_cells.checks.ring_closure build/gds
-    python3 -m daylight_sense_cells.checks.ring_closure build/gds/CELL.gds ...
-
-A file named on the command line must hold a ring. A folder is searched for
-*.gds files, and those without a marker are skipped, but the folder must
-yield one ring at least. Any failure, unreadable file or crash gives exit 1.
-"""
+"""Guard-ring closure check."""
 
 import argparse
 import sys

@@ -1,10 +1,4 @@
-"""Small SPICE netlist reader for the project's checks.
-
-It reads the subcircuits of a netlist and flattens one of them into its kit
-devices. Only the forms the project's generators and the extractor write
-are accepted; any other line is an error, so a netlist that the reader does
-not understand can never pass a check.
-"""
+"""SPICE netlist reader of the checks."""
 
 import re
 from dataclasses import dataclass, field
