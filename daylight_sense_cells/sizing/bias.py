@@ -1,9 +1,4 @@
-"""Bias current of the constant-gm core.
-
-I_B = ln(M)·V_T/R ("Ultra-Low-Power Built-In Current Sensor for Peak
-Detection", equation 5.4). The resistor is counted on the rhigh model's
-effective width, and I_B follows V_T/R(T) over the kit's rhigh corners.
-"""
+"""Bias current of the constant-gm core."""
 
 import math
 from dataclasses import dataclass

@@ -1,22 +1,4 @@
-"""Device tables of the sense unit and the reference diodes.
-
-One ngspice run for each process and temperature of the sensor's corners
-characterises three devices.
-
-| Device | Size | Bias | Table |
-|---|---|---|---|
-| Sense unit, sg13_hv_pmos | W 1.0 um, L 1.0 um | bulk on source, V_DS the pair's offset, V_SG swept 0 to 3.3 V | unit_pmos.csv |
-| Low-threshold diode, sg13_hv_nmos | W 1.0 um, L 1.0 um | diode-connected on a swept current | diodes.csv |
-| High-threshold diode, sg13_hv_pmos | W 1.0 um, L 10.0 um | diode-connected on a swept current | diodes.csv |
-
-V_DS of the unit is ln(13/6)·V_T at the run's temperature, the offset the
-amplifier regulates the sense element to. The tables are committed, so the
-sizing report needs no simulator. To write them again:
-
-    python3 -m daylight_sense_cells.sizing --characterise daylight_sense_cells/data
-
-The decks and logs go to build/sizing/characterise/.
-"""
+"""Device tables of the sense unit and the reference diodes."""
 
 import csv
 import math

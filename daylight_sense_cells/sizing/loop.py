@@ -1,8 +1,4 @@
-"""Start-up window, hold capacitor, integrator gain and supply budget.
-
-The figures follow the sections Start-up, Track and hold, integrator and
-Blocks of "Peak current sensor and layout primitives on SG13G2".
-"""
+"""Start-up, hold, integrator and supply budget."""
 
 import math
 

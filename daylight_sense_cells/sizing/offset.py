@@ -1,20 +1,4 @@
-"""Built-in offset of the amplifier's ratioed pair.
-
-In weak inversion a pair sized 1:m has the offset ln(m)·n·V_T ("Ultra-Low-
-Power Built-In Current Sensor for Peak Detection", equation 5.17). The
-common-gate pair is driven at its sources. With both devices in one n-well
-the current goes as exp(V_SB/V_T), so the slope factor drops out and
-n_eff = 1. With each device in its own well tied to its source, n_eff = n.
-
-The mismatch comes from the kit's own Monte Carlo parameters. Each
-sg13_hv_pmos and sg13_hv_nmos instance draws delvto with a sigma of
-delvto_mm / sqrt(m l w) and a mobility factor with factuo_mm / sqrt(m l w),
-l and w in um. These are sigmas of one device, so a pair's difference has
-sqrt(2) times the sigma of one device of the same area. A threshold shift
-moves the pinch-off voltage by dV_T / n, so a source-driven pair at fixed
-current moves its source by dV_T / n. A mobility error dI/I moves it by
-V_T dI/I.
-"""
+"""Built-in offset of the ratioed pair."""
 
 import math
 import os

@@ -1,18 +1,4 @@
-"""Sizing of the passive devices.
-
-The formulas are the ones the kit's ngspice models evaluate, so a size
-found here simulates to its target. Lengths are in microns, resistance in
-ohms and capacitance in farads.
-
-The rhigh subcircuit passes the effective width w - 0.04 um to its r3_cmc
-model card, and that card narrows it again with xw = -0.04 um. The body
-therefore conducts as w - 0.08 um, 0.42 um for a drawn 0.5 um. Only the
-bend term of the subcircuit's effective length uses w - 0.04 um.
-
-The corner values come from cornerRES.lib and cornerCAP.lib, the
-temperature coefficients from rmod_rhigh in resistors_mod.lib. The model
-card gives the body and the heads the same tc1 and tc2 about 27 C.
-"""
+"""Sizes of the passive devices."""
 
 from daylight_sense_cells.primitives import cmim, find, rhigh
 

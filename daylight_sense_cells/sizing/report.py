@@ -1,18 +1,4 @@
-"""Sizing report.
-
-Gathers every figure of the section Sizing of "Peak current sensor and
-layout primitives on SG13G2" from the sizing functions and writes
-doc/sizing.rst from the template sizing.rst.j2. Each figure stands next to
-the plan's own figure where the plan gives one, and names the test in
-tests/test_sizing.py that compares it with a hand calculation or a
-simulation.
-
-The report reads the committed device tables, the sensor's corners in
-signoff/sensor.limits.toml, the kit's mismatch parameters under $PDK_ROOT
-and, when it exists, the arming-device study doc/arming_study.csv.
-
-    python3 -m daylight_sense_cells.sizing --report doc/sizing.rst
-"""
+"""Sizing report."""
 
 import csv
 import math

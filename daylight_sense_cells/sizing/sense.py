@@ -1,24 +1,4 @@
-"""Sense element, stage window and stage codes.
-
-Every stage of the drawn array is built of one unit, sg13_hv_pmos W 1 um by
-L 1 um. Stage 0 is four units in series, stage 1 two in series, and stage k
-from 2 up is 2^(k-2) units in parallel. All units share the well on VIN.
-
-A series stack of S units on one gate and one bulk carries I_unit(V_DS)/S,
-the current of one unit at the stack's whole V_DS divided by S. A charge-
-sheet model gives this exactly, because the channel current integrates the
-same charge from source to drain whatever the split. A kit simulation of
-four units at tt, 27 C and 20 mV agreed within 0.03 % from V_SG = 0.3 V to
-3.3 V. Each unit at V_DS/S instead counts 30 % too much current there in
-weak inversion. Every stage is therefore worth its W/L in squares of the
-unit, and a code's current is its squares times the unit's current at
-V_SG = VDD - VG.
-
-The window runs from the low threshold, V_GS of the NMOS diode above VSS,
-to the high threshold, VDD minus V_SG of the PMOS diode. Both diodes carry
-the bias current I_B of the corner, as the reference block feeds them from
-the bias mirrors.
-"""
+"""Sense element, stage window and stage codes."""
 
 import math
 from dataclasses import dataclass
