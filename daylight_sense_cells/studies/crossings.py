@@ -1,17 +1,4 @@
-"""Crossing runs of the bias benches, outside CI.
-
-The sign-off corners hold the MOS and passive corners together at set
-supplies and temperatures. This command runs the bias and startup benches
-once at the crossings the sign-off leaves out: the skewed MOS corners sf and
-fs, and each MOS corner against each rhigh corner, at both supplies and at
--40, 27 and 100 C. It judges each figure against the sign-off row of its
-bench and writes the table that the sizing report shows.
-
-    python3 -m daylight_sense_cells.studies.crossings --out doc/bias_crossings.csv
-
-Every deck runs in its own folder under build/crossings with one ngspice
-thread. A run whose figure is missing or unreadable counts as a failure.
-"""
+"""Crossing runs of the bias benches."""
 
 import argparse
 import csv
