@@ -1,1 +1,1 @@
-"""daylight-sense-cells: SG13G2 layout primitives and an ultra-low-power peak current sensor."""
+"""SG13G2 layout primitives and a peak current sensor."""

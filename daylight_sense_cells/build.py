@@ -1,13 +1,4 @@
-"""Build the layouts and netlists of a sign-off configuration.
-
-The cells are the ones that the configuration's [library] lists. Each is
-drawn into build/gds/CELL.gds and its netlist written to
-build/spice/CELL.spice. A cell name is looked up in the primitives first and
-then in the blocks, so a new block needs only its module and its entry in
-blocks.BLOCKS.
-
-    python -m daylight_sense_cells.build signoff/primitives.toml
-"""
+"""Build the layouts and netlists of a configuration."""
 
 import argparse
 import shutil

@@ -1,9 +1,4 @@
-"""SPICE netlists of the generated cells.
-
-Each cell's subcircuit comes from a jinja2 template with the same device
-sizes as its drawing. Devices are repeated, never multiplied with m=, since
-ngspice can drop m= on a subcircuit.
-"""
+"""SPICE netlists of the generated cells."""
 
 from pathlib import Path
 

@@ -1,29 +1,4 @@
-"""ngspice runs with the kit's start-up file.
-
-Every deck runs in batch mode in a run folder of its own. The folder gets a
-copy of the kit's ngspice start-up file with one simulator thread added, and
-ngspice runs there with PDK set to ihp-sg13g2 and one OpenMP thread. The log
-is kept beside the deck with the suffix .log.
-
-    result = ngspice.run(text, folder, "divider.sp")
-    if result.failure:
-        raise RuntimeError(result.failure)
-    values = ngspice.figures(result.log, ["vout"])
-
-| Function | Returns |
-|---|---|
-| run(text, folder, name) | Result of a deck written into folder as name |
-| run_deck(deck, environment) | Result of a deck file already in its folder |
-| prepare(folder) | the run environment, after writing the start-up file |
-| errors(log) | the lines of a log that report a failure |
-| figures(text, names) | {name: value} of figures printed once each |
-| figure_lists(text, names) | {name: [values]} of figures printed a set number of times |
-| deck_body(path) | the lines of a deck between its title and its .end |
-
-A missing ngspice, an unset PDK_ROOT or a missing start-up file raises
-NgspiceError. A figure that is garbled, not finite, repeated or missing
-raises FigureError. There is no time limit on a run.
-"""
+"""ngspice runs with the kit's start-up file."""
 
 import math
 import os

@@ -1,9 +1,4 @@
-# Export of a schematic picture for make schematic-pictures
-#
-# xschem sources this file after loading a schematic, with the output file
-# in the Tcl variable picture. Run without a display, xschem does not measure
-# texts, so the crop follows wires, instances, lines and boxes only. Keep a
-# sheet's title inside its frame of lines.
+# Schematic picture export
 
 # Measure the drawing
 xschem select_all

@@ -1,10 +1,4 @@
-"""Layout blocks of the peak current sensor.
-
-Each block module assembles one block of the sensor from the primitives and
-offers the same parse(name), draw(layout, **parameters),
-netlist_devices(**parameters) and PORTS as a primitive module, so build
-draws a block cell as it draws a primitive. No block is drawn yet.
-"""
+"""Layout blocks of the peak current sensor."""
 
 BLOCKS = ()
 

@@ -1,18 +1,4 @@
-"""Rule values and layer numbers of the kit's KLayout technology.
-
-The kit states a layout rule's value in two files under
-libs.tech/klayout/tech/drc/rule_decks. The main DRC deck reads its values
-from the rule table sg13g2_tech_default.json, where rule NW.a is the key
-NW_a, and the extra rule deck sg13g2_maximal.drc writes the value into the
-message of each check, as in "Min. NWell width = 0.62". The layer numbers
-are those of the layer properties file that the technology file sg13g2.lyt
-names.
-
-The main deck also reads the PCell library's table
-python/sg13g2_pycell_lib/sg13g2_tech_mod.json and merges the two, with the
-default table winning, so the reader does the same. Any file that is
-missing or that holds nothing it can read raises KitFileError.
-"""
+"""Rule values and layer numbers of the kit."""
 
 import json
 import math

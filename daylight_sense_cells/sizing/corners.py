@@ -1,4 +1,4 @@
-"""Corners of the sensor's sign-off, read from its locked limits."""
+"""Corners of the sensor's sign-off."""
 
 import tomllib
 from dataclasses import dataclass

@@ -1,1 +1,1 @@
-"""Views made from the layouts: pictures and datasheets."""
+"""Pictures and datasheets of the layouts."""

@@ -1,11 +1,4 @@
-"""Pictures of the signed-off cells for the datasheet.
-
-Each listed cell's GDS is drawn by KLayout with the kit's layer properties
-into doc/images/CELL.png. A picture over the size limit is an error, since
-the pictures are committed.
-
-    python3 -m daylight_sense_cells.views.pictures signoff/primitives.toml
-"""
+"""Pictures of the signed-off cells."""
 
 import argparse
 import subprocess
