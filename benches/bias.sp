@@ -1,10 +1,4 @@
-* Bias block: current of the 1:1 PMOS output into its consumer
-*
-* The 1:1 PMOS output IBP1 feeds a source held at 0.5 V, the gate level of
-* an NMOS diode that a consumer such as the reference block presents. The
-* other outputs are held at the levels of their consumers too. The node
-* sets lead the operating point to the running state of the core, which
-* the startup bench reaches from the forced-off state.
+* Bias block output current
 
 Vdd vdd 0 {vdd}
 Vibp1 ibp1 0 0.5

@@ -1,18 +1,4 @@
-Bulk switch of the 13-stage sense array, well against the higher of VIN and VOUT
-* A characterisation deck, not a sign-off bench. The caller puts the models,
-* the temperature and the cell's netlist in front of this text and runs it
-* once for each corner and temperature.
-*
-* The higher of VIN and VOUT sits at the supply, 2.0 V or 3.3 V, and the other
-* 0.5 V below it. Each case runs with every stage deselected and with every
-* stage selected, and with VG at 0 V and at the supply. WELL is left to the
-* bulk switch. For each case the deck prints
-*   well_CASE_v     V(WELL)
-*   gap_CASE_v      higher of V(VIN) and V(VOUT), minus V(WELL)
-*   forward_CASE_v  largest V(P+ net) - V(WELL) over the array's P+ nets
-* where CASE is HIGHER_SUPPLY_SELECT_GATE, for example vout_3v3_all_vghigh.
-* The P+ nets in the well are VIN, VOUT, VG, the gate nets G1 to G12 and the
-* inner nets S0N1 to S0N3 and S1N1 of the series stages.
+Bulk switch of the 13-stage sense array
 
 * Sources, set by the control section for each case
 Vin vin 0 2.0
@@ -44,6 +30,8 @@ Vseln11 seln11 0 0
 Vseln12 seln12 0 0
 
 * 13-stage array
+* The caller puts the models, the temperature and this cell's netlist in
+* front of the deck, which is a characterisation and not a sign-off bench.
 Xdut vin vout vg sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12
 + seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 0 well vin_s vout_s
 + dsc_sense_n13_w1u0_l4u0
@@ -113,6 +101,8 @@ foreach supply 2v0 3v3
         end
 
         * Work out the figures of this case
+        * The case reads HIGHER_SUPPLY_SELECT_GATE, such as vout_3v3_all_vghigh.
+        * forward is the largest bias of a P+ net of the array over the well.
         set case = {$higher}_{$supply}_{$select}_{$gate}
         let well_{$case}_v = v(well)
         let gap_{$case}_v = const.high - v(well)

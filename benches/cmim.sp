@@ -1,11 +1,5 @@
-Capacitance of the MIM arrays against their sizing targets
-* A 1 V AC source at 1 kHz drives each array's top plate, and a 0 V source
-* holds the bottom plate and measures its current. Only the charge that
-* crosses between the plates reaches that source, so the plates' own
-* capacitance to the substrate is left out. C is the current over 2 pi f.
-*   error_pct = (C / C_target - 1) * 100
-* C_target is daylight_sense_cells.sizing.cmim_capacitance of the cell,
-* written into cmim_targets.inc by the command on that file's first line.
+Capacitance of the MIM arrays
+
 .include cmim_targets.inc
 
 * Targets

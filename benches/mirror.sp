@@ -1,12 +1,4 @@
-Mirror ratio over the output range of its consumers
-* An ideal current feeds the diode-connected reference of each mirror, and a
-* voltage source holds the output drain. A 0 V source in series with each
-* measures its current.
-*   error = (I_out / (I_in * o / r) - 1) * 100
-* The output sweeps from 0.5 V off the mirror's own rail (VSS for NMOS, VDD
-* for PMOS) to VDD/2, the range that the mirror's consumers present, at
-* VDD 2.0 V and 3.3 V. ratio_error_pct is the error of largest magnitude
-* over both sweeps, with its sign, so it judges the drawn length as well.
+Mirror ratio over the output range
 
 * Bias point
 * Each reference unit (W/L 2 um / 10 um for NMOS, 2 um / 2 um for PMOS)

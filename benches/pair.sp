@@ -1,7 +1,4 @@
-Ratioed pair offset law, source-driven in weak inversion
-* Equal ideal currents drive the sources of A and B while the gate and the
-* shared well are held, so the smaller device A takes the larger source-gate
-* voltage. For these PMOS pairs V(SA) - V(SB) = ln(m) V_T, m = units B / units A.
+Ratioed pair offset law
 
 * Bias point
 * Device A carries about 1 nA per square in both pairs. Its source-gate

@@ -1,9 +1,5 @@
-Resistance of the rhigh serpentines against their sizing targets
-* A 1 V source drives each resistor from PLUS, with MINUS and the guard ring
-* at ground, and the resistance is 1 V over the source's current.
-*   error_pct = (R / R_target - 1) * 100
-* R_target is daylight_sense_cells.sizing.rhigh_resistance of the cell,
-* written into rhigh_targets.inc by the command on that file's first line.
+Resistance of the rhigh serpentines
+
 .include rhigh_targets.inc
 
 * Targets

@@ -1,15 +1,4 @@
-Sense array stage ratios at 20 mV with the bulk switch in place
-* Each array runs between ideal sources, VIN at the supply and VOUT 20 mV
-* below it. WELL is left to the array's own bulk switch and keeper. The
-* stage currents are read at VOUT, which leaves out what flows from VIN
-* through the keeper, the pull-ups and the off transmission gates to VG. The
-* current out at VOUT with VG at VIN is the off current of every stage. With
-* VG at a point and no stage selected the current is that off current plus
-* I(0), and with only stage k selected it is the same plus I(k), so each
-* stage's current is a difference of two runs. For every pair of adjacent
-* stages and at both points
-*   error = (I(k+1) / I(k) / 2 - 1) * 100
-* and ratio_error_pct is the error of largest magnitude, with its sign.
+Sense array stage ratios
 
 * Bias points
 * Point A holds V_SG of every selected stage at 1.6 V. Point B is the gate

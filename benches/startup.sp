@@ -1,11 +1,4 @@
-* Bias block: start-up from the forced-off state
-*
-* The core starts with its PMOS gates at VDD, its NMOS gates at VSS and the
-* start-up node X at VDD, where the injection switches are off. Only the
-* arming current can then move X. The figure t_ms is the time at which the
-* 1:1 output current first reaches 90 % of its value at the end of the run.
-* inj_pct is the current the two injection switches still pass at the end,
-* in percent of that output current; the design target is 1 % or less.
+* Bias block start-up
 
 Vdd vdd 0 {vdd}
 Vibp1 ibp1 0 0.5

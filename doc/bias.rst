@@ -100,6 +100,25 @@ where their leakage adds to the core's current. An exploratory run with
 and 3.3 V to within a fraction of a percent of 2 nA. The 1 um switches
 drawn now leave 2.5 %.
 
+Benches
+-------
+
+The bias bench ``benches/bias.sp`` finds the running state of the core and
+prints ib_na, the current of the 1:1 PMOS output IBP1, and inj_pct, the
+current the two injection switches still pass in percent of it. IBP1 feeds
+a source held at 0.5 V, the gate level of an NMOS diode that a consumer
+such as the reference block presents, and the other outputs are held at
+the levels of their consumers too. Node sets lead the operating point to
+the running state of the core, which the startup bench reaches from the
+forced-off state.
+
+The startup bench ``benches/startup.sp`` starts the core in the forced-off
+state, where the injection switches are off and only the arming current
+can move X. Its figure t_ms is the time at which the 1:1 output current
+first reaches 90 % of its value at the end of the 25 ms run. It prints
+ib_na and inj_pct at the end of the run as well. The design target of
+inj_pct is 1 % or less.
+
 Results
 -------
 
@@ -145,8 +164,7 @@ devices, 3.3 V).
      - 7.22
      - 2.57
 
-The bias bench also prints inj_pct, the current the injection switches
-still pass, in percent of I_B. The most it reached over the sign-off corners
+The most that the bias bench's inj_pct reached over the sign-off corners
 was 0.71 % (ff, wcs rhigh, 100 C, 3.3 V, from ``signoff sim
 signoff/sensor.toml bias --schematic --corner ff_hot_slow_passives``),
 under the 1 % target.
