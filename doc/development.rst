@@ -242,9 +242,9 @@ simulation tests run ngspice on the kit's models with one thread each.
    * - ``test_datasheet``
      - The datasheet's worst values in both orders, its run tag, and the template's port tables against the generators
    * - ``test_rhigh``
-     - The serpentine's body is one polygon whose centre line is (b + 1) l + b (2 w + ps), the length the extractor turns back into the model's l
+     - The serpentine's body is one polygon whose centre line is (b + 1) l + b (2 w + ps), the length the extractor turns back into the model's l, and sizes the rules refuse fail
    * - ``test_cmim``
-     - Each unit is one MIM with its Vmim cuts MIM.d inside it under both plates, the netlist holds one cap_cmim a unit, and the Metal4 shield covers the bottom plate in strips that Slt.c allows
+     - Each unit is one MIM with its Vmim cuts MIM.d inside it under both plates, the netlist holds one cap_cmim a unit, the Metal4 shield covers the bottom plate in strips that Slt.c allows, and units the rules refuse fail
    * - ``test_tech_rules``
      - Every rule, the grid, the database unit and every layer of ``tech`` against the kit under $PDK_ROOT, then the kit file reader on small files written in the test
    * - ``test_ring_closure``, ``test_diffusion``, ``test_fingers``, ``test_current_path``, ``test_edge_ports``, ``test_pcell_compare``

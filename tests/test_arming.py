@@ -1,12 +1,4 @@
-"""Tests of the arming-device study
-
-Two candidates' currents from the study decks are set against second
-simulations written here. The fixed-gate stack meets a gate sweep of the same
-stack and one device of a quarter of its length. The recommended
-junction-referenced candidate meets a gate sweep of its arming device alone.
-The other tests check the window judge, the summary and the reading of
-ngspice's output.
-"""
+"""Tests of the arming-device study"""
 
 import csv
 import math

@@ -1,4 +1,4 @@
-"""Tests of the bias schematic against its reference netlist, and of the netlist comparison"""
+"""Tests of the bias schematic"""
 
 import os
 import re

@@ -1,9 +1,4 @@
-"""Tests of the cell lookup in build
-
-A block module made here assembles one MOS primitive, stands in the block
-registry for the test, and must be drawn and netlisted by build like a
-primitive.
-"""
+"""Tests of the cell lookup in build"""
 
 from types import SimpleNamespace
 

@@ -1,11 +1,4 @@
-"""Well and junction check of the sense array's bulk switch
-
-benches/bulk_switch.sp characterises the Ma/Mb bulk switch of the 13-stage
-sense array on its generated netlist. These tests run the deck with ngspice
-at tt, ss and ff, each at -40, 27 and 100 C, read the figures of all sixteen
-cases and hold them to two requirements: the well within 0.1 V of the higher
-of VIN and VOUT, and no P+ net of the array more than 0.3 V above the well.
-"""
+"""Tests of the sense array's bulk switch"""
 
 from pathlib import Path
 

@@ -1,11 +1,4 @@
-"""Drawing of the MIM capacitor array
-
-Each unit must be one MIM rectangle of w by l with its Vmim cuts MIM.d
-inside it, all under one Metal5 and one TopMetal1 plate, and the netlist
-must hold one cap_cmim per unit. A Metal4 shield with the port VSS must
-cover the bottom plate in strips no wider than Slt.c allows. Units the
-rules refuse must fail.
-"""
+"""Tests of the MIM capacitor array"""
 
 
 import klayout.db as db

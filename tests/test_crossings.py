@@ -1,4 +1,4 @@
-"""Tests of the crossing runner of the bias benches"""
+"""Tests of the crossing runner"""
 
 import pytest
 

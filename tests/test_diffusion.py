@@ -1,4 +1,4 @@
-"""Tests of the diffusion check of the mirror fingers"""
+"""Tests of the mirror diffusion check"""
 
 from pathlib import Path
 

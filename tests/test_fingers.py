@@ -1,4 +1,4 @@
-"""Tests of the finger-count check and its netlist reader"""
+"""Tests of the finger-count check"""
 
 from pathlib import Path
 

@@ -1,17 +1,4 @@
-"""Device-current check of the mirror bench
-
-benches/mirror.sp sweeps each mirror's output over its consumers' range at
-VDD 2.0 V and 3.3 V and prints the worst ratio error from the currents in
-its 0 V sources. These tests run the bench with ngspice on the generated
-netlists at tt and 27 C, then step the same points once more, each as an
-operating point of its own, read the drain current of every reference and
-output device from the models, and work out the worst error a second time
-from those. The unit counts come from the cell names. The circuit is the
-bench itself, read in after the kit's models, so it is written only once.
-
-Stand-in mirrors with a known error law then check the deck's own choice
-of the worst error, in both orders of sign, sweep end and supply.
-"""
+"""Device-current check of the mirror bench"""
 
 from pathlib import Path
 

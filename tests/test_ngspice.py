@@ -1,9 +1,4 @@
-"""Tests of the shared ngspice runner
-
-The figure readers get good and broken output written here. One real run of a
-resistor divider is held against its hand value, and a second run of a deck
-with an unknown dot command has to fail.
-"""
+"""Tests of the ngspice runner"""
 
 import pytest
 

@@ -1,11 +1,4 @@
-"""Hand calculation of the ratioed pair's offset law
-
-The offset of a source-driven pair sized 1:m in one well is ln(m) V_T in
-weak inversion. These tests work out ln(m) V_T at 27 C by hand and compare
-it with the term that benches/pair.sp computes and with the offset that
-ngspice measures on the generated netlists at tt. The circuit is the bench
-itself, read in after the kit's models, so it is written only once.
-"""
+"""Tests of the ratioed pair's offset law"""
 
 import math
 from pathlib import Path

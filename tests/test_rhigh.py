@@ -1,9 +1,4 @@
-"""Drawing of the rhigh serpentine
-
-The body must be one polygon whose centre line is (b + 1) l + b (2 w + ps),
-the length the extractor measures and turns back into the model's l. Names
-must round-trip, and sizes the rules refuse must fail.
-"""
+"""Tests of the rhigh serpentine"""
 
 
 import klayout.db as db

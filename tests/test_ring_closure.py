@@ -1,8 +1,4 @@
-"""Tests of the guard-ring closure check.
-
-Each test draws its layout with the project's own generators into a
-temporary folder, damages it where the case asks, and runs the check.
-"""
+"""Tests of the guard-ring closure check"""
 
 import random
 import subprocess

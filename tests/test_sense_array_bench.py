@@ -1,16 +1,4 @@
-"""Device-current check of the sense_array bench
-
-benches/sense_array.sp works out the stage ratios of each sense array from
-the current into VIN with one stage selected at a time. These tests run the
-bench with ngspice on the generated netlists at tt and 27 C. A second control
-section then selects each stage of the 4-stage array in turn at point A and
-reads the drain current of the selected stage's devices from the models. The
-worst ratio error at point A is worked out a second time from those currents
-and held against the bench's worst_a_n4_pct and worst_stage_n4. At point B
-it reads stage 1 alone and holds it to the current the bench searched for.
-The circuit is the bench itself, read in after the kit's models and a
-parameter line for vdd.
-"""
+"""Device-current check of the sense array bench"""
 
 from pathlib import Path
 

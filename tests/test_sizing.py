@@ -1,18 +1,4 @@
-"""Sizing of the peak current sensor against hand calculations and kit simulations
-
-Each sizing function is checked against numbers worked out by hand in the
-test, with the numbers in comments. The simulations run the kit's models
-with one ngspice thread each.
-
-| Comparison | Tolerance | What it catches |
-|---|---|---|
-| rhigh and cap_cmim against one-point runs at typ, bcs and wcs | 0.1 % | a factor of 2, a resistor counted on its drawn width (19 %) |
-| Pair offset sigma against the pair bench's Monte Carlo | factor 1.5 | a factor of 2, sqrt(2) between one device and a pair |
-| VG per code against DC sweeps of the sense array's netlist | current within 25 % | a factor of 2 in current, a code off by one, each unit at V_DS/S (30 %) |
-| Device tables against a fresh characterisation | 1e-4 | a stale table after a kit or deck change |
-
-The committed bench targets must equal what the generator writes now.
-"""
+"""Tests of the sensor's sizing"""
 
 import math
 import re

@@ -1,4 +1,4 @@
-"""Tests of the crossing summary in the sizing report"""
+"""Tests of the sizing report's crossings"""
 
 import pytest
 

@@ -1,10 +1,4 @@
-"""Tests of the rules and layers in tech against the kit's KLayout files.
-
-The first tests compare every rule of tech.RULES, the grid, the database
-unit and every layer of tech.LAYERS with the kit under $PDK_ROOT, so a kit
-update that changes one of them fails here. The others try the reader of
-the kit's files on small files written into a temporary folder.
-"""
+"""Tests of the rules and layers in tech"""
 
 import json
 import os
