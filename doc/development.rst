@@ -212,16 +212,22 @@ The sizing command
    * - ``report``
      - The generated sizing report
 
-Schematic pictures
-------------------
+Pictures
+--------
 
 `make schematic-pictures` loads each block schematic in xschem and sources
 ``xschem/picture.tcl``, which writes the SVG named in the Tcl variable
 ``picture``. Without a display xschem does not measure texts, so the crop
 follows wires, instances, lines and boxes only. Keep a sheet's title inside
-its frame of lines. `make pictures` draws the layouts of the listed cells
-with KLayout and the kit's layer properties into ``doc/images/CELL.png``,
-and fails on a picture over 200 kB, since the pictures are committed.
+its frame of lines.
+
+`make pictures` draws the layout of each listed cell into
+``doc/images/CELL.png``. It runs the script ``views/picture_klayout.py``
+inside KLayout with the kit's layer properties, so the picture looks as the
+cell does in KLayout with the SG13G2 technology, and fails on a picture
+over 200 kB, since the pictures are committed.
+
+    klayout -zz -r daylight_sense_cells/views/picture_klayout.py -rd gds=build/gds/CELL.gds -rd png=doc/images/CELL.png
 
 Tests
 -----

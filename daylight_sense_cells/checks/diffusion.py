@@ -1,4 +1,4 @@
-"""Diffusion on both sides of every active mirror finger."""
+"""Mirror finger diffusion check."""
 
 import argparse
 import sys

@@ -1,4 +1,4 @@
-"""Device tables of the sense unit and the reference diodes."""
+"""Device tables of the sense unit and diodes."""
 
 import csv
 import math

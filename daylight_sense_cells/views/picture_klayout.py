@@ -1,11 +1,4 @@
-# Layout picture, run inside KLayout
-#
-#   klayout -zz -r daylight_sense_cells/views/picture_klayout.py \
-#     -rd gds=build/gds/CELL.gds -rd png=doc/images/CELL.png
-#
-# KLayout sets gds and png from the -rd options. The layer colours are the
-# kit's layer properties, so the picture looks as the cell does in KLayout
-# with the SG13G2 technology.
+"""Layout picture, run inside KLayout."""
 
 import os
 
@@ -18,6 +11,7 @@ if not os.path.isfile(properties):
     raise SystemExit(f"no layer properties at {properties}")
 
 # Load the layout and show every level
+# KLayout sets gds and png from its -rd options.
 view = pya.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(properties)
