@@ -53,30 +53,15 @@ that ends in `SIGNOFF OPEN` has failed items, all of which stand in
 | `signoff/` | Sign-off configurations, the locked limits, and `pending` |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `faults/` for the planted faults |
 | `xschem/` | Schematics and symbols of the blocks |
-| `doc/` | Design review table, datasheet, sizing report, studies, PCell comparison report |
+| `doc/` | Datasheet, guides of the sense array, the bias block, the checks, the studies and the code, sizing report, PCell comparison report, design review table |
 
 ## Primitives
 
-| Primitive | Cell name | Ports |
-|---|---|---|
-| MOS with fingers | `dsc_{nmos,pmos}_wW_lL_fN[_ring]` | D, G, S, B |
-| Ratioed pair | `dsc_{n,p}pair_wW_lL_aA_bB_dD` | DA, DB, G, SA, SB, B |
-| Mirror | `dsc_{n,p}mirror_wW_lL_rR_oO_dD` | IN, OUT, S, B |
-| Sense array | `dsc_sense_nN_wW_lL` | VIN, VOUT, VG, SEL1..., SELN1..., VSS, WELL, VIN_S, VOUT_S |
-| rhigh serpentine | `dsc_rhigh_wW_lL_bB` | PLUS, MINUS, B |
-| cap_cmim array | `dsc_cmim_wW_lL_rR_cC` | PLUS, MINUS, VSS |
-| Guard rings | drawn inside the cells above | B, WELL, VSS |
-
-Sizes are written with `u` for the decimal point, so `w2u5` is 2.5 um. The
-pair has A and B units of the given unit size and D dummy fingers at each
-end. The mirror has R reference and O output units of two fingers each and D
-dummy fingers at each end of the same Activ island. The
-sense array has N stages, and W and L are those of stage 0. The rhigh
-serpentine has B bends between segments of length L. The cap_cmim array has
-R rows and C columns of W by L units over a Metal4 shield, whose port VSS
-the cell above ties to VSS. Connect a high-impedance node to the top plate
-PLUS, which faces away from the shield. `doc/primitives.rst` is the datasheet
-of the signed-off instances.
+The library draws six primitives: a MOS device with fingers, a ratioed
+pair, a current mirror, the sense array, an rhigh serpentine and a cap_cmim
+array. The datasheet `doc/primitives.rst` gives each primitive's cell name,
+design and ports, and the figures of its signed-off instances. The sense
+array has a guide of its own, `doc/sense_array.rst`.
 
 ## Blocks
 
@@ -98,6 +83,9 @@ of the signed-off instances.
 | `make test` | The pytest suite |
 | `make signoff` | `signoff run` on both configurations |
 
+`doc/checks.rst` describes each check and how it fails, and
+`doc/development.rst` what the tests compare.
+
 These commands write reports that are committed, and are run by hand after a
 change that moves their figures.
 
@@ -109,6 +97,9 @@ change that moves their figures.
 | `make datasheet` | `doc/primitives.rst`, from the last sign-off run of the primitives |
 | `python3 -m daylight_sense_cells.studies.arming --out doc/arming_study.csv` | the arming-device study of the bias start-up |
 | `python3 -m daylight_sense_cells.studies.crossings --out doc/bias_crossings.csv` | the bias benches at the crossings outside the sign-off |
+| `make sizing-report` | `doc/sizing.rst`, from the committed device tables |
+
+`doc/studies.rst` describes the two studies.
 
 ## Sign-off
 
