@@ -122,3 +122,20 @@ def test_primitive_left_out_of_the_template_fails(tmp_path):
 def test_primitive_without_instances_says_so():
     text = datasheet.render(data(CELLS[:2]))
     assert text.count("signs off no instance of this primitive") == 4
+
+
+def test_datasheet_of_a_made_up_run(tmp_path):
+    from daylight_sense_cells.build import listed_cells
+    cells = listed_cells("signoff/primitives.toml")
+    figures = {f"{cell}.area_um2": 10.0 + index for index, cell in enumerate(cells)}
+    report = {"inputs": {"a.gds": "1"}, "version": "test", "verdict": "PASS", "figures": figures,
+              "checks": {"spec": {"status": "pass", "items": [{"name": "mirror_ratio", "status": "pass"}]}}}
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    out = tmp_path / "primitives.rst"
+    assert datasheet.main(["signoff/primitives.toml", "--run", str(tmp_path), "--out", str(out)]) == 0
+    text = out.read_text()
+    print(f"{len(text)} characters for {len(cells)} cells")
+    assert all(f"``{cell}``" in text for cell in cells)
+    assert "signs off no instance" not in text
