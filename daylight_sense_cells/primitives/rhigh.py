@@ -1,33 +1,9 @@
-"""High-resistance poly serpentine.
-
-One continuous rhigh body of a given drawn width w, made of bends + 1
-straight segments joined by U-turns, as the kit's rhigh model counts it.
-The body lies on PolyRes under SalBlock, with pSD, nSD and EXTBlock over the
-whole resistor. Each end has a GatPoly head with a row of contacts and
-Metal1. A P+ substrate tie along the bottom ties the body node bn of the
-model. It is a strip and not a closed ring, since the ring-closure check
-asks each ring to guard MOS gates.
-
-The cell name carries the model's segment length l. From two bends on, a
-head would sit beside the U-turn of the next segments, so the end segments
-run on past the U-turns by w plus Sal.c and the inner segments are drawn
-that much shorter. The sum of the straight lengths stays (bends + 1) l, the
-model's straight length, to which the model adds the length of each U-turn.
-
-| Port | Layer | Net |
-|---|---|---|
-| PLUS | Metal1 | head of the first segment (model pin 1) |
-| MINUS | Metal1 | head of the last segment (model pin 2) |
-| B | Metal1 | substrate tie (model pin bn) |
-"""
-
-import re
+"""High-resistance poly serpentine."""
 
 import klayout.db as db
 
-from daylight_sense_cells.primitives import guard
+from daylight_sense_cells.primitives import guard, names
 from daylight_sense_cells.primitives.draw import Canvas, contact_row, grown, merged_box, units
-from daylight_sense_cells.primitives.mos import size_text, size_value
 from daylight_sense_cells.tech import GRID, rule, snap
 
 PORTS = ("PLUS", "MINUS", "B")
@@ -44,18 +20,13 @@ SPACE = rule("Gat.b")
 # pSD reaches pSD.c1 past its Activ and must keep EXTB.c from the EXTBlock.
 TIE_SPACE = snap(rule("EXTB.c") + rule("pSD.c1"))
 
-NAME = re.compile(r"^dsc_rhigh_w(?P<w>\d+u\d+)_l(?P<length>\d+u\d+)_b(?P<bends>\d+)$")
-
 
 def cell_name(w, length, bends):
-    return f"dsc_rhigh_w{size_text(w)}_l{size_text(length)}_b{bends}"
+    return names.encode("rhigh", w=w, length=length, bends=bends)
 
 
 def parse(name):
-    found = NAME.match(name)
-    if not found:
-        return None
-    return {"w": size_value(found["w"]), "length": size_value(found["length"]), "bends": int(found["bends"])}
+    return names.parameters_of(name, "rhigh")
 
 
 def head_length():
