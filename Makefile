@@ -7,7 +7,7 @@ PRIMITIVES := signoff/primitives.toml
 SENSOR := signoff/sensor.toml
 TOOLS := signoff ngspice klayout magic netgen xschem patch
 
-.PHONY: all tools venv build schematics schematic-pictures sizing-report sizing-tables extract fingers rings diffusion pcell-report pictures datasheet doc test signoff check clean
+.PHONY: all tools venv build schematics schematic-pictures sizing-report sizing-tables extract fingers rings diffusion pcell-report pictures datasheet wiring-record doc test signoff check clean
 
 all: build
 
@@ -85,6 +85,10 @@ pcell-report: build
 # Draw the pictures of the signed-off cells
 pictures: build
 	$(PY) -m daylight_sense_cells.views.pictures $(PRIMITIVES)
+
+# Record the sense arrays' wiring figures of the last sign-off run beside the hand estimate
+wiring-record: venv
+	$(PY) -m daylight_sense_cells.checks.current_path --record build/signoff/primitives build/gds doc/sense_array_wiring.csv
 
 # Write the datasheet from the last sign-off run of the primitives
 datasheet: venv

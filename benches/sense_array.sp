@@ -93,6 +93,16 @@ Xn13 vin_n13 vout_n13 vg_n13
 .control
 optran 1 1 1 0 10u 0
 setplot const
+
+* Bound of a plausible well above VIN
+* With VG within a threshold of VIN the keeper is off and the well floats.
+* In the extracted 13-stage array at tt, VG 2.9 V, the kit's device models
+* then hold it 1.6 mV above VIN, and 0.24 V above without the keeper, while
+* no source of the deck is higher than VIN. Tightening abstol or reltol did
+* not move it. A well more than 10 mV above VIN still stops the run as a
+* failed operating point; the printed well drops show where it sits at
+* both points.
+let well_bound = 10m
 let stages_n4 = 4
 let stages_n13 = 13
 let total_n4 = vector(26) * 0
@@ -115,8 +125,8 @@ alter rhold_n13 = 1
 op
 set solved = 0
 if length(i(vout_n13)) = 1
-  if v(well_n4) - v(vin_n4) < 1e-3
-    if v(well_n13) - v(vin_n13) < 1e-3
+  if v(well_n4) - v(vin_n4) < well_bound
+    if v(well_n13) - v(vin_n13) < well_bound
       set solved = 1
     end
   end
@@ -149,8 +159,8 @@ while step < 12
   op
   set solved = 0
   if length(i(vout_n13)) = 1
-    if v(well_n4) - v(vin_n4) < 1e-3
-      if v(well_n13) - v(vin_n13) < 1e-3
+    if v(well_n4) - v(vin_n4) < well_bound
+      if v(well_n13) - v(vin_n13) < well_bound
         set solved = 1
       end
     end
@@ -210,8 +220,8 @@ while point < 2
     op
     set solved = 0
     if length(i(vout_n13)) = 1
-      if v(well_n4) - v(vin_n4) < 1e-3
-        if v(well_n13) - v(vin_n13) < 1e-3
+      if v(well_n4) - v(vin_n4) < well_bound
+        if v(well_n13) - v(vin_n13) < well_bound
           set solved = 1
         end
       end
@@ -383,10 +393,11 @@ foreach cell n4 n13
   let worst_stage_{$cell} = worst_stage
   let ratio_error_pct = worst
   let wiring_current_{$cell}_ma = current_{$cell} * 1000
-  let wiring_mv = wiring_{$cell} * 1000
+  let wiring_{$cell}_mv = wiring_{$cell} * 1000
+  let wiring_mv = wiring_{$cell}_mv
   print vg_b_{$cell}_v well_drop_a_{$cell}_mv well_drop_b_{$cell}_mv
   print worst_a_{$cell}_pct worst_b_{$cell}_pct worst_stage_{$cell} ratio_error_pct
-  print wiring_current_{$cell}_ma wiring_mv
+  print wiring_current_{$cell}_ma wiring_{$cell}_mv wiring_mv
 end
 .endc
 
