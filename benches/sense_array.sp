@@ -25,11 +25,15 @@ Sense array stage ratios
 .csparam target_n4 = {density * wl0_n4}
 .csparam target_n13 = {density * wl0_n13}
 
-* Well holders for the off-current run
+* Well holders for the off-current run and the search for point B
 * VG at VIN turns off the keeper too, and the well would then sag by a few
-* millivolts and raise the off current it is meant to measure. In that run
-* alone these resistors hold each well at VIN, as the keeper does in every
-* other run; elsewhere they are 1e15 ohm, which is no path.
+* millivolts and raise the off current it is meant to measure. In the
+* search, VG passes within 0.4 V of VIN, where the keeper is off and the
+* extracted 13-stage array's well floats up to 84 mV above VIN (ss_cold,
+* VG 1.6 V), although no source of the deck lies above VIN. In these runs
+* the resistors hold each well at VIN, as the keeper does at both points;
+* in the measurements at points A and B they are 1e15 ohm, which is no path,
+* and the printed well drops show where the keeper holds the well.
 Rhold_n4 well_n4 vin_n4 1e15
 Rhold_n13 well_n13 vin_n13 1e15
 
@@ -94,15 +98,6 @@ Xn13 vin_n13 vout_n13 vg_n13
 optran 1 1 1 0 10u 0
 setplot const
 
-* Bound of a plausible well above VIN
-* With VG within a threshold of VIN the keeper is off and the well floats.
-* In the extracted 13-stage array at tt, VG 2.9 V, the kit's device models
-* then hold it 1.6 mV above VIN, and 0.24 V above without the keeper, while
-* no source of the deck is higher than VIN. Tightening abstol or reltol did
-* not move it. A well more than 10 mV above VIN still stops the run as a
-* failed operating point; the printed well drops show where it sits at
-* both points.
-let well_bound = 10m
 let stages_n4 = 4
 let stages_n13 = 13
 let total_n4 = vector(26) * 0
@@ -125,8 +120,8 @@ alter rhold_n13 = 1
 op
 set solved = 0
 if length(i(vout_n13)) = 1
-  if v(well_n4) - v(vin_n4) < well_bound
-    if v(well_n13) - v(vin_n13) < well_bound
+  if v(well_n4) - v(vin_n4) < 1e-3
+    if v(well_n13) - v(vin_n13) < 1e-3
       set solved = 1
     end
   end
@@ -142,8 +137,6 @@ setplot const
 let off_n4 = {$run}.off_here_n4
 let off_n13 = {$run}.off_here_n13
 destroy $run
-alter rhold_n4 = 1e15
-alter rhold_n13 = 1e15
 let low_n4 = vg_a
 let high_n4 = supply
 let low_n13 = vg_a
@@ -159,8 +152,8 @@ while step < 12
   op
   set solved = 0
   if length(i(vout_n13)) = 1
-    if v(well_n4) - v(vin_n4) < well_bound
-      if v(well_n13) - v(vin_n13) < well_bound
+    if v(well_n4) - v(vin_n4) < 1e-3
+      if v(well_n13) - v(vin_n13) < 1e-3
         set solved = 1
       end
     end
@@ -192,6 +185,8 @@ while step < 12
 end
 let vg_b_n4 = (low_n4 + high_n4) / 2
 let vg_b_n13 = (low_n13 + high_n13) / 2
+alter rhold_n4 = 1e15
+alter rhold_n13 = 1e15
 
 * Measure every stage at both points
 * Index point * 13 + stage of total holds the VIN current with that stage
@@ -220,8 +215,8 @@ while point < 2
     op
     set solved = 0
     if length(i(vout_n13)) = 1
-      if v(well_n4) - v(vin_n4) < well_bound
-        if v(well_n13) - v(vin_n13) < well_bound
+      if v(well_n4) - v(vin_n4) < 1e-3
+        if v(well_n13) - v(vin_n13) < 1e-3
           set solved = 1
         end
       end

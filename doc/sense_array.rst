@@ -231,9 +231,46 @@ or n13 in the name.
      - Error of largest magnitude at each point, in percent
    * - ``worst_stage_CELL``
      - k of the worst pair k, k + 1
+   * - ``wiring_current_CELL_ma``, ``wiring_CELL_mv``
+     - Current of the wiring run's second operating point, and the wiring
+       drop scaled to 1 mA
+   * - ``wiring_mv``
+     - The wiring drop at 1 mA, judged by the row ``sense_array_wiring``
 
-A failed operating point, or one that leaves a well above VIN, stops the
-run with an error before any figure is printed.
+A failed operating point, or one that leaves a well more than 1 mV above
+VIN, stops the run with an error before any figure is printed. The search
+for point B holds each well at VIN through a 1 Ω resistor, as the run of
+the off current does. In the search VG passes within 0.4 V of VIN, where
+the keeper is off and the well floats. In the extracted 13-stage array the
+kit's device models then hold it above VIN, 1.6 mV at tt and VG 2.9 V and
+84 mV at ss_cold and VG 1.6 V, although no source of the deck lies above
+VIN. Tighter abstol and reltol did not move it. At points A and B the
+resistor is no path, and the printed well drops show where the keeper holds
+the well.
+
+Wiring figure
+~~~~~~~~~~~~~
+
+After the ratio runs the bench selects every stage and sets VG to 0 V,
+which puts the array deep in its linear region. There the drop of the
+wiring follows the current in proportion. A first operating point at
+20 mV finds the current, a second moves VOUT so that about 1 mA flows,
+and the bench scales V(VIN, VOUT) - V(VIN_S, VOUT_S) to exactly 1 mA. The
+sense pins carry no current in the bench. The row ``sense_array_wiring``
+asks for 1 mV or less at every corner. The bench then returns to the ratio
+runs' state.
+
+The project's own check ``daylight_sense_cells.checks.current_path`` reads
+the drawn layout. It follows VIN and VOUT from their ports down through
+every via to the contacts, and for every level it counts the pieces or cuts
+and measures the narrowest piece. Each level must carry 1.1 mA (1 mA and a
+10 % peak) within the maximum current densities of the SG13G2 Process
+Specification, section 2.15, when the current shares evenly over the
+level's pieces, which the identical rows and straps give. It also gives a
+hand estimate of the wiring figure from the drawn bars and straps, and
+``make wiring-record`` writes the simulated figures of the last sign-off
+run beside that estimate into ``doc/sense_array_wiring.csv``. A test holds
+the two within 0.6 to 1.6 of each other at tt.
 
 The results come from ``signoff sim signoff/primitives.toml sense_array
 --corner C`` on the extracted netlists, after ``signoff extract

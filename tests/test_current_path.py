@@ -69,14 +69,14 @@ def test_signed_off_array_carries_the_peak_current(cell):
 
 
 def test_narrow_strap_in_a_drawn_array_fails(tmp_path, monkeypatch):
-    """Straps of 0.25 um on a 13-stage array share 1.1 mA over 11 narrow lines only if each holds 0.1 mA."""
-    monkeypatch.setattr(sense_array, "STRAP_WIDTH", 0.25)
+    """Eleven straps of 0.5 um carry 11 mA at 2 mA per um, so 11.01 mA is just past them."""
+    monkeypatch.setattr(sense_array, "STRAP_WIDTH", 0.5)
     layout = db.Layout()
     layout.dbu = DBU
     sense_array.draw(layout, 13, 1.0, 4.0)
     path = tmp_path / "narrow.gds"
     layout.write(str(path))
-    _, report = current_path.check_layout(path, current_ma=11 * 0.6 + 0.01)
+    _, report = current_path.check_layout(path, current_ma=11 * 0.5 * 2.0 + 0.01)
     print(report["VIN"][1])
     assert any(failure.startswith("Metal3") for failure in report["VIN"][1])
 

@@ -33,6 +33,12 @@ CUT_LIMITS_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4
 # Typical sheet resistances of SG13G2 Process Specification, section 2.13, in ohm per square
 SHEET_OHMS = {"Metal3": 0.088, "Metal4": 0.088, "TopMetal1": 0.018}
 
+# Typical via resistances of SG13G2 Process Specification, section 2.14, in ohm per cut
+VIA_OHMS = {"Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}
+
+# Strap layer and the vias of the stack from a strap up to its feed bar, per net
+FEED = {"VIN": ("Metal3", ("Via3", "Via4", "TopVia1")), "VOUT": ("Metal4", ("Via4", "TopVia1"))}
+
 # Widest line that the width search looks for, in microns
 WIDEST = 100.0
 
@@ -200,18 +206,19 @@ def wiring_estimate(path, current_ma=1.0):
     """Hand estimate in mV of V(VIN, VOUT) - V(VIN_S, VOUT_S) from the drawn bars and straps.
 
     Each TopMetal1 bar is fed at its port and hands an equal share of the
-    current to every strap of its net. Half of a strap's share flows to the
-    rows above the bar, evenly spread, so the strap from the bar to its top
-    end drops a quarter of that half share times its resistance. Vias and
-    the Metal2 tracks are left out.
+    current to every strap of its net through the via stack under the bar.
+    Half of a strap's share flows to the rows above the bar, evenly spread,
+    so the strap from the bar to its top end drops a quarter of that half
+    share times its resistance. The Metal2 tracks lie beyond the sense taps
+    and are left out.
     """
     layout, cell = read_top(path)
     total = 0.0
-    for net, strap_layer in (("VIN", "Metal3"), ("VOUT", "Metal4")):
-        found, _ = trace(layout, cell, net)
+    for net, (strap_layer, stack_layers) in FEED.items():
+        found, cuts = trace(layout, cell, net)
         bar = max(found["TopMetal1"].each(), key=lambda polygon: polygon.area()).bbox()
         bar_height = bar.height() * DBU
-        straps = [polygon.bbox() for polygon in found[strap_layer].each() if polygon.bbox().height() > 4 * bar.height()]
+        straps = [polygon.bbox() for polygon in found[strap_layer].each() if polygon.bbox().height() > bar.height()]
         if not straps:
             raise PathError(f"{cell.name}: no {strap_layer} strap on {net}")
         taps = [(box.left + box.right) / 2 * DBU for box in straps]
@@ -219,7 +226,15 @@ def wiring_estimate(path, current_ma=1.0):
         pin_x = text_x(layout, cell, net, "TopMetal1")
         tap_x = (tap.left + tap.right) / 2 * DBU
         total += bar_drop(pin_x, taps, tap_x, SHEET_OHMS["TopMetal1"] / bar_height, current_ma)
-        rise = (tap.top - bar.center().y) * DBU
+        stack = db.Region(db.Box(tap.left, bar.bottom, tap.right, bar.top))
+        counts = {layer: cuts[layer].interacting(stack).count() for layer in stack_layers}
+        if not all(counts.values()):
+            raise PathError(f"{cell.name}: the {net} strap under its bar has no {min(counts, key=counts.get)}")
+        total += current_ma / len(taps) * sum(VIA_OHMS[layer] / count for layer, count in counts.items())
+
+        # Take the strap up to the highest row track of the net, past which it carries no current
+        rows_top = max(polygon.bbox().top for polygon in found["Metal2"].each() if polygon.bbox().width() > tap.width())
+        rise = (min(tap.top, rows_top) - bar.center().y) * DBU
         strap_ohms = SHEET_OHMS[strap_layer] * rise / (tap.width() * DBU)
         total += current_ma / len(taps) / 2 * strap_ohms / 2
     return total

@@ -26,12 +26,11 @@ ROW_GAP = 1.0
 
 # Vertical VIN straps on Metal3 and VOUT straps on Metal4, alternating along
 # the rows. Every row track meets a strap of its net every STRAP_PITCH.
-STRAP_WIDTH = 2.0
+STRAP_WIDTH = 3.0
 STRAP_PITCH = 8.0
 STRAP_START = 1.0
 
-# Height of each TopMetal1 feed bar, a quarter of the strap field up to
-# this, and the space between the two bars
+# Height of each TopMetal1 feed bar and the space between the two
 FEED_HEIGHT = 10.0
 FEED_SPACE = rule("TM1.b")
 
@@ -270,13 +269,12 @@ def draw(layout, stages, w, l):
 
     # Feed both straps from TopMetal1 bars at the current centroid
     feed_y = snap(base(below_feed) + high + ROW_GAP / 2)
-    feed_height = snap(max(rule("TM1.a"), min(FEED_HEIGHT, (field[3] - field[1]) / 4)))
-    vin_bar = (snap(feed_y - FEED_SPACE / 2 - feed_height), snap(feed_y - FEED_SPACE / 2))
-    vout_bar = (snap(feed_y + FEED_SPACE / 2), snap(feed_y + FEED_SPACE / 2 + feed_height))
+    vin_bar = (snap(feed_y - FEED_SPACE / 2 - FEED_HEIGHT), snap(feed_y - FEED_SPACE / 2))
+    vout_bar = (snap(feed_y + FEED_SPACE / 2), snap(feed_y + FEED_SPACE / 2 + FEED_HEIGHT))
     for x in vin_straps:
-        feed_stack(top, (x, vin_bar[0], x + STRAP_WIDTH, vin_bar[1]), "Metal3")
+        feed_stack(top, (x, max(vin_bar[0], strap_low), x + STRAP_WIDTH, min(vin_bar[1], strap_high)), "Metal3")
     for x in vout_straps:
-        feed_stack(top, (x, vout_bar[0], x + STRAP_WIDTH, vout_bar[1]), "Metal4")
+        feed_stack(top, (x, max(vout_bar[0], strap_low), x + STRAP_WIDTH, min(vout_bar[1], strap_high)), "Metal4")
 
     # Wire the rows' gates
     gate_spans = {}
@@ -462,15 +460,22 @@ def feed_stack(canvas, box, strap_layer):
 
 
 def gate_to_strap(canvas, strap, straps, strap_layer):
-    """Join a bulk-switch gate strap to the first strap of its net that it crosses."""
+    """Join a bulk-switch gate strap to the first strap of its net that it crosses.
+
+    A Via1 lands on the gate strap and a Via2 0.4 um to its right on the
+    strap, so the two need an overlap of the gate strap with the strap
+    shifted left by that step.
+    """
     for x in straps:
-        if strap[0] + 0.145 <= x + STRAP_WIDTH / 2 - 0.2 <= strap[2] - 0.145:
+        low = max(strap[0] + 0.145, x + 0.15 - 0.4)
+        high = min(strap[2] - 0.145, x + STRAP_WIDTH - 0.15 - 0.4)
+        if low <= high:
             break
     else:
         raise ValueError(f"no strap on {strap_layer} crosses the gate strap at x {strap[0]} to {strap[2]} um")
     y = snap((strap[1] + strap[3]) / 2)
-    left = snap(x + STRAP_WIDTH / 2 - 0.2)
-    right = snap(x + STRAP_WIDTH / 2 + 0.2)
+    left = snap((low + high) / 2)
+    right = snap(left + 0.4)
     cut(canvas, "Via1", left, y)
     canvas.box("Metal2", left - 0.145, y - 0.145, right + 0.145, y + 0.145)
     cut(canvas, "Via2", right, y)
