@@ -116,6 +116,15 @@ line up to the layer's narrow width carries a fixed current and a wider
 line a current per micron of width, and a line below the layer's least
 width carries nothing. A path with no piece on some level fails.
 
+The same module gives a hand estimate of the sense array's wiring figure,
+V(VIN, VOUT) - V(VIN_S, VOUT_S) at 1 mA, from the drawn feed bars, straps
+and feed vias, with the typical sheet and via resistances of the process
+specification, sections 2.13 and 2.14. ``make wiring-record`` writes the
+figures that the sense_array bench printed in the last sign-off run beside
+that estimate into ``doc/sense_array_wiring.csv``, and a test holds the two
+within 0.6 to 1.6 of each other at tt, which catches a factor of 2 either
+way.
+
 Port reach
 ----------
 

@@ -353,27 +353,30 @@ tests/test_bulk_switch.py``.
      - 27 C
      - 100 C
    * - tt
-     - 0.001
-     - 0.004
-     - 0.56
+     - 0.000
+     - 0.000
+     - 0.042
    * - ss
-     - 0.014
-     - 0.013
-     - 1.22
+     - -0.021
+     - 0.001
+     - 0.083
    * - ff
      - 0.000
-     - 0.001
-     - 0.30
+     - 0.000
+     - 0.026
 
-The largest forward bias is the same figure in every run, so both
-requirements hold with a wide margin.
+The largest forward bias is the same figure in every run but ss at -40 C,
+where it is 0.001 mV, so both requirements hold with a wide margin. With
+the single-finger Ma, Mb and Mk of the first version the largest distance
+was 1.22 mV, at ss and 100 C.
 
 Limits
 ------
 
 With VOUT above VIN and VG low, the keeper holds the well at VIN while Mb
-pulls it towards VOUT, and the well stays 458 mV to 499 mV below VOUT over
-the nine process and temperature runs. That breaks both requirements of the
+pulls it towards VOUT, and the well stays 480 mV to 499 mV below VOUT over
+the nine process and temperature runs of the 16-finger devices (458 mV to
+499 mV with the single fingers of the first version). That breaks both requirements of the
 bulk switch. The sensor's loop does not hold this state: with VOUT above
 VIN the amplifier drives VG up to turn the sense element off, and the
 keeper turns off with it. The test keeps these cases as expected failures,

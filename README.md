@@ -95,6 +95,7 @@ change that moves their figures.
 | `make pictures` | `doc/images/*.png` |
 | `make schematic-pictures` | `doc/images/dsc_*.svg`, a picture of each block schematic |
 | `make datasheet` | `doc/primitives.rst`, from the last sign-off run of the primitives |
+| `make wiring-record` | `doc/sense_array_wiring.csv`, the sense arrays' simulated wiring figures of the last sign-off run beside their hand estimate |
 | `python3 -m daylight_sense_cells.studies.arming --out doc/arming_study.csv` | the arming-device study of the bias start-up |
 | `python3 -m daylight_sense_cells.studies.crossings --out doc/bias_crossings.csv` | the bias benches at the crossings outside the sign-off |
 | `make sizing-report` | `doc/sizing.rst`, from the committed device tables |
