@@ -272,10 +272,88 @@ hand estimate of the wiring figure from the drawn bars and straps, and
 run beside that estimate into ``doc/sense_array_wiring.csv``. A test holds
 the two within 0.6 to 1.6 of each other at tt.
 
-The results come from ``signoff sim signoff/primitives.toml sense_array
---corner C`` on the extracted netlists, after ``signoff extract
-signoff/primitives.toml``, and with ``--schematic`` on the generated ones,
-in a copy of the project with the bench entry. Errors are in percent.
+Results
+~~~~~~~
+
+Both arrays are extracted with wire resistance (parasitics = "rc") since
+the layout drawn here. Each table below names the run that made it. The
+runs were made on an 8-core machine that was doing other work at the same
+time, so their wall times are only a guide.
+
+The first attempt is the previous drawing, with one 0.6 µm Metal3 bus for
+each of VIN and VOUT along the side of the rows, extracted with resistance
+in sign-off run 2c0b09b939d4 (``signoff run signoff/primitives.toml --only
+lvs,pex,spec`` on a copy with both arrays at parasitics = "rc"). The row
+``sense_stage_ratio`` failed at every corner on the 13-stage array.
+
+.. list-table:: ratio_error_pct, previous drawing, run 2c0b09b939d4
+   :header-rows: 1
+
+   * - Corner
+     - n4
+     - n13
+   * - tt
+     - -0.236
+     - -28.28
+   * - ss_cold
+     - -0.253
+     - -29.50
+   * - ff_hot
+     - -0.219
+     - -27.01
+
+The worst pair is stages 11 and 12 at point A, where the two buses and the
+long Metal2 tracks drop several millivolts of the 20 mV. Its extraction
+took 1403 s with 6,328 resistors in the 13-stage array, and the bench 1641 s.
+
+The second attempt had 2 µm straps and feed bars a quarter of the strap
+field high. signoff extracted it (2014 s, 17,765 resistors in the 13-stage
+array, with ``--only pex`` on a configuration of the two arrays), and the
+bench ran outside signoff on those netlists with the project's ngspice
+runner and the corners' model sections. At tt the 13-stage array gave
+-0.352 % and 0.349 mV. The 4-stage array gave 1.39 mV, over the 1 mV of
+``sense_array_wiring``, since its one strap of each net reaches its bar
+through only 40 Via3 and Via4 and 10 TopVia1, at 9 Ω and 2.2 Ω a cut. At
+ss_cold the search for point B stopped on a well 84 mV above VIN, which
+led to holding the wells in the search.
+
+The drawing described above, with 3 µm straps and 10 µm bars, is signed
+off in run e1a415fc2583 (``signoff run signoff/primitives.toml``, SIGNOFF
+PASS, 39 min 52 s in all, of which 1770 s of extraction).
+
+.. list-table:: Sense array figures, run e1a415fc2583
+   :header-rows: 1
+
+   * - Corner
+     - ratio_error_pct, n4
+     - ratio_error_pct, n13
+     - wiring_mv, n4
+     - wiring_mv, n13
+   * - tt
+     - -0.088
+     - -0.363
+     - 0.619
+     - 0.293
+   * - ss_cold
+     - -0.095
+     - -0.388
+     - 0.618
+     - 0.293
+   * - ff_hot
+     - -0.082
+     - -0.337
+     - 0.619
+     - 0.293
+
+The worst pair is again stages 11 and 12 at point A, now at -0.39 %. The
+well sits within 0.014 mV of VIN at both points in every run. The hand
+estimate of the wiring figure from the drawn bars, straps and feed vias is
+0.345 mV for the 13-stage array and 0.653 mV for the 4-stage array, 1.18
+and 1.05 times the simulated figures (``doc/sense_array_wiring.csv``).
+
+The generated netlists, with ``signoff sim build/sense_only.toml
+sense_array --corner C --schematic`` on a configuration of the two arrays,
+give these errors in percent. Their wiring figure is zero.
 
 .. list-table:: Schematic netlists
    :header-rows: 1
@@ -301,32 +379,12 @@ in a copy of the project with the bench entry. Errors are in percent.
    * - ff_hot
      - -0.0003
      - -0.010
-     - -0.0004
-     - -0.612
+     - -0.0002
+     - -0.053
      - 1.545 V
 
-.. list-table:: Extracted netlists
-   :header-rows: 1
-
-   * - Corner
-     - ratio_error_pct, n4 and n13
-     - Wall time
-   * - tt
-     - -0.021, -0.021
-     - 5 min 31 s
-   * - ss_cold
-     - -0.051, -0.051
-     - 6 min 44 s
-   * - ff_hot
-     - -0.010, -0.611
-     - 5 min 38 s
-
-The well sits within 0.13 mV of VIN in every run of the schematic table.
-The largest error, -0.61 % for pair 0 and 1 of the 13-stage array at
-ff_hot and point B, is at the corner where the twelve deselected stages
-leak about 6 nA, more than the 3.75 nA of stage 0 at point B. The extracted
-13-stage array takes several minutes a corner on one thread, nearly all of
-it in its 39 operating points of 2079 devices.
+The sense_array bench takes about 8 minutes a corner on one thread on the
+extracted 13-stage array, in its 41 operating points of 2,139 devices.
 
 Bulk switch deck
 ~~~~~~~~~~~~~~~~

@@ -286,9 +286,6 @@ def main(argv=None):
     return 1 if failed else 0
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 def simulated_wiring(run_folder):
     """{(array key, corner): wiring_mv} from the sense_array bench's logs of one sign-off run."""
@@ -334,3 +331,7 @@ def record(run_folder, gds_folder, out):
              "cell,corner,wiring_mv,estimate_mv"] + rows
     Path(out).write_text("\n".join(lines) + "\n")
     return tag, rows
+
+
+if __name__ == "__main__":
+    sys.exit(main())
