@@ -581,6 +581,7 @@ def array_deck(netlist, corner, code):
     complements = " ".join("off" if k <= code else "on" for k in range(1, 13))
     return f"""* {sense.SENSE_CELL}, code {code}, {corner.name}
 .lib cornerMOShv.lib mos_{corner.process}
+.lib cornerRES.lib res_typ
 .temp {corner.temperature:g}
 .include {netlist}
 .option abstol=1e-15
@@ -589,7 +590,7 @@ Vout vout 0 {vdd - vds:.9f}
 Vg vg 0 {vdd}
 Von on 0 {vdd}
 Voff off 0 0
-X1 vin vout vg {selects} {complements} 0 vin {sense.SENSE_CELL}
+X1 vin vout vg {selects} {complements} 0 vin vin_s vout_s {sense.SENSE_CELL}
 .control
 set num_threads=1
 set wr_singlescale
