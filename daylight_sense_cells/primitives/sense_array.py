@@ -422,10 +422,7 @@ def place_sense(canvas, cell, x, y, strap_layer, strap_top, substrate_outer, rin
     via = snap(near_y - 0.5)
     cut(canvas, "Via1", x, near_y)
     canvas.box("Metal2", x - 0.195, via - 0.195, x + 0.195, near_y + 0.195)
-    cut(canvas, "Via2", x, via)
-    if strap_layer == "Metal4":
-        canvas.box("Metal3", x - 0.195, via - 0.195, x + 0.195, via + 0.195)
-        canvas.box("Via3", x - 0.095, via - 0.095, x + 0.095, via + 0.095)
+    via_to_strap(canvas, x, via, strap_layer)
     canvas.box(strap_layer, x - STRAP_WIDTH / 2, strap_top, x + STRAP_WIDTH / 2, via + 0.195)
 
     # Lift the far head to Metal3
@@ -478,10 +475,15 @@ def gate_to_strap(canvas, strap, straps, strap_layer):
     right = snap(left + 0.4)
     cut(canvas, "Via1", left, y)
     canvas.box("Metal2", left - 0.145, y - 0.145, right + 0.145, y + 0.145)
-    cut(canvas, "Via2", right, y)
+    via_to_strap(canvas, right, y, strap_layer)
+
+
+def via_to_strap(canvas, x, y, strap_layer):
+    """Drop a Via2 from Metal2 at (x, y), and on to Metal4 through a Metal3 pad where the strap is there."""
+    cut(canvas, "Via2", x, y)
     if strap_layer == "Metal4":
-        canvas.box("Metal3", right - 0.195, y - 0.195, right + 0.195, y + 0.195)
-        canvas.box("Via3", right - 0.095, y - 0.095, right + 0.095, y + 0.095)
+        canvas.box("Metal3", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+        canvas.box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def shift(box, dx, dy):
