@@ -83,11 +83,19 @@ def test_renamed_internal_nets_pass(tmp_path):
 
 
 def test_changed_width_fails(tmp_path):
-    text = reference_text().replace("XMN2 NA VBN NR VSS sg13_hv_nmos w=32u", "XMN2 NA VBN NR VSS sg13_hv_nmos w=31u")
+    text = reference_text().replace("XMN2 NA VBN NR VSS sg13_hv_nmos w=192u", "XMN2 NA VBN NR VSS sg13_hv_nmos w=191u")
     passed, message = netlist_compare.check(CELL, REFERENCE, write(tmp_path, text))
     assert not passed
-    assert "2 of sg13_hv_nmos l=8u m=1 ng=8 w=32u in the reference, 1 in the netlist" in message
-    assert "0 of sg13_hv_nmos l=8u m=1 ng=8 w=31u in the reference, 1 in the netlist" in message
+    assert "2 of sg13_hv_nmos l=48u m=1 ng=48 w=192u in the reference, 1 in the netlist" in message
+    assert "0 of sg13_hv_nmos l=48u m=1 ng=48 w=191u in the reference, 1 in the netlist" in message
+
+
+def test_mirror_unit_before_resize_fails(tmp_path):
+    # The reference holds the enlarged mirror devices, so the earlier 8/8 um unit must not pass
+    text = reference_text().replace("XMP1 VBP VBP VDD VDD sg13_hv_pmos w=24u l=24u ng=6", "XMP1 VBP VBP VDD VDD sg13_hv_pmos w=8u l=8u ng=2")
+    passed, message = netlist_compare.check(CELL, REFERENCE, write(tmp_path, text))
+    assert not passed
+    assert "3 of sg13_hv_pmos l=24u m=1 ng=6 w=24u in the reference, 2 in the netlist" in message
 
 
 def test_swapped_drains_fail(tmp_path):

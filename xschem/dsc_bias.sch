@@ -262,17 +262,17 @@ N 2340 820 2360 820 {}
 N 2360 480 2360 640 {}
 N 2360 640 2360 820 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 80 0 0 {name=MP1
-l=8u
-w=8u
-ng=2
+l=24u
+w=24u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 80 0 1 {name=MP2
-l=8u
-w=8u
-ng=2
+l=24u
+w=24u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -318,17 +318,17 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 640 0 0 {name=MN2
-l=8u
-w=32u
-ng=8
+l=48u
+w=192u
+ng=48
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 640 0 1 {name=MN1
-l=8u
-w=8u
-ng=2
+l=48u
+w=48u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -430,9 +430,9 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 80 0 0 {name=MPO1
-l=8u
-w=8u
-ng=2
+l=24u
+w=24u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -446,9 +446,9 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1960 80 0 0 {name=MPO4
-l=8u
-w=32u
-ng=8
+l=24u
+w=96u
+ng=24
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -462,9 +462,9 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2140 640 0 0 {name=MNO1
-l=8u
-w=8u
-ng=2
+l=48u
+w=48u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -478,9 +478,9 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2320 640 0 0 {name=MNO4
-l=8u
-w=32u
-ng=8
+l=48u
+w=192u
+ng=48
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
