@@ -19,9 +19,10 @@ The schematic names only the internal nets on which the benches set their
 start values (X, REF, PD, ARM, NA, NB, NV and NW). xschem writes the devices
 into the netlist in the order the schematic file stores them, and the
 start-up time moves with that order. An exploratory run of the same circuit
-with its devices in drawing order, which is not kept, gave 7.44 ms instead of
-7.83 ms at ss_cold and 2.0 V. The file therefore keeps the device order of
-the earlier drawing, so that the figures below still hold. Keep that order
+with its devices in drawing order and the device sizes of that time, which is
+not kept, gave 7.44 ms instead of 7.83 ms at ss_cold and 2.0 V. The file
+therefore keeps the device order of the earlier drawing, and the resize of
+the mirror devices (section Mismatch) changed sizes only. Keep that order
 when you edit the schematic, or run the sign-off again.
 
 Ports
@@ -59,11 +60,11 @@ Core
 ----
 
 The core follows the constant-gm circuit of Ultra-Low-Power Built-In Current
-Sensor for Peak Detection, section 5.1. MN1 (8/8 um, diode) and MN2 (four
+Sensor for Peak Detection, section 5.1. MN1 (48/48 um, diode) and MN2 (four
 times MN1) share their gate VBN, and the 36.7 MOhm rhigh serpentine sits in
 MN2's source. Their bulks are on VSS, so in weak inversion the source enters
 with slope 1 and I_B = ln(4) V_T / R without the slope factor. MP1 and MP2
-(8/8 um) mirror the current between the two branches.
+(24/24 um) mirror the current between the two branches.
 
 Each long device whose drain would otherwise sit far from its partner's is
 cascoded. MN4 holds MN2's drain near MN1's V_GS, with its gate on VCN from
@@ -75,10 +76,16 @@ same lines. Exploratory runs of the core without cascodes, which are not
 kept, drew a few percent more at 3.3 V than at 2.0 V, more than the 4 % that
 the window leaves at its ends.
 
-The devices are wide enough for weak inversion (W/L of 1 and more at 1 nA),
-long enough for matching (64 um2 of gate for the core's devices) and as
-narrow as that allows, since the drain junctions' leakage at 100 C adds to
-the branch currents. The cascodes are 1/1 um for the same reason.
+The devices are wide enough for weak inversion (W/L of 1 and more at 1 nA)
+and large enough for matching. The mirror devices on VBP are units of
+24/24 um (576 um2 of gate) and those on VBN units of 48/48 um (2304 um2),
+with MN2, MPO4 and MNO4 four units each. Every output mirror uses the unit
+of its line, because a long device and a short one of the same W/L do not
+carry the same current. The section Mismatch explains the sizes. The drain
+junctions' leakage at 100 C adds to the branch currents, so the cascodes
+are 1/1 um. The larger mirror devices moved the current at ff_hot and 3.3 V
+by 0.05 %, from 1.9497 nA to 1.9507 nA. MP5, MP10, MN8 and MN9 only set the
+cascode gate levels and keep the 8/8 um of the first drawing.
 
 Start-up
 --------
@@ -122,8 +129,12 @@ inj_pct is 1 % or less.
 Results
 -------
 
-These figures come from ``signoff run signoff/sensor.toml`` on the
-schematic netlist, where dsc_bias is judged until its layout exists.
+These figures come from the schematic netlist with the resized mirror
+devices, where dsc_bias is judged until its layout exists. The bias_current
+table comes from ``signoff sim signoff/sensor.toml bias --schematic
+--corner CORNER --samples 0 --at vdd=2.0,3.3`` at each corner, and the
+bias_startup table from ``signoff sim signoff/sensor.toml startup
+--schematic --corner CORNER --at vdd=VDD``.
 
 .. list-table:: bias_current, ib_na at 2.0 V and 3.3 V and -40, 27, 100 C
    :header-rows: 1
@@ -132,22 +143,22 @@ schematic netlist, where dsc_bias is judged until its layout exists.
      - Least (nA)
      - Greatest (nA)
    * - tt
-     - 0.654
-     - 1.456
+     - 0.655
+     - 1.457
    * - ss_cold
      - 0.523
-     - 1.163
+     - 1.165
    * - ff_hot
-     - 0.873
-     - 1.950
+     - 0.874
+     - 1.951
    * - ss_cold_fast_passives
-     - 0.873
-     - 1.938
+     - 0.874
+     - 1.939
    * - ff_hot_slow_passives
-     - 0.523
-     - 1.173
+     - 0.524
+     - 1.174
 
-The window is 0.5 nA to 2.0 nA. The margins left are 4.6 % at the low end
+The window is 0.5 nA to 2.0 nA. The margins left are 4.7 % at the low end
 (wcs rhigh at -40 C) and 2.5 % at the high end (bcs rhigh at 100 C, ff
 devices, 3.3 V).
 
@@ -158,34 +169,342 @@ devices, 3.3 V).
      - 2.0 V (ms)
      - 3.3 V (ms)
    * - ss_cold
-     - 7.83
-     - 3.10
+     - 13.34
+     - 5.80
    * - ss_cold_fast_passives
-     - 7.22
-     - 2.57
+     - 11.34
+     - 4.46
+
+The start-up takes longer than with the 8/8 um devices of the first drawing
+(7.83 ms at ss_cold and 2.0 V), because the larger gate area on VBP must be
+pulled down by the core's own nanoamperes. The section Mismatch gives the
+figures of each size.
 
 The most that the bias bench's inj_pct reached over the sign-off corners
 was 0.71 % (ff, wcs rhigh, 100 C, 3.3 V, from ``signoff sim
 signoff/sensor.toml bias --schematic --corner ff_hot_slow_passives``),
 under the 1 % target.
 
+Mismatch
+--------
+
+The row bias_current_mc of ``signoff/sensor.toml`` holds every one of 20
+mismatch samples inside the window of 0.5 nA to 2.0 nA at the two ends of
+the window. These are ss_cold (-40 C, wcs rhigh) and ff_hot (100 C, bcs
+rhigh), each at 2.0 V and 3.3 V. The corner runs leave room for the current
+to fall by 4.5 % at ss_cold and to rise by 2.5 % at ff_hot and 3.3 V, and
+the samples must fit into that room.
+
+How mismatch enters
+~~~~~~~~~~~~~~~~~~~
+
+In weak inversion a threshold change dV of one device changes its current
+by dV / (n V_T), with a slope factor n of about 1.5. The core fixes the
+current through MN2 and the resistor, and IBP1 copies it through MP1 and
+MPO1, so to first order
+
+.. code-block:: text
+
+   dI_B / I_B = [(dV_P1 - dV_P2) + (dV_N1 - dV_N2)] / (n V_T ln 4) + (dV_P1 - dV_PO1) / (n V_T)
+
+where dV is the change of each device's threshold magnitude. The core's
+terms are divided by ln 4, the output mirror's are not, and MP1 appears in
+both, since it is the core's diode and the reference of every PMOS output.
+The kit gives a threshold sigma of 4.5 mV um / sqrt(W L) for sg13_hv_pmos
+and 7 mV um / sqrt(W L) for sg13_hv_nmos.
+
+.. list-table:: Weight and threshold sigma of the devices that set IBP1
+   :header-rows: 1
+
+   * - Device
+     - Weight (per n V_T)
+     - Sigma, first drawing (mV)
+     - Sigma, now (mV)
+   * - MP1
+     - 1.72
+     - 0.56 (8/8 um)
+     - 0.19 (24/24 um)
+   * - MP2
+     - 0.72
+     - 0.56 (8/8 um)
+     - 0.19 (24/24 um)
+   * - MPO1
+     - 1.00
+     - 0.56 (8/8 um)
+     - 0.19 (24/24 um)
+   * - MN1
+     - 0.72
+     - 0.88 (8/8 um)
+     - 0.15 (48/48 um)
+   * - MN2
+     - 0.72
+     - 0.44 (32/8 um)
+     - 0.07 (192/48 um)
+
+With n = 1.5 the first drawing gives a sigma of 4.6 % at -40 C (V_T of
+20.1 mV) and 2.9 % at 100 C (32.2 mV). The PMOS devices carry three
+quarters of the variance and MP1 alone half of it. The cascodes MP4, MN4
+and MPC1 and the devices that only set the cascode gates enter through
+their drain voltage alone. An exploratory run, which is not kept, switched
+off the mismatch of all but one group of devices with the kit's instance
+parameter mm_ok and ran 60 seeds of the bias bench at ff_hot and 3.3 V.
+It gave 1.30 % for MN1 and MN2, 1.87 % for MP1 and MP2, 1.14 % for MPO1
+and MPC1, 0.01 % for the cascodes MP4 and MN4, 0.02 % for the start-up
+devices and 0.07 % for the resistor, against 2.87 % with all devices. At
+ss_cold and 2.0 V, MPO1 alone gave the same 1.91 % as MPO1 and MPC1
+together. With all devices, 100 seeds gave 4.85 % at ss_cold and 2.0 V and
+2.89 % at ff_hot and 3.3 V.
+
+What the row needs
+~~~~~~~~~~~~~~~~~~
+
+Each end of the window is one-sided. For all 20 samples to stay inside
+with a probability of 95 %, each sample may leave it with a probability of
+0.26 %, so the room at each end must be 2.8 sigma. That needs a sigma of
+1.6 % or less at ss_cold and 0.9 % or less at ff_hot and 3.3 V, a third of
+what the first drawing had, or about nine times its gate area where the
+weights are.
+
+Centring the current does not buy that. The geometric centre of the window
+is 1.0 nA, and moving the current there would take 1.0 % from the low end
+and give it to the high end, leaving about 3.5 % at each. The sigma at
+-40 C is 1.7 times the one at 100 C, so the room is best split in that
+proportion, about 4.4 % and 2.6 %. The current already stands at 4.5 % and
+2.5 %, and the 0.1 % between the two is not worth a new resistor. The
+resistor R1 is therefore not changed, and dsc_rhigh_w0u5_l99u73_b112 stays
+its layout primitive.
+
+The gate area has a cost in start-up time. Exploratory start-up runs at
+ss_cold and 2.0 V over PMOS units of 8 um to 32 um and NMOS units of 8 um to
+48 um, which are not kept, showed that the gate area on VBP slows the
+start-up and the gate area on VBN shortens it. The injection switches charge
+VBN and VCN only until MR has pulled X back, and a larger VBN holds that
+charge longer while MN2 pulls VBP down. With a PMOS unit of 32 um and
+NMOS units of 8 um to 24 um the core had not reached its current by the end
+of the 25 ms run, and for NMOS units up to 20 um the bench still printed a
+t_ms of 6.1 ms to 6.7 ms (section What is not covered yet).
+
+Attempts
+~~~~~~~~
+
+Each attempt keeps W/L, the device order and every net, and changes only
+the sizes of the mirror devices. The figures come from ``signoff sim
+signoff/sensor.toml bias --corner CORNER --schematic --samples 20 --at
+vdd=VDD`` for the four combinations, and the start-up figures from ``signoff
+sim signoff/sensor.toml startup --corner CORNER --schematic --at vdd=VDD``,
+run on the schematic of each attempt.
+
+1. Core device area. MP1, MP2, MPO1, MN1 and MN2 three times as wide and
+   as long, nine times the gate area. An exploratory run with only these
+   devices enlarged, which is not kept, moved IBN1 to 0.83 I_B to 0.86 I_B
+   and IBP4 to 4.10 I_B to 4.22 I_B, because the 8/8 um output devices no
+   longer match the long ones. The attempt therefore builds MPO4, MNO1 and
+   MNO4 from the same units (PMOS and NMOS units of 24/24 um). It meets the
+   row, but the start-up takes 19.51 ms at ss_cold and 2.0 V, closer to the
+   limit than the 5 % that the device order alone moves it.
+2. Start-up from the VBN side. As attempt 1 with NMOS units of 40/40 um. It
+   meets the row, and the start-up takes 15.70 ms.
+3. As attempt 2 with NMOS units of 48/48 um. It meets the row, and the
+   start-up takes 13.34 ms. This is the schematic now.
+
+.. list-table:: bias_current_mc, ib_na over the 20 samples
+   :header-rows: 1
+
+   * - Schematic
+     - Corner, supply
+     - Least (nA)
+     - Greatest (nA)
+     - Sigma (%)
+   * - First drawing
+     - ss_cold, 2.0 V
+     - 0.4754
+     - 0.5852
+     - 5.9
+   * - First drawing
+     - ss_cold, 3.3 V
+     - 0.4757
+     - 0.5855
+     - 5.9
+   * - First drawing
+     - ff_hot, 2.0 V
+     - 1.8266
+     - 2.0693
+     - 3.5
+   * - First drawing
+     - ff_hot, 3.3 V
+     - 1.8417
+     - 2.0851
+     - 3.5
+   * - Attempt 1
+     - ss_cold, 2.0 V
+     - 0.5073
+     - 0.5435
+     - 1.97
+   * - Attempt 1
+     - ss_cold, 3.3 V
+     - 0.5075
+     - 0.5438
+     - 1.97
+   * - Attempt 1
+     - ff_hot, 2.0 V
+     - 1.8987
+     - 1.9799
+     - 1.17
+   * - Attempt 1
+     - ff_hot, 3.3 V
+     - 1.9136
+     - 1.9953
+     - 1.17
+   * - Attempt 2
+     - ss_cold, 2.0 V
+     - 0.5099
+     - 0.5421
+     - 1.65
+   * - Attempt 2
+     - ss_cold, 3.3 V
+     - 0.5101
+     - 0.5423
+     - 1.65
+   * - Attempt 2
+     - ff_hot, 2.0 V
+     - 1.9058
+     - 1.9770
+     - 0.99
+   * - Attempt 2
+     - ff_hot, 3.3 V
+     - 1.9207
+     - 1.9924
+     - 0.98
+   * - Attempt 3
+     - ss_cold, 2.0 V
+     - 0.5096
+     - 0.5417
+     - 1.58
+   * - Attempt 3
+     - ss_cold, 3.3 V
+     - 0.5099
+     - 0.5419
+     - 1.58
+   * - Attempt 3
+     - ff_hot, 2.0 V
+     - 1.9053
+     - 1.9763
+     - 0.95
+   * - Attempt 3
+     - ff_hot, 3.3 V
+     - 1.9202
+     - 1.9917
+     - 0.94
+
+The first drawing has 6 samples below 0.5 nA at ss_cold and 4 above 2.0 nA
+at ff_hot. The row's 20 seeds are fixed, but they draw other numbers when
+the device sizes change, so the least and greatest sample of one attempt do
+not carry over to the next. An exploratory run of the bias bench over 100
+seeds on the schematic of attempt 3, which is not kept, gave a sigma of
+1.34 % at ss_cold and 2.0 V and 0.80 % at ff_hot and 3.3 V. The room is then
+3.3 sigma at the low end and 3.2 sigma at the high end, and a run of 20
+samples stays inside at each end with a probability of about 98 %.
+
+.. list-table:: bias_startup, t_ms at -40 C for each schematic
+   :header-rows: 1
+
+   * - Schematic
+     - ss_cold, 2.0 V (ms)
+     - ss_cold, 3.3 V (ms)
+     - ss_cold_fast_passives, 2.0 V (ms)
+     - ss_cold_fast_passives, 3.3 V (ms)
+   * - First drawing
+     - 7.83
+     - 3.10
+     - 7.22
+     - 2.57
+   * - Attempt 1
+     - 19.51
+     - 11.74
+     - 15.07
+     - 8.28
+   * - Attempt 2
+     - 15.70
+     - 8.53
+     - 12.69
+     - 6.20
+   * - Attempt 3
+     - 13.34
+     - 5.80
+     - 11.34
+     - 4.46
+
+The bias_startup row runs without mismatch. Under mismatch the start-up
+spreads widely, mostly through the arming devices. ``signoff sim
+signoff/sensor.toml startup --corner CORNER --schematic --samples 20
+--at vdd=2.0`` gave the following spans.
+
+.. list-table:: t_ms under mismatch, 20 samples at 2.0 V
+   :header-rows: 1
+
+   * - Schematic
+     - ss_cold (ms)
+     - ss_cold_fast_passives (ms)
+   * - First drawing
+     - 5.40 to 15.43
+     - 4.80 to 14.78
+   * - Attempt 1
+     - 16.26 to 24.65
+     - 12.05 to 24.21
+   * - Attempt 2
+     - 12.64 to 23.55
+     - 9.68 to 21.86
+   * - Attempt 3
+     - 10.12 to 22.16
+     - 8.24 to 20.83
+
+In one sample of attempt 1 at ss_cold the core had not reached its current
+by the end of the run (0.150 nA). An exploratory run on the schematic of
+attempt 3 with mismatch on the arming devices MJ, MD1, MD2, MM, MND and MA
+alone, which is not kept, spread t_ms from 8.12 ms to 19.69 ms over the same
+20 seeds, while the mirror devices alone moved it by 0.5 %.
+
 Crossings
 ---------
 
 ``python3 -m daylight_sense_cells.studies.crossings`` runs both benches once,
 outside CI, at the crossings the sign-off corners leave out: sf and fs, and each MOS
-corner against each rhigh corner, at 2.0 V and 3.3 V. The run of this
-schematic passed all 100 of its runs (doc/bias_crossings.csv). The least
-current was 0.523 nA (tt, wcs, -40 C, 2.0 V), the greatest 1.944 nA (sf,
-bcs, 100 C, 3.3 V), the longest start-up 7.53 ms (ss, typ rhigh, -40 C,
-2.0 V) and the largest inj_pct 0.57 %.
+corner against each rhigh corner, at 2.0 V and 3.3 V. The committed table
+doc/bias_crossings.csv comes from the first drawing, before the mirror
+devices were enlarged. It passed all 100 of its runs, with a least current
+of 0.523 nA (tt, wcs, -40 C, 2.0 V), a greatest of 1.944 nA (sf, bcs,
+100 C, 3.3 V), a longest start-up of 7.53 ms (ss, typ rhigh, -40 C, 2.0 V)
+and a largest inj_pct of 0.57 %.
+
+A run of the study on the schematic of attempt 3 (section Mismatch) with
+``--out build/bias_crossings_resized.csv``, whose table is not committed,
+also passed all 100 runs. The least current was 0.523 nA (fs, wcs, -40 C,
+2.0 V), the greatest 1.945 nA (sf, bcs, 100 C, 3.3 V), the longest
+start-up 12.39 ms (ss, typ rhigh, -40 C, 2.0 V) and the largest inj_pct
+0.57 %. Run the study again with the default ``--out`` to bring the
+committed table up to date.
 
 What is not covered yet
 -----------------------
 
-Mismatch is not simulated: the rows of the bias block have no samples. The
-benches run on the schematic only, since the layout is not drawn, so the
-start-up node's capacitance after extraction is not known yet; the design
-target is 2 fF or less. The startup bench reads the injection current from
-device probes that name schematic instances, and it will need another
-measure once it runs on an extracted netlist.
+Only the bias current is simulated under mismatch (row bias_current_mc).
+The bias_startup row has no samples, and under mismatch the start-up at
+ss_cold and 2.0 V reached 22.16 ms in 20 samples (section Mismatch), more
+than the 20 ms of the row. The spread comes from the arming devices, and
+the larger gate area of the mirrors adds to every sample's time.
+
+The startup bench takes 90 % of the current at the end of its 25 ms run as
+its reference. When the core has not started by then, t_ms still comes out
+small. Read ib_na of the same run beside t_ms, and compare it with the bias
+bench's figure.
+
+The bias bench's operating point did not converge for a few mismatch
+seeds outside the row's 20 in exploratory runs at ss_cold and 2.0 V, seeds
+29 and 36 of the first drawing and seed 97 of attempt 3. A row with more
+samples may meet them.
+
+The benches run on the schematic only, since the layout is not drawn, so
+the start-up node's capacitance after extraction is not known yet. The
+design target is 2 fF or less. The startup bench reads the injection
+current from device probes that name schematic instances, and it will need
+another measure once it runs on an extracted netlist.
