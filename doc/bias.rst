@@ -134,7 +134,11 @@ devices, where dsc_bias is judged until its layout exists. The bias_current
 table comes from ``signoff sim signoff/sensor.toml bias --schematic
 --corner CORNER --samples 0 --at vdd=2.0,3.3`` at each corner, and the
 bias_startup table from ``signoff sim signoff/sensor.toml startup
---schematic --corner CORNER --at vdd=VDD``.
+--schematic --corner CORNER --at vdd=VDD``. ``signoff run
+signoff/sensor.toml --only spec`` on the same schematic gave the same
+figures, with bias_current from 0.5233 nA to 1.9507 nA, bias_startup at
+13.34 ms at most and bias_current_mc from 0.5096 nA to 1.9917 nA, each met
+on the schematic.
 
 .. list-table:: bias_current, ib_na at 2.0 V and 3.3 V and -40, 27, 100 C
    :header-rows: 1
