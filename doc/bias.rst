@@ -281,9 +281,9 @@ its layout primitive.
 The gate area has a cost in start-up time. Exploratory start-up runs at
 ss_cold and 2.0 V over PMOS units of 8 um to 32 um and NMOS units of 8 um to
 48 um, which are not kept, showed that the gate area on VBP slows the
-start-up and the gate area on VBN shortens it. The injection switches charge
-VBN and VCN only until MR has pulled X back, and a larger VBN holds that
-charge longer while MN2 pulls VBP down. With a PMOS unit of 32 um and
+start-up and the gate area on VBN shortens it. In the slow runs MR had
+pulled X back and ended the injection before the core had started. A larger
+VBN holds the injected charge longer while MN2 pulls VBP down. With a PMOS unit of 32 um and
 NMOS units of 8 um to 24 um the core had not reached its current by the end
 of the 25 ms run, and for NMOS units up to 20 um the bench still printed a
 t_ms of 6.1 ms to 6.7 ms (section What is not covered yet).
