@@ -31,11 +31,12 @@ build: tools venv
 	$(PY) -m daylight_sense_cells.build --clean $(PRIMITIVES)
 	$(MAKE) --no-print-directory schematics
 
-# Export the netlist of every block schematic with the kit's xschemrc
+# Export the netlist of every block schematic with the kit's xschemrc, then
+# write the sense array block from its primitive's netlist into each that places it
 SCHEMATICS := $(wildcard xschem/dsc_*.sch)
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-schematics: tools
+schematics: tools venv
 	@mkdir -p build/xschem "$$HOME/.xschem"
 	@for schematic in $(SCHEMATICS); do \
 	  name=$$(basename $$schematic .sch); \
@@ -45,6 +46,7 @@ schematics: tools
 	  grep -q "^\.subckt $$name " build/xschem/$$name.spice || { echo "build/xschem/$$name.spice has no .subckt $$name"; exit 1; }; \
 	  echo "exported $$schematic -> build/xschem/$$name.spice"; \
 	done
+	$(PY) -m daylight_sense_cells.blocks.sense_array build/spice build/xschem
 
 # Export a picture of every block schematic, light colours, at most 200 kB each
 PICTURE_LIMIT := 200000

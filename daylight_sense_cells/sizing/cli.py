@@ -5,13 +5,14 @@ import sys
 import time
 from pathlib import Path
 
-from daylight_sense_cells.sizing import corners, devices, passives, report
+from daylight_sense_cells.sizing import corners, devices, landings, passives, report
 
 USAGE = """Sizing of the peak current sensor.
 
     python3 -m daylight_sense_cells.sizing --bench-params CELL ... > benches/NAME_targets.inc
     python3 -m daylight_sense_cells.sizing --characterise daylight_sense_cells/data
     python3 -m daylight_sense_cells.sizing --report doc/sizing.rst
+    python3 -m daylight_sense_cells.sizing --loop-landings benches/loop_landings.inc
 """
 
 
@@ -23,6 +24,7 @@ def main(argv=None):
     mode.add_argument("--characterise", metavar="FOLDER",
                       help="run ngspice on the sense unit and the reference diodes and write their tables")
     mode.add_argument("--report", metavar="FILE", help="write the sizing report")
+    mode.add_argument("--loop-landings", metavar="FILE", help="write the loop bench's landing codes")
     args = parser.parse_args(argv)
 
     # Write bench targets
@@ -35,6 +37,13 @@ def main(argv=None):
         start = time.monotonic()
         written = devices.characterise(corners.read_corners(), Path(args.characterise))
         print(f"wrote {', '.join(str(path) for path in written)} in {time.monotonic() - start:.1f} s")
+        return 0
+
+    # Write the loop bench's landings
+    if args.loop_landings:
+        path = Path(args.loop_landings)
+        path.write_text(landings.control_block(landings.landings()))
+        print(f"wrote {path}")
         return 0
 
     # Write the report

@@ -1,0 +1,53 @@
+Input amplifier built-in offset
+
+* Open loop as in the thesis's Figure 6.5 set-up
+* VIN_S is held at VDD and VOUT_S is swept upwards. vos_mv is VIN_S - VOUT_S
+* where VG crosses VDD/2 on its way up. The bias block has its own supply, so
+* idd_na is what the amplifier alone draws from VDD, VIN_S and VOUT_S there.
+.param sweep_from = 60m
+.csparam supply = {vdd}
+.csparam sweep_start = {vdd - sweep_from}
+
+* Bias block and its output holders, as in the bias bench
+Vbias vddb 0 {vdd}
+Vibp1 ibp1 0 0.5
+Vibp4 ibp4 0 0.5
+Vibn1 ibn1 0 {vdd - 0.5}
+Vibn4 ibn4 0 {vdd - 0.5}
+Xbias vddb 0 ibp1 ibp4 ibn1 ibn4 vbp vbn vcp vcn dsc_bias
+.nodeset v(vbp)={vdd - 0.6} v(vbn)=0.5 v(vcn)=1.15 v(vcp)={vdd - 1.55} v(xbias.x)={vdd}
++ v(xbias.ref)={vdd - 0.35} v(xbias.pd)={vdd - 0.015} v(xbias.arm)=0.42 v(xbias.nb)={vdd - 0.65}
++ v(xbias.na)=0.53 v(xbias.nw)=0.5 v(xbias.nv)={vdd - 0.6}
+
+* Amplifier with its inputs on sources
+Vdd vdd 0 {vdd}
+Vin vin_s 0 {vdd}
+Vout vout_s 0 {vdd - sweep_from}
+Xdut vdd 0 vin_s vout_s vbn vbp vg dsc_amplifier
+
+* Sweep and figures
+* Turn off the transient fallback of op (optran, on by default in ngspice 45),
+* whose short run can end far from the DC solution and still report success.
+* The first sweep finds the crossing to 0.1 mV, the second one to 1 uV.
+.control
+optran 1 1 1 0 10u 0
+dc vout $&sweep_start $&supply 0.1m
+let drop = v(vin_s) - v(vout_s)
+let half = supply / 2
+meas dc coarse find drop when v(vg)=half rise=1
+let fine_start = supply - coarse - 0.2m
+let fine_stop = supply - coarse + 0.2m
+set fine_start = "$&fine_start"
+set fine_stop = "$&fine_stop"
+set half = "$&half"
+dc vout $fine_start $fine_stop 1u
+let drop = v(vin_s) - v(vout_s)
+let current = -(i(vdd) + i(vin) + i(vout))
+meas dc vos find drop when v(vg)=$half rise=1
+meas dc idd find current when v(vg)=$half rise=1
+let vos_mv = vos * 1000
+let idd_na = idd * 1e9
+print vos_mv
+print idd_na
+.endc
+.end
