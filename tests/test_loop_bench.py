@@ -140,7 +140,7 @@ def lookup_deck(block, temperature, vdd):
 
 
 def test_landing_lookup_finds_the_corner(tmp_path):
-    table = landings.landings()
+    table = landings.landings(supplies=corners.SUPPLIES)
     block = landings.control_block(table)
     figures = run(tmp_path, lookup_deck(block, 27, 3.3), ["landing_low", "landing_high", "landing_threshold"])
     entry = table[(27.0, 3.3)]
@@ -157,15 +157,16 @@ def test_landing_lookup_without_entry_fails(tmp_path):
 
 def test_committed_landings_are_current():
     committed = (ROOT / "benches" / "loop_landings.inc").read_text()
-    assert committed == landings.control_block(landings.landings()), \
+    assert committed == landings.control_block(landings.landings(supplies=corners.SUPPLIES)), \
         f"run {landings.COMMAND} and commit the file"
 
 
 def test_landings_by_hand_at_tt():
     # The sizing report's landing table: tt at 3.3 V lands at codes 1 and 7
-    entry = landings.landings()[(27.0, 3.3)]
-    assert (entry.low_code, entry.high_code) == (1, 7)
-    assert entry.corners == ("tt",)
+    table = landings.landings(supplies=corners.SUPPLIES)
+    assert (table[(27.0, 3.3)].low_code, table[(27.0, 3.3)].high_code) == (1, 7)
+    assert (table[(27.0, 2.0)].low_code, table[(27.0, 2.0)].high_code) == (2, 7)
+    assert table[(27.0, 3.3)].corners == ("tt",)
 
 
 def test_corners_that_land_apart_cannot_share_an_entry():
@@ -214,7 +215,7 @@ def test_regulated_drop_and_gate_against_sizing(tmp_path):
     print(figures)
 
     # Compare
-    entry = landings.landings()[(corner.temperature, corner.vdd)]
+    entry = landings.landings(supplies=corners.SUPPLIES)[(corner.temperature, corner.vdd)]
     drop = offset.offset(offset.pair_ratio(), corner.temperature) * 1000
     assert (figures["code_low"], figures["code_high"]) == (entry.low_code, entry.high_code)
     assert figures["drop_low_mv"] == pytest.approx(drop, rel=0.1)

@@ -42,7 +42,7 @@ def main(argv=None):
     # Write the loop bench's landings
     if args.loop_landings:
         path = Path(args.loop_landings)
-        path.write_text(landings.control_block(landings.landings()))
+        path.write_text(landings.control_block(landings.landings(supplies=corners.SUPPLIES)))
         print(f"wrote {path}")
         return 0
 
