@@ -23,11 +23,16 @@ optran 1 1 1 0 10u 0
 save all @n.xdut.xms1.nsg13_hv_pmos[ids] @n.xdut.xms2.nsg13_hv_pmos[ids]
 tran 20u 25m
 meas tran ib_end find i(vibp1) at=25m
-meas tran t_start when i(vibp1)=0.9*ib_end rise=1
-let t_ms = t_start * 1e3
-print t_ms
 let ib_na = ib_end * 1e9
 print ib_na
+
+* Take t_ms as the later of the 90 % crossing and a crossing of 0.45 nA,
+* 90 % of the bias window's low end. A core that has not started never
+* reaches that level, and the failed measure voids the run.
+meas tran t_start when i(vibp1)=0.9*ib_end rise=1
+meas tran t_floor when i(vibp1)=0.45n rise=1
+let t_ms = (t_start + t_floor + abs(t_start - t_floor)) / 2 * 1e3
+print t_ms
 let injection = @n.xdut.xms1.nsg13_hv_pmos[ids] + @n.xdut.xms2.nsg13_hv_pmos[ids]
 let inj_pct = abs(injection[length(injection) - 1]) / ib_end * 100
 print inj_pct
