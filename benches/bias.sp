@@ -24,5 +24,10 @@ print ib_na
 * probes name schematic instances.
 let inj_pct = abs(@n.xdut.xms1.nsg13_hv_pmos[ids] + @n.xdut.xms2.nsg13_hv_pmos[ids]) / i(vibp1) * 100
 print inj_pct
+
+* Report the arming current that the recharge device must overpower, for
+* the target of half of k I_B with k = 4 at ff and 100 C
+let arm_na = @n.xdut.xma.nsg13_hv_nmos[ids] * 1e9
+print arm_na
 .endc
 .end
