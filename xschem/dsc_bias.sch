@@ -390,40 +390,40 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 80 0 0 {name=MD1
-l=10u
-w=0.3u
+l=20u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 240 0 0 {name=MD2
-l=10u
-w=0.3u
+l=20u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 80 0 0 {name=MM
-l=1u
-w=1u
+l=2u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 640 0 0 {name=MND
-l=10u
-w=0.3u
+l=20u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 640 0 0 {name=MA
-l=2u
-w=0.3u
+l=8u
+w=1.2u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -4,8 +4,10 @@
 * The mirror devices were enlarged after the redraw to bring the bias current's mismatch inside its window
 * (row bias_current_mc, see the section Mismatch of the guide Bias block). Their device lines here carry
 * the new sizes, at the old W/L and in the old order: MP1, MP2, MPO1 24/24 um with MPO4 four of them, and
-* MN1, MNO1 48/48 um with MN2 and MNO4 four of them. The nets, ports and every other device are those of the
-* export before the redraw.
+* MN1, MNO1 48/48 um with MN2 and MNO4 four of them. The arming devices were enlarged later for the start-up
+* under mismatch (row bias_startup_mc, section Start-up under mismatch of the same guide), at the old W/L:
+* MD1, MD2 and MND 0.6/20 um, MM 2/2 um and MA 1.2/8 um. The nets, ports and every other device are those of
+* the export before the redraw.
 .subckt dsc_bias VDD VSS IBP1 IBP4 IBN1 IBN4 VBP VBN VCP VCN
 *.PININFO VDD:B VSS:B IBP1:O IBP4:O IBN1:O IBN4:O VBP:O VBN:O VCP:O VCN:O
 XMP1 VBP VBP VDD VDD sg13_hv_pmos w=24u l=24u ng=6 m=1
@@ -24,11 +26,11 @@ XMR X VBP VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 XMS1 VBN X VDD VDD sg13_hv_pmos w=0.3u l=1u ng=1 m=1
 XMS2 VCN X VDD VDD sg13_hv_pmos w=0.3u l=1u ng=1 m=1
 XMJ REF VSS REF VSS sg13_hv_nmos w=20u l=0.45u ng=20 m=1
-XMD1 PD REF VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 m=1
-XMD2 REF REF PD VDD sg13_hv_pmos w=0.3u l=10u ng=1 m=1
-XMM ARM REF VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
-XMND ARM ARM VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
-XMA X ARM VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1
+XMD1 PD REF VDD VDD sg13_hv_pmos w=0.6u l=20u ng=1 m=1
+XMD2 REF REF PD VDD sg13_hv_pmos w=0.6u l=20u ng=1 m=1
+XMM ARM REF VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMND ARM ARM VSS VSS sg13_hv_nmos w=0.6u l=20u ng=1 m=1
+XMA X ARM VSS VSS sg13_hv_nmos w=1.2u l=8u ng=1 m=1
 XMPO1 NO1 VBP VDD VDD sg13_hv_pmos w=24u l=24u ng=6 m=1
 XMPC1 IBP1 VCP NO1 VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
 XMPO4 NO4 VBP VDD VDD sg13_hv_pmos w=96u l=24u ng=24 m=1
