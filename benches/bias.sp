@@ -7,7 +7,7 @@ Vibn1 ibn1 0 {vdd - 0.5}
 Vibn4 ibn4 0 {vdd - 0.5}
 Xdut vdd 0 ibp1 ibp4 ibn1 ibn4 vbp vbn vcp vcn dsc_bias
 .nodeset v(vbp)={vdd - 0.6} v(vbn)=0.5 v(vcn)=1.15 v(vcp)={vdd - 1.55} v(xdut.x)={vdd}
-+ v(xdut.ref)={vdd - 0.35} v(xdut.pd)={vdd - 0.015} v(xdut.arm)=0.42 v(xdut.nb)={vdd - 0.65}
++ v(xdut.ref)={vdd - 0.3} v(xdut.pd)={vdd - 0.015} v(xdut.arm)=0.35 v(xdut.nb)={vdd - 0.65}
 + v(xdut.na)=0.53 v(xdut.nw)=0.5 v(xdut.nv)={vdd - 0.6}
 
 * Operating point and figure
