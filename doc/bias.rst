@@ -21,9 +21,10 @@ into the netlist in the order the schematic file stores them, and the
 start-up time moves with that order. An exploratory run of the same circuit
 with its devices in drawing order and the device sizes of that time, which is
 not kept, gave 7.44 ms instead of 7.83 ms at ss_cold and 2.0 V. The file
-therefore keeps the device order of the earlier drawing, and the resize of
-the mirror devices (section Mismatch) changed sizes only. Keep that order
-when you edit the schematic, or run the sign-off again.
+therefore keeps the device order of the earlier drawing, and the resizes of
+the mirror devices (section Mismatch) and of the arming devices (section
+Start-up under mismatch) changed sizes only. Keep that order when you edit
+the schematic, or run the sign-off again.
 
 Ports
 -----
@@ -92,14 +93,71 @@ Start-up
 
 The forced-off state has the PMOS gates at VDD, the NMOS gates at VSS and
 the start-up node X at VDD. The arming circuit of attempt 8 of the
-arming-device study (doc/arming_study.csv) pulls X down: the junction
-leakage of a 20-finger NMOS with its gate off is mirrored through a stacked
-PMOS diode and an NMOS diode into MA, a 0.3/2 um NMOS on X. It passes about
-0.3 pA at ss and -40 C and 0.2 nA at ff and 100 C. When X has fallen far
-enough, the injection switches MS1 and MS2 (0.3/1 um PMOS, gates on X)
-pass current into VBN and VCN, and the core starts. The recharge device MR
-(2/0.5 um PMOS on VBP, about four times I_B) then pulls X back to VDD and
-turns the switches off. MR is small so that X keeps a few femtofarads.
+arming-device study (doc/arming_study.csv) pulls X down. The junction
+leakage of MJ, a 20-finger NMOS with its gate off, flows through the
+stacked PMOS diode MD1 and MD2. MM mirrors it into the NMOS diode MND, and
+MA on the diode's gate pulls X. When X has fallen far enough, the
+injection switches MS1 and MS2 (0.3/1 um PMOS, gates on X) pass current
+into VBN and VCN, and the core starts. The recharge device MR (2/0.5 um
+PMOS on VBP, about four times I_B) then pulls X back to VDD and turns the
+switches off. MR is small so that X keeps a few femtofarads.
+
+.. list-table:: Arming devices
+   :header-rows: 1
+
+   * - Device
+     - Function
+     - W/L now
+     - W/L in the study
+   * - MJ
+     - junction leakage, gate off
+     - 20/0.45 um, 20 fingers
+     - 20/0.45 um, 20 fingers
+   * - MD1, MD2
+     - stacked PMOS diode
+     - 0.6/20 um each
+     - 0.3/10 um each
+   * - MM
+     - PMOS mirror
+     - 2/2 um
+     - 1/1 um
+   * - MND
+     - NMOS diode
+     - 0.6/20 um
+     - 0.3/10 um
+   * - MA
+     - arming device on X
+     - 1.2/8 um
+     - 0.3/2 um
+
+MD1, MD2, MM and MND have four times the gate area of the study's devices
+at the same W/L, and MA sixteen times, so that their threshold mismatch
+spreads the start-up time less (section Start-up under mismatch). At the
+same W/L the wider devices pass about twice the arming current of the
+study's at ss and -40 C, and a sixth to a quarter more at ff and 100 C.
+The table below gives the plan's start-up targets and the figures of the
+schematic from the bias bench (section Results), which prints MA's drain
+current in the running state as arm_na.
+
+.. list-table:: Start-up targets
+   :header-rows: 1
+
+   * - Quantity
+     - Target
+     - Schematic
+   * - Arming current at ss, -40 C
+     - 50 fA or more
+     - 609 fA (ss_cold, 2.0 V)
+   * - Arming current at ff, 100 C
+     - half of k·I_B or less, k = 4
+     - 0.235 nA at 3.3 V, 10 % of 2 I_B = 2.35 nA (ff_hot_slow_passives)
+   * - Injection left on after start-up
+     - 1 % of I_B or less
+     - 0.71 % (inj_pct, ff_hot_slow_passives, 100 C, 3.3 V)
+
+Under mismatch the arming current at ff_hot spread from 0.087 nA to
+0.113 nA at 2.0 V and from 0.201 nA to 0.262 nA at 3.3 V over the 20
+samples of bias_current_mc, 7 % of 2 I_B at most.
 
 Both injection switches must stay long enough to leak little at 100 C,
 where their leakage adds to the core's current. An exploratory run with
@@ -117,28 +175,46 @@ a source held at 0.5 V, the gate level of an NMOS diode that a consumer
 such as the reference block presents, and the other outputs are held at
 the levels of their consumers too. Node sets lead the operating point to
 the running state of the core, which the startup bench reaches from the
-forced-off state.
+forced-off state. The bench prints arm_na as well, MA's drain current in
+the running state with X at VDD, which the recharge device must
+overpower.
 
 The startup bench ``benches/startup.sp`` starts the core in the forced-off
 state, where the injection switches are off and only the arming current
-can move X. Its figure t_ms is the time at which the 1:1 output current
-first reaches 90 % of its value at the end of the 25 ms run. It prints
-ib_na and inj_pct at the end of the run as well. The design target of
-inj_pct is 1 % or less.
+can move X. Its figure t_ms is the later of two times at which the 1:1
+output current first reaches a level. The first level is 90 % of its value
+at the end of the 25 ms run, and the second is 0.45 nA, 90 % of the bias
+window's low end. A core that has not started never reaches 0.45 nA, so
+the measure fails, signoff voids the run and the row fails. For a core
+that ends inside the window the 90 % crossing is the later one, and t_ms
+is the time to 90 % of the final current. The bench prints ib_na and
+inj_pct at the end of the run as well. The design target of inj_pct is 1 %
+or less.
+
+An exploratory run, which is not kept, showed the difference. It took the
+netlist of the schematic before the arming resize with PMOS mirror units of
+32/32 um and NMOS units of 8/8 um (section Mismatch), in which the core has
+not started by the end of the run. It ran ``signoff sim
+signoff/sensor.toml startup --corner ss_cold --schematic --at vdd=2.0`` on
+it in place of the exported netlist.
+The earlier bench, with the 90 % crossing alone, printed t_ms = 6.13 ms at
+ib_na = 0.00063 and signoff reported bias_startup as met. The bench now
+fails the measure and signoff reports the row as not measured. With MA's
+gate tied to VSS both benches fail, since the output current never rises.
 
 Results
 -------
 
-These figures come from the schematic netlist with the resized mirror
-devices, where dsc_bias is judged until its layout exists. The bias_current
-table comes from ``signoff sim signoff/sensor.toml bias --schematic
---corner CORNER --samples 0 --at vdd=2.0,3.3`` at each corner, and the
-bias_startup table from ``signoff sim signoff/sensor.toml startup
+These figures come from the schematic netlist with the resized mirror and
+arming devices, where dsc_bias is judged until its layout exists. The
+bias_current table comes from ``signoff sim signoff/sensor.toml bias
+--schematic --corner CORNER --samples 0 --at vdd=2.0,3.3`` at each corner,
+and the bias_startup table from ``signoff sim signoff/sensor.toml startup
 --schematic --corner CORNER --at vdd=VDD``. ``signoff run
 signoff/sensor.toml --only spec`` on the same schematic gave the same
 figures, with bias_current from 0.5233 nA to 1.9507 nA, bias_startup at
-13.34 ms at most and bias_current_mc from 0.5096 nA to 1.9917 nA, each met
-on the schematic.
+9.74 ms at most, bias_current_mc from 0.5096 nA to 1.9917 nA and
+bias_startup_mc at 11.42 ms at most, each met on the schematic.
 
 .. list-table:: bias_current, ib_na at 2.0 V and 3.3 V and -40, 27, 100 C
    :header-rows: 1
@@ -173,16 +249,18 @@ devices, 3.3 V).
      - 2.0 V (ms)
      - 3.3 V (ms)
    * - ss_cold
-     - 13.34
-     - 5.80
+     - 9.74
+     - 4.93
    * - ss_cold_fast_passives
-     - 11.34
-     - 4.46
+     - 8.18
+     - 3.72
 
-The start-up takes longer than with the 8/8 um devices of the first drawing
-(7.83 ms at ss_cold and 2.0 V), because the larger gate area on VBP must be
-pulled down by the core's own nanoamperes. The section Mismatch gives the
-figures of each size.
+The first drawing started in 7.83 ms at ss_cold and 2.0 V. The larger gate
+area on VBP of the resized mirrors slowed the start-up to 13.34 ms, because
+the core's own nanoamperes must pull it down, and the larger arming devices
+brought it back to 9.74 ms with their stronger arming current. The
+sections Mismatch and Start-up under mismatch give the figures of each
+size.
 
 The most that the bias bench's inj_pct reached over the sign-off corners
 was 0.71 % (ff, wcs rhigh, 100 C, 3.3 V, from ``signoff sim
@@ -285,8 +363,9 @@ start-up and the gate area on VBN shortens it. In the slow runs MR had
 pulled X back and ended the injection before the core had started. A larger
 VBN holds the injected charge longer while MN2 pulls VBP down. With a PMOS unit of 32 um and
 NMOS units of 8 um to 24 um the core had not reached its current by the end
-of the 25 ms run, and for NMOS units up to 20 um the bench still printed a
-t_ms of 6.1 ms to 6.7 ms (section What is not covered yet).
+of the 25 ms run, and for NMOS units up to 20 um the startup bench of that
+time still printed a t_ms of 6.1 ms to 6.7 ms. The bench now fails such a
+run (section Benches).
 
 Attempts
 ~~~~~~~~
@@ -309,7 +388,8 @@ run on the schematic of each attempt.
 2. Start-up from the VBN side. As attempt 1 with NMOS units of 40/40 um. It
    meets the row, and the start-up takes 15.70 ms.
 3. As attempt 2 with NMOS units of 48/48 um. It meets the row, and the
-   start-up takes 13.34 ms. This is the schematic now.
+   start-up takes 13.34 ms. This is the schematic now, apart from the
+   arming devices (section Start-up under mismatch).
 
 .. list-table:: bias_current_mc, ib_na over the 20 samples
    :header-rows: 1
@@ -441,7 +521,8 @@ samples stays inside at each end with a probability of about 98 %.
 The bias_startup row runs without mismatch. Under mismatch the start-up
 spreads widely, mostly through the arming devices. ``signoff sim
 signoff/sensor.toml startup --corner CORNER --schematic --samples 20
---at vdd=2.0`` gave the following spans.
+--at vdd=2.0`` gave the following spans, with the startup bench of that
+time, which took the 90 % crossing alone.
 
 .. list-table:: t_ms under mismatch, 20 samples at 2.0 V
    :header-rows: 1
@@ -466,49 +547,287 @@ In one sample of attempt 1 at ss_cold the core had not reached its current
 by the end of the run (0.150 nA). An exploratory run on the schematic of
 attempt 3 with mismatch on the arming devices MJ, MD1, MD2, MM, MND and MA
 alone, which is not kept, spread t_ms from 8.12 ms to 19.69 ms over the same
-20 seeds, while the mirror devices alone moved it by 0.5 %.
+20 seeds, while the mirror devices alone moved it by 0.5 %. The section
+Start-up under mismatch takes this up.
+
+Start-up under mismatch
+-----------------------
+
+The row bias_startup_mc of ``signoff/sensor.toml`` holds every one of 20
+mismatch samples at 20 ms or less, at ss_cold and ss_cold_fast_passives
+(-40 C, rhigh at wcs and at bcs) and 2.0 V, where the start-up is slowest.
+The limits file checks bias_startup at the same corners without mismatch.
+On the schematic of attempt 3 (section Mismatch) the row failed. With the
+startup bench of section Benches, ``signoff sim signoff/sensor.toml
+startup --corner CORNER --schematic --samples 20 --at vdd=2.0`` gave
+10.12 ms to 22.42 ms at ss_cold and 8.24 ms to 20.83 ms at
+ss_cold_fast_passives. Sample 17 took longest at both corners. At ss_cold
+its current ends at 0.493 nA, so its time is that of the 0.45 nA crossing,
+22.42 ms, where the earlier bench printed 22.16 ms.
+
+Where the spread comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the forced-off state MA discharges X at a nearly constant rate, its
+drain current over the capacitance of X. The injection switches conduct
+once X has fallen by about 0.8 V, and the core then takes about 5 ms more
+to reach 90 % of its current. In the nominal run of attempt 3 at ss_cold
+and 2.0 V, X fell from 2.0 V to 1.5 V in 4.40 ms at an arming current of
+317 fA, which puts about 2.8 fF on X, and t_ms was 13.34 ms.
+
+Exploratory runs of the row's 20 seeds at ss_cold and 2.0 V, which are not
+kept, printed the threshold shift that the kit drew for each arming device
+(its instance parameter delvto) and MA's drain current at the start of the
+run. The start-up time follows the inverse of the arming current I_arm,
+
+.. code-block:: text
+
+   t_ms = 6.15 ms + 2203 fA ms / I_arm       (R^2 = 0.991 over the 20 seeds)
+
+so a sample whose arming current is half the nominal one needs about
+7 ms more. In weak inversion a threshold shift dV changes I_arm by a factor
+of exp(-dV / (n V_T)), with n V_T near 26 mV at -40 C. A linear fit of
+t_ms on the six threshold shifts (R^2 = 0.978) gives the weights in the
+table, and each device's share of the spread is its weight times its
+threshold sigma. MA, the smallest device, carries more than half of the
+variance. MM and MND each carry about a sixth, and MJ and the stacked
+diode little.
+
+.. list-table:: Share of each arming device in the spread of t_ms at ss_cold and 2.0 V
+   :header-rows: 1
+
+   * - Device
+     - W/L before (um)
+     - Sigma (mV)
+     - Weight (ms/mV)
+     - Share (ms)
+     - W/L now (um)
+     - Sigma (mV)
+     - Weight (ms/mV)
+     - Share (ms)
+   * - MJ
+     - 20/0.45
+     - 2.33
+     - 0.107
+     - 0.25
+     - 20/0.45
+     - 2.33
+     - -0.030
+     - 0.07
+   * - MD1
+     - 0.3/10
+     - 2.60
+     - -0.080
+     - 0.21
+     - 0.6/20
+     - 1.30
+     - -0.068
+     - 0.09
+   * - MD2
+     - 0.3/10
+     - 2.60
+     - -0.159
+     - 0.41
+     - 0.6/20
+     - 1.30
+     - -0.147
+     - 0.19
+   * - MM
+     - 1/1
+     - 4.50
+     - 0.344
+     - 1.55
+     - 2/2
+     - 2.25
+     - 0.187
+     - 0.42
+   * - MND
+     - 0.3/10
+     - 4.04
+     - -0.393
+     - 1.59
+     - 0.6/20
+     - 2.02
+     - -0.208
+     - 0.42
+   * - MA
+     - 0.3/2
+     - 9.04
+     - 0.322
+     - 2.91
+     - 1.2/8
+     - 2.26
+     - 0.237
+     - 0.54
+
+The shares add up, as root of the sum of squares, to 3.7 ms before and
+0.83 ms now. The 20 samples gave a sigma of 2.95 ms before, and 100 seeds of
+the schematic now gave 0.87 ms. A positive weight means that a sample
+whose threshold magnitude is higher starts later. The weights of the
+diodes MND, MD1 and MD2 are negative, since a higher threshold there
+raises the gate drive that the diode passes on to its mirror device.
+
+With the device order kept, each seed draws the same standardised shifts
+for the arming devices before and after the resize, scaled by the new
+sigma. Sample 17, whose MA is 2.5 sigma slow, is the slowest in both.
+
+Attempt
+~~~~~~~
+
+Exploratory runs over the row's 20 seeds at ss_cold and 2.0 V, which are
+not kept, tried other sizes first. They showed that the arming current
+depends on the devices' width as well as on their W/L. With MA at 0.6/4 um,
+MND at 0.6/20 um, MM at 2/2 um and the stacked diode kept at 0.3/10 um, the
+nominal arming current fell to 161 fA and the slowest sample took 24.9 ms.
+With the stacked diode at 0.6/20 um as well it rose to 385 fA, and the
+slowest sample took 15.9 ms.
+
+1. Gate area of the arming devices. MD1, MD2 and MND at 0.6/20 um, MM at
+   2/2 um, four times their gate area, and MA at 1.2/8 um, sixteen times,
+   each at its W/L of the study. MJ stays. In the bias bench at ss_cold
+   and 2.0 V the arming current rose from 317 fA to 609 fA. The
+   capacitance of X, from its fall at the start of the nominal start-up
+   run, rose from about 2.8 fF to 3.4 fF. The attempt meets the row, and
+   this is the schematic now.
+
+The figures of attempt 1 come from the commands of sections Results and
+Mismatch, and from ``signoff sim signoff/sensor.toml startup --corner
+CORNER --schematic --samples 20 --at vdd=2.0``, run with the benches of
+section Benches. Before the attempt, the start-up figures come from the
+same commands, the bias rows' figures from sections Results and Mismatch
+as they stood, and the arming currents from exploratory runs of the bias
+bench, which are not kept. Running that command with ``--at
+vdd=3.3`` also gave 4.50 ms to 5.58 ms at ss_cold and 3.34 ms to 4.28 ms at
+ss_cold_fast_passives.
+
+.. list-table:: bias_startup_mc, t_ms over the 20 samples at 2.0 V
+   :header-rows: 1
+
+   * - Schematic
+     - Corner
+     - Least (ms)
+     - Greatest (ms)
+     - Sigma (ms)
+   * - Attempt 3 of section Mismatch
+     - ss_cold
+     - 10.12
+     - 22.42
+     - 2.95
+   * - Attempt 3 of section Mismatch
+     - ss_cold_fast_passives
+     - 8.24
+     - 20.83
+     - 2.95
+   * - Attempt 1
+     - ss_cold
+     - 8.77
+     - 11.42
+     - 0.62
+   * - Attempt 1
+     - ss_cold_fast_passives
+     - 7.24
+     - 9.62
+     - 0.56
+
+.. list-table:: The other bias rows on the schematic of attempt 1
+   :header-rows: 1
+
+   * - Row
+     - Figures
+     - Before the attempt
+   * - bias_current
+     - 0.5233 nA to 1.9507 nA over every corner, -40, 27 and 100 C, 2.0 V and 3.3 V
+     - the same
+   * - bias_current_mc at ss_cold
+     - 0.5096 nA to 0.5417 nA at 2.0 V, 0.5099 nA to 0.5419 nA at 3.3 V
+     - the same
+   * - bias_current_mc at ff_hot
+     - 1.9053 nA to 1.9763 nA at 2.0 V, 1.9202 nA to 1.9917 nA at 3.3 V
+     - the same
+   * - bias_startup
+     - 9.74 ms and 4.93 ms at ss_cold, 8.18 ms and 3.72 ms at ss_cold_fast_passives, at 2.0 V and 3.3 V
+     - 13.34 ms, 5.80 ms, 11.34 ms and 4.46 ms
+   * - Arming current at ss, -40 C and 2.0 V (arm_na)
+     - 609 fA
+     - 317 fA
+   * - Arming current at ff, 100 C and 3.3 V (arm_na)
+     - 0.235 nA, 10 % of 2 I_B
+     - 0.188 nA, 8 % of 2 I_B
+   * - Largest inj_pct
+     - 0.71 %
+     - 0.71 %
+
+``signoff sim signoff/sensor.toml startup --corner ss_cold --schematic
+--samples 100 --at vdd=2.0`` on the schematic of attempt 1 gave 8.20 ms to
+12.98 ms with a sigma of 0.87 ms and a mean of 9.78 ms. The slowest of
+100 samples leaves 7 ms to the row's limit.
+
+The bias bench's start values of REF and ARM moved to VDD - 0.3 V and
+0.35 V with this attempt. In exploratory operating points at eight
+process, rhigh and temperature points and both supplies, which are not
+kept, the larger devices held REF from VDD - 0.07 V to VDD - 0.39 V and ARM
+from 0.19 V to 0.42 V. With the earlier start values the operating point
+at sf, typ and wcs rhigh, -40 C and 3.3 V needed true gmin stepping, whose
+warning voids a crossing run. The startup bench keeps its start values.
+
+An exploratory power-up run at ss_cold, which is not kept, ramped VDD from
+0 V to 2.0 V in 1 ms with every node at 0 V. The core reached 0.45 nA after
+1.73 ms, against 0.52 ms with the arming devices of the study, and REF
+approached its level from below, where MM passes more than at its level.
 
 Crossings
 ---------
 
-``python3 -m daylight_sense_cells.studies.crossings`` runs both benches once,
-outside CI, at the crossings the sign-off corners leave out: sf and fs, and each MOS
-corner against each rhigh corner, at 2.0 V and 3.3 V. The committed table
-doc/bias_crossings.csv comes from the first drawing, before the mirror
-devices were enlarged. It passed all 100 of its runs, with a least current
-of 0.523 nA (tt, wcs, -40 C, 2.0 V), a greatest of 1.944 nA (sf, bcs,
-100 C, 3.3 V), a longest start-up of 7.53 ms (ss, typ rhigh, -40 C, 2.0 V)
-and a largest inj_pct of 0.57 %.
+``python3 -m daylight_sense_cells.studies.crossings --out
+doc/bias_crossings.csv`` runs both benches once, outside CI, at the
+crossings the sign-off corners leave out: sf and fs, and each MOS corner
+against each rhigh corner, at 2.0 V and 3.3 V. The committed table
+doc/bias_crossings.csv comes from the schematic now, with the resized
+mirror and arming devices and the benches of section Benches. It passed
+all 100 of its runs, with a least current of 0.523 nA (fs, wcs, -40 C,
+2.0 V), a greatest of 1.945 nA (sf, bcs, 100 C, 3.3 V), a longest start-up
+of 9.85 ms (sf, wcs, -40 C, 2.0 V) and a largest inj_pct of 0.57 % (ff,
+typ rhigh, 100 C, 3.3 V).
 
-A run of the study on the schematic of attempt 3 (section Mismatch) with
-``--out build/bias_crossings_resized.csv``, whose table is not committed,
-also passed all 100 runs. The least current was 0.523 nA (fs, wcs, -40 C,
-2.0 V), the greatest 1.945 nA (sf, bcs, 100 C, 3.3 V), the longest
-start-up 12.39 ms (ss, typ rhigh, -40 C, 2.0 V) and the largest inj_pct
-0.57 %. Run the study again with the default ``--out`` to bring the
-committed table up to date.
+The table of the first drawing had a longest start-up of 7.53 ms (ss, typ
+rhigh, -40 C, 2.0 V), and a run on the schematic of attempt 3 (section
+Mismatch), whose table was not committed, had 12.39 ms at the same
+crossing. The currents moved by less than 0.1 %.
 
 What is not covered yet
 -----------------------
 
-Only the bias current is simulated under mismatch (row bias_current_mc).
-The bias_startup row has no samples, and under mismatch the start-up at
-ss_cold and 2.0 V reached 22.16 ms in 20 samples (section Mismatch), more
-than the 20 ms of the row. The spread comes from the arming devices, and
-the larger gate area of the mirrors adds to every sample's time.
+The bias_startup_mc row samples 2.0 V only. At 3.3 V the start-up is about
+half as long (section Start-up under mismatch).
 
-The startup bench takes 90 % of the current at the end of its 25 ms run as
-its reference. When the core has not started by then, t_ms still comes out
-small. Read ib_na of the same run beside t_ms, and compare it with the bias
+The startup bench fails a run whose core stays below 0.45 nA, but a core
+that settled at a wrong level above 0.45 nA would still print a t_ms.
+Read ib_na of the same run beside t_ms, and compare it with the bias
 bench's figure.
 
-The bias bench's operating point did not converge for a few mismatch
-seeds outside the row's 20 in exploratory runs at ss_cold and 2.0 V, seeds
-29 and 36 of the first drawing and seed 97 of attempt 3. A row with more
-samples may meet them.
+The start-up time depends on where the first operating point leaves the
+femtoampere nodes of the arming circuit, since ngspice's default abstol of
+1 pA stops short of balancing them. Exploratory runs at ss_cold and 2.0 V
+with other start values of REF and ARM and with an abstol of 1e-17, which
+are not kept, gave 9.74 ms to 10.04 ms, against 9.74 ms with the bench's
+start values.
+
+The bench starts the arming circuit at its operating point. A slower
+power-up of VDD, or one that leaves REF above its level, is simulated only
+in the one exploratory run of section Start-up under mismatch.
+
+The bias bench's operating point did not converge for a few mismatch seeds
+outside the row's 20 in exploratory runs at ss_cold and 2.0 V, seeds 29 and
+36 of the first drawing and seed 97 of attempt 3. On the schematic now,
+``signoff sim signoff/sensor.toml bias --corner ss_cold --schematic
+--samples 100 --at vdd=2.0`` converged for all 100 seeds, from 0.5082 nA
+to 0.5439 nA.
 
 The benches run on the schematic only, since the layout is not drawn, so
 the start-up node's capacitance after extraction is not known yet. The
-design target is 2 fF or less. The startup bench reads the injection
-current from device probes that name schematic instances, and it will need
-another measure once it runs on an extracted netlist.
+design target is 2 fF or less, and the schematic's devices alone put about
+3.4 fF on X (section Start-up under mismatch), 2.8 fF before the arming
+resize. The start-up time of the row includes that capacitance. The
+startup bench reads the injection current, and the bias bench the arming
+current, from device probes that name schematic instances, and both will
+need another measure once they run on an extracted netlist.
