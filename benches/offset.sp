@@ -1,12 +1,15 @@
 Input amplifier built-in offset
 
 * Open loop as in the thesis's Figure 6.5 set-up
-* VIN_S is held at VDD and VOUT_S is swept upwards. vos_mv is VIN_S - VOUT_S
-* where VG crosses VDD/2 on its way up. The bias block has its own supply, so
-* idd_na is what the amplifier alone draws from VDD, VIN_S and VOUT_S there.
-.param sweep_from = 60m
+* VIN_S is held at VDD and VOUT_S is swept upwards, from 60 mV below VDD to
+* 30 mV above it, so an amplifier without offset or with a negative one still
+* gives a figure. vos_mv is VIN_S - VOUT_S where VG crosses VDD/2 on its way
+* up. The bias block has its own supply, so idd_na is what the amplifier
+* alone draws from VDD, VIN_S and VOUT_S there.
+.param sweep_below = 60m sweep_above = 30m
 .csparam supply = {vdd}
-.csparam sweep_start = {vdd - sweep_from}
+.csparam sweep_start = {vdd - sweep_below}
+.csparam sweep_stop = {vdd + sweep_above}
 
 * Bias block and its output holders, as in the bias bench
 Vbias vddb 0 {vdd}
@@ -22,7 +25,7 @@ Xbias vddb 0 ibp1 ibp4 ibn1 ibn4 vbp vbn vcp vcn dsc_bias
 * Amplifier with its inputs on sources
 Vdd vdd 0 {vdd}
 Vin vin_s 0 {vdd}
-Vout vout_s 0 {vdd - sweep_from}
+Vout vout_s 0 {vdd - sweep_below}
 Xdut vdd 0 vin_s vout_s vbn vbp vg dsc_amplifier
 
 * Sweep and figures
@@ -31,7 +34,7 @@ Xdut vdd 0 vin_s vout_s vbn vbp vg dsc_amplifier
 * The first sweep finds the crossing to 0.1 mV, the second one to 1 uV.
 .control
 optran 1 1 1 0 10u 0
-dc vout $&sweep_start $&supply 0.1m
+dc vout $&sweep_start $&sweep_stop 0.1m
 let drop = v(vin_s) - v(vout_s)
 let half = supply / 2
 meas dc coarse find drop when v(vg)=half rise=1

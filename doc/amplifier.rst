@@ -1,0 +1,281 @@
+Input amplifier and sense loop
+==============================
+
+The input amplifier dsc_amplifier holds the sense array's drain-source
+voltage at its built-in offset, so that the array's gate voltage VG carries
+the sensed current. Together with the sense array it forms the sense loop.
+The front end dsc_frontend places the bias block, the amplifier and the sense
+array as the sensor will. The schematics are ``xschem/dsc_amplifier.sch``
+and ``xschem/dsc_frontend.sch``, and the sense array enters as the block
+``dsc_sense_array`` with the symbol ``xschem/dsc_sense_array.sym``. None of
+these blocks has a layout of its own yet, so the sign-off judges their
+schematic netlists.
+
+.. figure:: images/dsc_amplifier.svg
+   :width: 100%
+
+   ``dsc_amplifier``, exported by ``make schematic-pictures``. The
+   common-gate pair is on the left, the mirror load below it and the output
+   stage on the right.
+
+Design
+------
+
+The amplifier follows the two-stage circuit of Ultra-Low-Power Built-In
+Current Sensor for Peak Detection, section 5.3: a common-gate PMOS input
+stage with an NMOS mirror load, followed by a common-source stage.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Function
+   * - MB
+     - sg13_hv_pmos, 13 fingers of W 2.5 um, L 2 um
+     - Device B of the pair dsc_ppair_w2u5_l2u0_a6_b13_d1, diode-connected, source on VOUT_S
+   * - MA
+     - sg13_hv_pmos, 6 fingers of W 2.5 um, L 2 um
+     - Device A of the pair, source on VIN_S, drain on the high-gain node X
+   * - M4, M3
+     - sg13_hv_nmos, W 8 um, L 8 um
+     - Mirror load on the bias line VBN, under MB and MA
+   * - M5
+     - sg13_hv_nmos, W 1 um, L 1 um
+     - Common-source stage, gate on X, drain on VG
+   * - M6
+     - sg13_hv_pmos, 2 fingers of W 4 um, L 1 um
+     - Current source of the output stage on the bias line VBP
+   * - CC
+     - cap_cmim, 3.1 um x 3.1 um
+     - Miller capacitor from VG to X
+
+The pair's gates share the diode node Y. Both devices carry the mirror
+load's current, so they balance where VIN_S - VOUT_S = ln(13/6)·V_T, about
+20 mV at 27 C. A larger drop lets MA carry more than M3 takes, X rises, M5
+pulls VG down, and the sense array conducts more. The pair's two devices
+share one well, so the slope factor drops out of the offset (see the sizing
+report, section Built-in offset).
+
+The well of the pair sits on VOUT_S and not on VDD. The sensor's VDD is
+tied to VIN, which moves with the sensed current, while the battery holds
+VOUT still. With the well on VDD, the diode node Y followed every move of
+VIN through MB's body, and Y's pole (1/g_m of MB against the gate area of
+both devices) fell near 13 kHz, inside the loop's bandwidth at the high
+landing. On VOUT_S nothing moves Y, and MA alone takes the signal. VIN_S
+then sits up to 25 mV above the well, which passes femtoamperes.
+
+The loop's gain rises by a factor of 20 to 70 between the low landing c_lo,
+where the sense element is in strong inversion, and the high landing c_hi,
+where it is in weak inversion. The Miller capacitor sets the unity-gain
+frequency at c_lo, which the settling limit binds, and the output stage's
+transconductance on the array's gate capacitance sets the second pole at
+c_hi, which the phase margin binds. M6 is short so that its drain adds
+little capacitance to VG; a 64 um wide, 8 um long current source of the
+same current, in an exploratory run that is not kept, cost about 20 degrees
+of margin at c_hi.
+
+The output stage draws about 13 times I_B, more than the plan's budget
+foresaw. The amplifier's supply current at balance is printed by the offset
+bench as idd_na. At tt, 27 C and 3.3 V it is 15.7 nA against the 12 nA of
+the plan's Blocks table.
+
+Ports
+-----
+
+.. list-table:: dsc_amplifier
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - Supply of the output stage, ground
+   * - VIN_S, VOUT_S
+     - input
+     - Sense pins of the array, the high and the low side of the sense element
+   * - VBN, VBP
+     - input
+     - Gate lines of the bias block's NMOS and PMOS mirrors
+   * - VG
+     - output
+     - Gate voltage of the sense array
+
+.. list-table:: dsc_frontend
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN, VOUT
+     - inout
+     - The sense path, from the pump to the battery
+   * - VDD, VSS
+     - supply
+     - Supply, tied to VIN in the application, and ground
+   * - VG
+     - output
+     - Gate voltage of the sense array
+   * - SEL1 to SEL12, SELN1 to SELN12
+     - input
+     - Stage code, each pair driven complementary from VDD and VSS
+
+The front end leaves the bias block's outputs IBP1, IBP4, IBN1 and IBN4 for
+the track and hold and the integrator, which join it in a later part, and
+the array's WELL to the array's own bulk switch.
+
+The block dsc_sense_array is the primitive dsc_sense_n13_w1u0_l4u0 under
+the block's name, with the primitive's ports. ``make schematics`` writes its
+netlist into ``build/xschem/dsc_sense_array.spice`` from the primitive's
+generated netlist and adds it to every exported netlist that places it
+(daylight_sense_cells.blocks.sense_array).
+
+Offset bench
+------------
+
+``benches/offset.sp`` runs the amplifier open loop, as in the thesis's
+Figure 6.5 set-up. VIN_S is held at VDD and VOUT_S is swept upwards, first in
+0.1 mV steps and then in 1 uV steps around the crossing. vos_mv is
+VIN_S - VOUT_S where VG crosses VDD/2. The bias block has a supply of its
+own, so idd_na is what the amplifier alone draws from VDD, VIN_S and VOUT_S
+at that point.
+
+Loop bench
+----------
+
+``benches/loop.sp`` runs the front end with the pump as a current source
+into VIN, VDD tied to VIN through a 0 V source, and the battery 20 mV below
+the corner's supply at VOUT. The codes c_lo and c_hi come from
+``benches/loop_landings.inc``, which the sizing code writes for every
+temperature and supply of the corners
+(``python3 -m daylight_sense_cells.sizing --loop-landings benches/loop_landings.inc``).
+A run at a temperature and supply without an entry stops with an error.
+
+The closed loop's operating point does not converge from ordinary start
+values at ss and -40 C, since the loop gain is near 10^5 and the amplifier's
+node X has little conductance. The bench therefore starts each landing with
+VG held at the sizing code's value through a switch, releases it after
+2 us, lets the loop settle for 1.5 ms, and takes VG, X, Y, VIN and the bias
+block's nodes of the settled run as start values of the operating point.
+Every analysis after that runs on the closed loop with the switch open
+(1e15 ohm).
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - drop_low_mv, vg_low, drop_high_mv, vg_high
+     - Regulated drop VIN - VOUT and VG at 1 uA with the code pinned at c_lo and at c_hi
+   * - settle_us
+     - After a 10 % current step at 1 uA, the time until VG stays within 10 % of its final move, the larger of c_lo and c_hi
+   * - slew_ms
+     - With code 12 at 100 nA, VG released from VSS, the time until VG reaches the window's low threshold
+   * - pm_deg
+     - Phase margin of the loop at c_lo and c_hi, the smaller
+
+The front end joins the amplifier's output and the array's gate inside, so
+no probe can cut the loop there. The bench places a copy of the front end's
+three blocks, wired as the front end wires them, with Tian's probe (a 0 V
+source and a current source) in the VG wire, and takes the loop gain from a
+voltage injection and a current injection
+(T = (T_v·T_i - 1)/(T_v + T_i + 2)). The probe carries no DC, so the copy
+keeps the front end's operating point. tests/test_loop_bench.py runs the
+bench's own control lines on a loop with a known gain, and on a first-order
+step, and compares them with the exact figures.
+
+Results
+-------
+
+.. list-table:: Offset and loop on the schematic, sign-off corners
+   :header-rows: 1
+
+   * - Corner
+     - vos_mv at -40 C, 27 C, 100 C
+     - idd_na at 27 C
+     - c_lo, c_hi
+     - settle_us
+     - slew_ms
+     - pm_deg
+   * - tt, 3.3 V
+     - 14.57, 18.82, 22.95
+     - 15.66
+     - 1, 7
+     - 163.2
+     - 0.29
+     - 58.0
+   * - ss_cold, 2.0 V
+     - 15.19, 19.54, 24.11
+     - 11.54
+     - 2, 8
+     - 92.1
+     - 0.59
+     - 56.6
+   * - ff_hot, 2.0 V
+     - 15.12, 19.47, 23.96
+     - 22.09
+     - 2, 7
+     - 17.5
+     - 0.12
+     - 49.5
+   * - ss_cold_fast_passives, 2.0 V
+     - 15.21, 19.57, 24.21
+     - 19.25
+     - 2, 8
+     - 45.2
+     - 0.35
+     - 50.6
+   * - ff_hot_slow_passives, 3.3 V
+     - 14.44, 18.41, 20.86
+     - 13.48
+     - 1, 7
+     - 167.4
+     - 0.18
+     - 59.6
+
+The offset's Monte Carlo at tt (30 samples at each temperature) gives a
+sigma of 1.17 mV at -40 C, 1.13 mV at 27 C and 1.09 mV at 100 C, and the
+mean plus and minus three sigma lies between 11.32 mV and 26.46 mV, inside
+the 10 mV to 30 mV of amp_offset_mc.
+
+The planted fault ``tests/faults/pair_one_to_one.patch`` gives device B the
+six units of device A, in the schematic and in the pair cell that
+daylight_sense_cells/blocks/amplifier.py names for the block's layout. The
+sign-off runs spec:amp_offset on that copy and expects it to fail at every
+corner.
+
+Design attempts
+---------------
+
+Each attempt below was an exploratory run of the amplifier and the sense
+array's netlists outside the sign-off, at the corner that binds. None of
+these runs is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Pair's well on VDD, output stage 4 I_B, CC 8 um x 8 um
+     - Phase margin 35 degrees at c_hi at tt and 2.0 V; the diode node Y has its pole near 13 kHz
+   * - 2
+     - Pair's well on VOUT_S
+     - Phase margin 66 degrees at c_hi at tt and 2.0 V, but settling 465 us at c_lo at tt and 3.3 V
+   * - 3
+     - CC 3.5 um x 3.5 um, output stage current source 8/1 um instead of 64/8 um
+     - Settling 160 us to 165 us at c_lo at 3.3 V, phase margin 45 to 51 degrees at ff_hot c_hi
+   * - 4
+     - Resized bias block (its NMOS unit 48/48 um), which lowers the mirror load's current
+     - Settling 206 us at tt; CC then went to 3.1 um x 3.1 um, the figures above
+
+What was not run
+----------------
+
+The benches ran on the schematic netlists only. No block of the front end
+has a layout yet, so the rows stand in signoff/pending for the missing
+layout. The reset clamp that holds VG at VSS while RST_N is asserted is not
+drawn yet, so the loop bench's slew starts from a bench switch on VG instead.
+The crossing runs outside the sign-off are described in doc/studies.rst.
