@@ -48,12 +48,12 @@ that ends in `SIGNOFF OPEN` has failed items, all of which stand in
 
 | Path | Contents |
 |---|---|
-| `daylight_sense_cells/` | Python package: `tech` (layers and rules), `primitives`, `blocks` (one module a block, none drawn yet), `build`, `checks`, `sizing`, `studies` (one-off characterisations), `views` |
+| `daylight_sense_cells/` | Python package: `tech` (layers and rules), `primitives`, `blocks` (one module a block: the sense array block's netlist and the amplifier's pair; no block layout is drawn yet), `build`, `checks`, `sizing`, `studies` (one-off characterisations), `views` |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff/` | Sign-off configurations, the locked limits, and `pending` |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `faults/` for the planted faults |
 | `xschem/` | Schematics and symbols of the blocks |
-| `doc/` | Datasheet, guides of the sense array, the bias block, the checks, the studies and the code, sizing report, PCell comparison report, design review table |
+| `doc/` | Datasheet, guides of the sense array, the bias block, the amplifier and sense loop, the checks, the studies and the code, sizing report, PCell comparison report, design review table |
 
 ## Primitives
 
@@ -65,12 +65,17 @@ array has a guide of its own, `doc/sense_array.rst`.
 
 ## Blocks
 
-| Block | Schematic | Ports |
-|---|---|---|
-| Bias | `xschem/dsc_bias.sch` | VDD, VSS, IBP1, IBP4, IBN1, IBN4, VBP, VBN, VCP, VCN |
+| Block | Schematic | Ports | Guide |
+|---|---|---|---|
+| Bias | `xschem/dsc_bias.sch` | VDD, VSS, IBP1, IBP4, IBN1, IBN4, VBP, VBN, VCP, VCN | `doc/bias.rst` |
+| Input amplifier | `xschem/dsc_amplifier.sch` | VDD, VSS, VIN_S, VOUT_S, VBN, VBP, VG | `doc/amplifier.rst` |
+| Sense array | `xschem/dsc_sense_array.sym`, the primitive `dsc_sense_n13_w1u0_l4u0` | VIN, VOUT, VG, SEL1 to SEL12, SELN1 to SELN12, VSS, WELL, VIN_S, VOUT_S | `doc/sense_array.rst` |
+| Front end | `xschem/dsc_frontend.sch` | VIN, VOUT, VDD, VSS, VG, SEL1 to SEL12, SELN1 to SELN12 | `doc/amplifier.rst` |
 
 `make schematics` exports each block's netlist into `build/xschem/`, which
-`signoff/sensor.toml` judges until the block's layout exists.
+`signoff/sensor.toml` judges until the block's layout exists. It also writes
+the sense array block's netlist from its primitive's and adds it to every
+netlist that places the block.
 
 ## Checks the project runs
 
@@ -99,6 +104,7 @@ change that moves their figures.
 | `python3 -m daylight_sense_cells.studies.arming --out doc/arming_study.csv` | the arming-device study of the bias start-up |
 | `python3 -m daylight_sense_cells.studies.crossings --out doc/bias_crossings.csv` | the bias benches at the crossings outside the sign-off |
 | `make sizing-report` | `doc/sizing.rst`, from the committed device tables |
+| `python3 -m daylight_sense_cells.sizing --loop-landings benches/loop_landings.inc` | the loop bench's landing codes at every temperature and supply, from the sizing code |
 
 `doc/studies.rst` describes the two studies.
 
