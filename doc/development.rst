@@ -271,6 +271,14 @@ simulation tests run ngspice on the kit's models with one thread each.
      - Two candidates of the arming study against simulations written in the test, the window judge, the summary and the reading of ngspice's output
    * - ``test_bias_schematic``, ``test_crossings``, ``test_sizing_crossings``
      - The bias schematic against its reference netlist, the netlist comparison, the crossing runner and its summary in the sizing report
+   * - ``test_startup_bench``
+     - The startup bench's t_ms on a stand-in core, in both orders of its two crossings and with end currents just above and below its floor
+   * - ``test_amplifier``
+     - The amplifier schematic's pair devices and nets against the pair cell its layout will place, and the 1:1 fault patch applied to a copy
+   * - ``test_sense_array_block``
+     - The sense array block's netlist around its primitive, on good, garbled and missing netlists
+   * - ``test_loop_bench``
+     - The loop bench's own control lines against a loop of known gain and a first-order step, its choice of the worst landing in both orders, the landing table and its lookup, and (slow) the bench's regulated drop and VG at tt against the sizing code
 
 Bench tests
 ~~~~~~~~~~~
