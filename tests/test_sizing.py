@@ -9,9 +9,11 @@ import numpy
 import pytest
 
 from daylight_sense_cells import ngspice, sizing
+from daylight_sense_cells.blocks import amplifier
 from daylight_sense_cells.build import build_cell
 from daylight_sense_cells.sizing import bias, cli, corners, devices, loop, offset, passives, report, sense
 from daylight_sense_cells.sizing.physics import thermal_voltage
+from test_bias_schematic import export
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -307,6 +309,10 @@ def test_mirror_sigma_by_hand():
     # sigma = hypot(1.390302, 0.033391) = 1.390703 mV
     assert offset.mirror_offset_sigma(HAND_MISMATCH, 30.0, 1.3) == pytest.approx(1.390703e-3, rel=1e-5)
 
+    # The drawn 64 um2: sqrt(2) x 7 / 8 / 1.3 = 0.951875 mV, mobility
+    # 25.86493 mV x sqrt(2) x 0.005 / 8 = 0.022862 mV, sigma 0.952149 mV
+    assert offset.mirror_offset_sigma(HAND_MISMATCH, 64.0, 1.3) == pytest.approx(0.952149e-3, rel=1e-5)
+
 
 def test_amplifier_sigma_by_hand():
     # 3 x hypot(0.662558, 1.390703) = 3 x 1.540466 = 4.6214 mV
@@ -314,6 +320,80 @@ def test_amplifier_sigma_by_hand():
     sigma = offset.amplifier_offset_sigma(HAND_MISMATCH, (30.0, 65.0), 30.0, 1.5, 1.3)
     assert 3 * sigma == pytest.approx(4.6214e-3, rel=1e-4)
     assert 3 * offset.plan_offset_sigma(HAND_MISMATCH, 30.0) == pytest.approx(4.5580e-3, rel=1e-4)
+
+
+def test_least_room_by_hand():
+    # 5.1376 mV to 30 mV at 100 C is less than 5.5344 mV to 10 mV at -40 C
+    room, celsius = offset.least_room()
+    assert (room, celsius) == (pytest.approx(5.1376e-3, rel=1e-4), 100.0)
+
+    # With the floor at 11 mV the cold end has 4.5344 mV and is the worse one
+    room, celsius = offset.least_room(window=(11e-3, 30e-3))
+    assert (room, celsius) == (pytest.approx(4.5344e-3, rel=1e-4), -40.0)
+
+
+def test_mirror_area_by_hand():
+    # Pair at n = 1.5: 0.662558 mV, squared 0.438983 mV2. Room 5.1376 mV / 3
+    # = 1.712533 mV, squared 2.932770 mV2, leaves 2.493787 mV2 for the mirror.
+    # Mirror at 1 um2, n = 1.3: 2 x 49 / 1.69 = 57.988166 mV2 plus
+    # 2 x (25.86493 mV x 0.005)^2 = 0.033450 mV2, together 58.021615 mV2 um2.
+    # Area = 58.021615 / 2.493787 = 23.2665 um2.
+    area = offset.mirror_area_for(HAND_MISMATCH, (30.0, 65.0), 5.1376e-3, 1.5, 1.3)
+    print(f"least mirror area: {area:.4f} um2")
+    assert area == pytest.approx(23.2665, rel=1e-5)
+    assert 3 * offset.amplifier_offset_sigma(HAND_MISMATCH, (30.0, 65.0), area, 1.5, 1.3) == pytest.approx(5.1376e-3, rel=1e-9)
+
+    # The drawn 64 um2 per device: 3 x hypot(0.662558, 0.952149) = 3 x 1.159987 = 3.4800 mV
+    assert offset.MIRROR_AREA == 64.0
+    drawn = 3 * offset.amplifier_offset_sigma(HAND_MISMATCH, (30.0, 65.0), offset.MIRROR_AREA, 1.5, 1.3)
+    assert drawn == pytest.approx(3.4800e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("factor, fits", [(0.99, False), (1.01, True)])
+def test_mirror_area_edges(factor, fits):
+    # Just below the least area 3 sigma leaves the room, just above it stays inside
+    area = offset.mirror_area_for(HAND_MISMATCH, (30.0, 65.0), 5.1376e-3, 1.5, 1.3)
+    spread = 3 * offset.amplifier_offset_sigma(HAND_MISMATCH, (30.0, 65.0), area * factor, 1.5, 1.3)
+    print(f"area x {factor}: 3 sigma {spread * 1e3:.4f} mV in 5.1376 mV")
+    assert (spread <= 5.1376e-3) == fits
+
+
+@pytest.mark.parametrize("room", [0.0, -1e-3, 1.98e-3], ids=["zero", "negative", "below_the_pair"])
+def test_mirror_area_without_room_fails(room):
+    # 3 sigma of the pair alone is 1.9877 mV, so 1.98 mV leaves the mirror nothing
+    with pytest.raises(ValueError):
+        offset.mirror_area_for(HAND_MISMATCH, (30.0, 65.0), room, 1.5, 1.3)
+
+
+def test_mirror_area_just_above_the_pair():
+    # 2.0 mV leaves 0.444444 - 0.438983 = 0.005461 mV2: 58.021615 / 0.005461 = 10624 um2
+    assert offset.mirror_area_for(HAND_MISMATCH, (30.0, 65.0), 2.0e-3, 1.5, 1.3) == pytest.approx(10624, rel=1e-3)
+
+
+def test_drawn_mirror_load(tmp_path):
+    # M3 and M4 of the schematic are the constant's W and L, one finger each
+    netlist = export(ROOT / "xschem" / "dsc_amplifier.sch", tmp_path).read_text()
+    found = re.findall(r"^XM([34]) \S+ VBN VSS VSS sg13_hv_nmos w=(\S+)u l=(\S+)u ng=1 m=1$", netlist, re.MULTILINE)
+    print(found)
+    assert sorted(name for name, _, _ in found) == ["3", "4"]
+    assert all((float(w), float(l)) == amplifier.MIRROR_LOAD for _, w, l in found)
+    assert amplifier.MIRROR_LOAD[0] * amplifier.MIRROR_LOAD[1] == offset.MIRROR_AREA
+
+
+def test_amplifier_sigma_against_monte_carlo():
+    # The offset bench's Monte Carlo, 30 samples at tt on the schematic netlist,
+    # gave 1.17, 1.13 and 1.09 mV at -40, 27 and 100 C. The hand figure takes
+    # n at tt and 27 C for both device kinds, about 1.57 and 1.32.
+    units, diodes = devices.read_unit_curves(), devices.read_diode_curves()
+    slope = units[("tt", 27.0)].slope_factor(report.WEAK_DENSITY, 27.0)
+    nmos_slope = diodes[("tt", 27.0)].nmos_slope_factor(bias.nominal_current(), 27.0)
+    mismatch = offset.read_mismatch()
+    for celsius in offset.OFFSET_TEMPERATURES:
+        hand = offset.amplifier_offset_sigma(mismatch, offset.pair_areas(), offset.MIRROR_AREA, slope, nmos_slope, celsius)
+        ratio = hand / offset.AMPLIFIER_MONTE_CARLO_SIGMA[celsius]
+        print(f"amplifier sigma at {celsius:g} C: hand {hand * 1e3:.3f} mV, "
+              f"Monte Carlo {offset.AMPLIFIER_MONTE_CARLO_SIGMA[celsius] * 1e3:.2f} mV, ratio {ratio:.3f}")
+        assert max(ratio, 1 / ratio) - 1 <= report.AGREEMENT
 
 
 def test_mismatch_of_no_area_fails():
@@ -912,6 +992,17 @@ def test_garbled_study_fails(tmp_path, edit):
     path.write_text(edit(STUDY))
     with pytest.raises(report.ReportError):
         report.read_arming_study(path)
+
+
+@pytest.mark.parametrize("factor, agrees", [(1.2, True), (1 / 1.2, True), (1.35, False), (1 / 1.35, False)])
+def test_report_says_whether_the_offset_bench_agrees(monkeypatch, factor, agrees):
+    # The hand sigma is within 4 % of the bench, so a factor of 1.2 on the
+    # bench stays within 30 % and one of 1.35 does not, either way round
+    scaled = {celsius: value * factor for celsius, value in offset.AMPLIFIER_MONTE_CARLO_SIGMA.items()}
+    monkeypatch.setattr(offset, "AMPLIFIER_MONTE_CARLO_SIGMA", scaled)
+    text = report.render(report.gather())
+    assert ("The hand sigma and the bench's sigma agree within" in text) == agrees
+    assert ("The hand sigma and the bench's sigma differ by up to" in text) == (not agrees)
 
 
 def test_report_without_its_tables_fails(tmp_path):

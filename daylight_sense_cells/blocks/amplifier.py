@@ -2,6 +2,9 @@
 
 from daylight_sense_cells.primitives import names
 
+# NMOS mirror load M3 and M4 on VBN, W and L in um of each device
+MIRROR_LOAD = (8.0, 8.0)
+
 # The common-gate pair, 6:13 units of W 2.5 um by L 2.0 um in one well.
 # The block's layout places this cell, and the schematic draws MA and MB
 # from its units.

@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from daylight_sense_cells.blocks.amplifier import MIRROR_LOAD
 from daylight_sense_cells.sizing.physics import thermal_voltage
 
 # The pair the amplifier uses, dsc_ppair_w2u5_l2u0_a6_b13_d1
@@ -17,12 +18,20 @@ OFFSET_TARGET = 20e-3               # V at 27 C
 OFFSET_WINDOW = (10e-3, 30e-3)      # amp_offset row
 OFFSET_TEMPERATURES = (-40.0, 27.0, 100.0)
 
-# Mirror load of the amplifier, not drawn yet: the plan's 30 um2 per device
-MIRROR_AREA = 30.0
+# Mirror load of the amplifier: the plan's figure and the drawn M3 and M4,
+# in um2 of gate per device
+PLAN_MIRROR_AREA = 30.0
+MIRROR_AREA = MIRROR_LOAD[0] * MIRROR_LOAD[1]
 
 # Sigma of the pair's offset in the pair bench's Monte Carlo, 30 samples at tt
 # on the extracted netlist: row pair_offset_mc of signoff run signoff/primitives.toml
 PAIR_MONTE_CARLO_SIGMA = 0.675e-3
+
+# The offset bench's run of the drawn amplifier at tt on the schematic netlist,
+# signoff sim signoff/sensor.toml offset --corner tt --schematic: the nominal
+# vos_mv and the sigma of 30 samples, by temperature in C
+AMPLIFIER_NOMINAL_OFFSET = {-40.0: 14.566e-3, 27.0: 18.821e-3, 100.0: 22.953e-3}
+AMPLIFIER_MONTE_CARLO_SIGMA = {-40.0: 1.17e-3, 27.0: 1.13e-3, 100.0: 1.09e-3}
 
 MISMATCH_PARAMETERS = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 MISMATCH_MODELS = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mod_mismatch.lib"
@@ -84,6 +93,12 @@ def pair_areas(unit=PAIR_UNIT, units=PAIR_UNITS):
 def window_margins(voltage, window=OFFSET_WINDOW):
     """Room from the offset to the lower and upper end of the window."""
     return voltage - window[0], window[1] - voltage
+
+
+def least_room(ratio=None, temperatures=OFFSET_TEMPERATURES, window=OFFSET_WINDOW):
+    """(room, temperature) at the worse end of the window, the offset ln(m)·V_T at each temperature."""
+    ratio = pair_ratio() if ratio is None else ratio
+    return min((min(window_margins(offset(ratio, celsius), window)), celsius) for celsius in temperatures)
 
 
 def read_mismatch(pdk_root=None):
@@ -156,3 +171,17 @@ def amplifier_offset_sigma(mismatch, areas, mirror_area, pmos_slope, nmos_slope,
 def plan_offset_sigma(mismatch, area):
     """The plan's reading: the kit's threshold figures as coefficients of a pair's difference, n left out."""
     return math.hypot(device_sigma(mismatch.pmos_threshold, area), device_sigma(mismatch.nmos_threshold, area))
+
+
+def mirror_area_for(mismatch, areas, room, pmos_slope, nmos_slope, celsius=27.0, sigmas=3):
+    """Least gate area in um2 per mirror device for which sigmas times the amplifier's sigma fits the room.
+
+    The mirror's share of the variance goes as 1 / area, so the area is its
+    sigma at 1 um2, squared, over what the pair leaves of (room / sigmas)^2.
+    """
+    if room <= 0:
+        raise ValueError(f"a room of {room * 1e3:g} mV holds no offset spread")
+    left = (room / sigmas) ** 2 - pair_offset_sigma(mismatch, areas, pmos_slope, celsius) ** 2
+    if left <= 0:
+        raise ValueError(f"the pair alone spreads more than {room * 1e3:.3f} mV at {sigmas} sigma")
+    return mirror_offset_sigma(mismatch, 1.0, nmos_slope, celsius) ** 2 / left

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import jinja2
 
+from daylight_sense_cells.blocks import amplifier as amplifier_block
 from daylight_sense_cells.primitives import find
 from daylight_sense_cells.sizing import bias, corners, devices, loop, offset, passives, sense
 
@@ -19,6 +20,10 @@ TESTS = "tests/test_sizing.py"
 
 # Current per square of the unit table at which n is read, in weak inversion
 WEAK_DENSITY = 1e-9
+
+# Hand figures and benches whose ratio lies further than this from 1, either
+# way round, are said to disagree
+AGREEMENT = 0.3
 
 ARMING_COLUMNS = ["attempt", "candidate", "realizable", "i_ss_cold_fA", "i_ff_hot_nA", "window_closes"]
 
@@ -161,14 +166,20 @@ def offset_section(corner_list, units, diodes, mismatch, pdk_paths):
         own = offset.offset(ratio, celsius, slopes[celsius])
         temperatures.append([f"{celsius:g} C", mv(value), plan[celsius], mv(low), mv(high),
                              f"{mv(own)} (n = {slopes[celsius]:.2f})"])
-    least_margin = min(min(offset.window_margins(offset.offset(ratio, celsius))) for celsius in offset.OFFSET_TEMPERATURES)
+    least_margin, worse_end = offset.least_room(ratio)
 
-    # Mismatch
+    # Mismatch at the plan's mirror area
     areas = offset.pair_areas()
     pair_sigma = offset.pair_offset_sigma(mismatch, areas, slope)
-    mirror_sigma = offset.mirror_offset_sigma(mismatch, offset.MIRROR_AREA, nmos_slope)
-    amplifier = 3 * offset.amplifier_offset_sigma(mismatch, areas, offset.MIRROR_AREA, slope, nmos_slope)
-    plan_way = 3 * offset.plan_offset_sigma(mismatch, offset.MIRROR_AREA)
+    mirror_sigma = offset.mirror_offset_sigma(mismatch, offset.PLAN_MIRROR_AREA, nmos_slope)
+    amplifier = 3 * offset.amplifier_offset_sigma(mismatch, areas, offset.PLAN_MIRROR_AREA, slope, nmos_slope)
+    plan_way = 3 * offset.plan_offset_sigma(mismatch, offset.PLAN_MIRROR_AREA)
+
+    # Needed and drawn mirror load
+    needed = offset.mirror_area_for(mismatch, areas, least_margin, slope, nmos_slope)
+    width, length = amplifier_block.MIRROR_LOAD
+    drawn_sigma = offset.mirror_offset_sigma(mismatch, offset.MIRROR_AREA, nmos_slope)
+    drawn = 3 * offset.amplifier_offset_sigma(mismatch, areas, offset.MIRROR_AREA, slope, nmos_slope)
     kit = [
         ["sg13g2_hv_pmos_delvto_mm", mv(mismatch.pmos_threshold, 1) + " um", pdk_paths[0]],
         ["sg13g2_hv_pmos_factuo_mm", f"{mismatch.pmos_mobility:g} um", pdk_paths[0]],
@@ -181,17 +192,48 @@ def offset_section(corner_list, units, diodes, mismatch, pdk_paths):
         [f"Sigma of the pair alone, n = {slope:.2f}", mv(pair_sigma, 3), "", test("test_pair_sigma_by_hand")],
         ["Sigma of the pair, pair bench Monte Carlo, 30 samples, extracted", mv(offset.PAIR_MONTE_CARLO_SIGMA, 3),
          "", test("test_pair_sigma_against_monte_carlo")],
-        [f"Sigma of an NMOS mirror load of {offset.MIRROR_AREA:g} um2 per device, n = {nmos_slope:.2f}",
+        [f"Sigma of an NMOS mirror load of the plan's {offset.PLAN_MIRROR_AREA:g} um2 per device, n = {nmos_slope:.2f}",
          mv(mirror_sigma, 3), "", test("test_mirror_sigma_by_hand")],
-        ["3 sigma of pair and mirror load", mv(amplifier), "about 4.5 mV", test("test_amplifier_sigma_by_hand")],
+        ["3 sigma of pair and mirror load of the plan's area", mv(amplifier), "about 4.5 mV",
+         test("test_amplifier_sigma_by_hand")],
         ["3 sigma counted as the plan counts it", mv(plan_way), "about 4.5 mV", test("test_amplifier_sigma_by_hand")],
-        ["Least room in the window, over -40 C to 100 C", mv(least_margin), "5.4 mV",
+        [f"Least room in the window, over -40 C to 100 C (at {worse_end:g} C)", mv(least_margin), "5.4 mV",
          test("test_drawn_ratio_offsets_by_hand")],
+        ["Least mirror area for 3 sigma within that room", f"{needed:.1f} um2 per device", "30 um2 per device",
+         test("test_mirror_area_by_hand")],
+        ["Drawn mirror load M3 and M4", f"W {width:g} um, L {length:g} um, {offset.MIRROR_AREA:g} um2 per device", "",
+         test("test_drawn_mirror_load")],
+        [f"Sigma of the drawn mirror load, n = {nmos_slope:.2f}", mv(drawn_sigma, 3), "",
+         test("test_mirror_sigma_by_hand")],
+        ["3 sigma of the drawn amplifier, pair and mirror load", mv(drawn), "", test("test_mirror_area_by_hand")],
     ]
+
+    # Drawn amplifier against the offset bench
+    bench = []
+    ratios = []
+    for celsius in offset.OFFSET_TEMPERATURES:
+        hand = offset.amplifier_offset_sigma(mismatch, areas, offset.MIRROR_AREA, slope, nmos_slope, celsius)
+        nominal = offset.AMPLIFIER_NOMINAL_OFFSET[celsius]
+        simulated = offset.AMPLIFIER_MONTE_CARLO_SIGMA[celsius]
+        ratios.append(hand / simulated)
+        bench.append([f"{celsius:g} C", mv(offset.offset(ratio, celsius)), mv(nominal, 3),
+                      mv(min(offset.window_margins(nominal))), mv(hand, 3), mv(simulated), f"{hand / simulated:.2f}",
+                      mv(3 * simulated)])
+    bench_room, bench_end = min((min(offset.window_margins(offset.AMPLIFIER_NOMINAL_OFFSET[celsius])), celsius)
+                                for celsius in offset.OFFSET_TEMPERATURES)
+    departure = max(max(value, 1 / value) for value in ratios) - 1
+    shifts = [offset.offset(ratio, celsius) - offset.AMPLIFIER_NOMINAL_OFFSET[celsius]
+              for celsius in offset.OFFSET_TEMPERATURES]
     return {"law": law, "temperatures": temperatures, "kit": kit, "sigma": sigma, "slope": slope,
             "nmos_slope": nmos_slope, "pair_sigma": mv(pair_sigma, 3), "amplifier": mv(amplifier),
             "plan_way": mv(plan_way), "ratio": f"{ratio:.4f}", "monte_carlo": mv(offset.PAIR_MONTE_CARLO_SIGMA, 3),
-            "agreement": f"{pair_sigma / offset.PAIR_MONTE_CARLO_SIGMA:.2f}", "models": pdk_paths[1]}
+            "agreement": f"{pair_sigma / offset.PAIR_MONTE_CARLO_SIGMA:.2f}", "models": pdk_paths[1],
+            "needed": f"{needed:.1f} um2", "drawn_area": f"{offset.MIRROR_AREA:g} um2", "drawn": mv(drawn),
+            "least_margin": mv(least_margin), "bench": bench, "departure": percent(departure, 0),
+            "agrees": departure <= AGREEMENT, "bench_room": mv(bench_room), "bench_end": f"{bench_end:g} C",
+            "bench_spread": mv(3 * offset.AMPLIFIER_MONTE_CARLO_SIGMA[bench_end]),
+            "bench_fits": 3 * offset.AMPLIFIER_MONTE_CARLO_SIGMA[bench_end] < bench_room,
+            "shift": (mv(min(shifts)), mv(max(shifts))), "shift_below": min(shifts) > 0}
 
 
 def threshold_rows(corner_list, diodes):
