@@ -933,6 +933,69 @@ def test_large_signal_step_by_hand():
     assert loop.large_signal_step(2e-9, 1.0, 1.4, 27.0, 1e-12) == pytest.approx(1.5, rel=1e-6)
 
 
+# Sense loop
+
+LOOP_CURRENT = 0.976e-9
+LOOP_VDS = 20e-3
+LOOP_RATIO = 0.44
+
+
+def hand_loop_frequency(capacitance=None):
+    transconductance = loop.common_gate_transconductance(LOOP_CURRENT, 27.0)
+    gain = loop.sense_gain(LOOP_VDS, LOOP_RATIO)
+    capacitance = sizing.cmim_capacitance(3.1, 3.1, 1, 1) if capacitance is None else capacitance
+    return loop.unity_gain_frequency(transconductance, gain, capacitance)
+
+
+def test_transconductance_ratio_by_hand():
+    # I = 1 uA exp((V_SG - 1 V) / 50 mV) has g_m / I = 20 /V everywhere
+    unit = exponential_unit()
+    assert unit.transconductance_ratio(1.0) == pytest.approx(20.0, rel=1e-6)
+    assert unit.transconductance_ratio(3.29) == pytest.approx(20.0, rel=1e-6)
+
+    # One step beyond the table's end has no neighbour
+    with pytest.raises(ValueError):
+        unit.transconductance_ratio(3.30)
+
+
+def test_loop_estimate_by_hand():
+    # g_m = 0.976 nA / 25.86493 mV = 37.73450 nS; A_sense = 20 mV x 0.44 /V = 0.0088
+    # C_C = 1.5 fF x 9.61 + 0.04 fF x 12.4 = 14.911 fF
+    # f_u = 37.73450 nS x 0.0088 / (2 pi x 14.911 fF) = 3.320636e-10 / 9.368858e-14 = 3544.33 Hz
+    # settle = ln 10 / (2 pi x 3544.33 Hz) = 2.302585 / 22269.5 = 103.395 us
+    assert loop.common_gate_transconductance(LOOP_CURRENT, 27.0) == pytest.approx(37.73450e-9, rel=1e-6)
+    assert loop.sense_gain(LOOP_VDS, LOOP_RATIO) == pytest.approx(0.0088, rel=1e-12)
+    assert sizing.cmim_capacitance(3.1, 3.1, 1, 1) == pytest.approx(14.911e-15, rel=1e-9)
+    frequency = hand_loop_frequency()
+    print(f"f_u {frequency:.2f} Hz, settle {loop.settling_time(frequency) * 1e6:.3f} us")
+    assert frequency == pytest.approx(3544.33, rel=1e-5)
+    assert loop.settling_time(frequency) == pytest.approx(103.395e-6, rel=1e-5)
+
+    # One pole at the bench's 2524 Hz: 2.302585 / (2 pi x 2524) = 145.193 us
+    assert loop.settling_time(2524.0) == pytest.approx(145.193e-6, rel=1e-5)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_loop_estimate_catches_a_factor_of_two(factor):
+    # C_C doubled halves f_u and doubles the settling time, and the reverse
+    frequency = hand_loop_frequency(sizing.cmim_capacitance(3.1, 3.1, 1, 1) * factor)
+    assert frequency == pytest.approx(3544.33 / factor, rel=1e-5)
+    assert frequency != pytest.approx(3544.33, rel=0.3)
+    assert loop.settling_time(frequency) == pytest.approx(103.395e-6 * factor, rel=1e-5)
+
+
+@pytest.mark.parametrize("capacitance", [0.0, -14.9e-15])
+def test_loop_without_capacitor_fails(capacitance):
+    with pytest.raises(ValueError):
+        hand_loop_frequency(capacitance)
+
+
+@pytest.mark.parametrize("frequency, band", [(0.0, 0.1), (-2524.0, 0.1), (2524.0, 0.0), (2524.0, 1.0)])
+def test_settling_without_frequency_or_band_fails(frequency, band):
+    with pytest.raises(ValueError):
+        loop.settling_time(frequency, band)
+
+
 def test_supply_budget_by_hand():
     # 2 + 3 + 12 + 0 + 2 + 1 + 1 + 1 + 15 + 8 = 45 nA; the plan states 46 nA.
     # rhigh at bcs raises every bias-derived current by 1360 / 1020: 60 nA.
@@ -1003,6 +1066,12 @@ def test_report_says_whether_the_offset_bench_agrees(monkeypatch, factor, agrees
     text = report.render(report.gather())
     assert ("The hand sigma and the bench's sigma agree within" in text) == agrees
     assert ("The hand sigma and the bench's sigma differ by up to" in text) == (not agrees)
+
+
+def test_loop_bench_at_an_unknown_corner_fails(monkeypatch):
+    monkeypatch.setattr(loop, "LOOP_BENCH_SETTLE", dict(loop.LOOP_BENCH_SETTLE, nokit_corner=100e-6))
+    with pytest.raises(report.ReportError, match="nokit_corner"):
+        report.gather()
 
 
 def test_report_without_its_tables_fails(tmp_path):

@@ -249,6 +249,10 @@ class UnitCurve:
             return None
         return float(numpy.interp(math.log(current), self.log_current, self.vsg))
 
+    def transconductance_ratio(self, vsg, step=SWEEP_STEP):
+        """g_m / I in 1/V, d ln I / dV_SG over one sweep step either side of a V_SG."""
+        return (math.log(self.current_at(vsg + step)) - math.log(self.current_at(vsg - step))) / (2 * step)
+
     def slope_factor(self, current, celsius):
         """n from the weak-inversion slope over one decade about a current."""
         low, high = self.vsg_for(current / math.sqrt(10)), self.vsg_for(current * math.sqrt(10))

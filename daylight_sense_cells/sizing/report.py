@@ -54,6 +54,14 @@ def ns(value, digits=1):
     return f"{value * 1e9:.{digits}f} nS"
 
 
+def hertz(value):
+    return f"{value / 1e3:.3f} kHz"
+
+
+def us(value, digits=1):
+    return f"{value * 1e6:.{digits}f} us"
+
+
 def volts(value, digits=3):
     return "below 0 V" if value is None else f"{value:.{digits}f} V"
 
@@ -478,6 +486,79 @@ def integrator_section(corner_list, units, diodes, codes):
     return {"facts": facts, "rows": rows}
 
 
+def loop_estimate(corner, units, diodes, code_choice=0):
+    """Hand estimate of the sense loop at a corner's own supply, at c_lo (0) or c_hi (1), or None where no code lands."""
+    current = bias.bias_point(corner.res, corner.temperature).current
+    unit = devices.curve_for(units, corner)
+    rows = sense.code_table(unit, window_of(corner, diodes, corner.vdd), corner.vdd)
+    code = sense.landings(rows)[code_choice]
+    if code is None:
+        return None
+    vsg = corner.vdd - rows[code].vg
+    ratio = unit.transconductance_ratio(vsg)
+    gain = loop.sense_gain(unit.vds, ratio)
+    transconductance = loop.common_gate_transconductance(loop.COMMON_GATE_RATIO * current, corner.temperature)
+    capacitance = passives.cmim_capacitance_at(*loop.COMPENSATION, 1, 1, corner=corner.cap)
+    frequency = loop.unity_gain_frequency(transconductance, gain, capacitance)
+    return {"code": code, "vsg": vsg, "ratio": ratio, "vds": unit.vds, "gain": gain, "current": current,
+            "transconductance": transconductance, "capacitance": capacitance, "frequency": frequency,
+            "settle": loop.settling_time(frequency)}
+
+
+def loop_section(corner_list, units, diodes):
+    rows = []
+    estimates = {}
+    for corner in corner_list:
+        estimate = loop_estimate(corner, units, diodes)
+        crossover = loop.LOOP_BENCH_CROSSOVER.get(corner.name)
+        settle = loop.LOOP_BENCH_SETTLE.get(corner.name)
+        if estimate is None:
+            rows.append([corner.name, f"{corner.vdd:.1f} V", "none"] + [""] * 10)
+            continue
+        estimates[corner.name] = estimate
+        rows.append([corner.name, f"{corner.vdd:.1f} V", str(estimate["code"]), volts(estimate["vsg"]),
+                     f"{estimate['ratio']:.3f} /V", f"{estimate['gain']:.4f}", ns(estimate["transconductance"], 2),
+                     f"{estimate['capacitance'] * 1e15:.2f} fF", hertz(estimate["frequency"]),
+                     "" if crossover is None else hertz(crossover), us(estimate["settle"]),
+                     "" if settle is None else us(settle, 2),
+                     "" if settle is None else f"{estimate['settle'] / settle:.2f}"])
+    missing = [name for name in loop.LOOP_BENCH_SETTLE if name not in estimates]
+    if missing or "tt" not in estimates:
+        raise ReportError(f"no loop estimate at {', '.join(missing or ['tt'])}, where the loop bench ran")
+
+    # tt step by step
+    typical = corners.corner_named(corner_list, "tt")
+    tt = estimates["tt"]
+    high = loop_estimate(typical, units, diodes, 1)
+    crossover = loop.LOOP_BENCH_CROSSOVER["tt"]
+    settle = loop.LOOP_BENCH_SETTLE["tt"]
+    width, length = loop.COMPENSATION
+    nominal = offset.AMPLIFIER_NOMINAL_OFFSET[typical.temperature]
+    facts = [
+        ["I_B at tt", na(tt["current"]), test("test_bias_resistor_over_corners_by_simulation")],
+        ["I_CG = ratio x I_B", f"{loop.COMMON_GATE_RATIO:g} x I_B, {na(tt['current'] * loop.COMMON_GATE_RATIO)}",
+         test("test_loop_estimate_by_hand")],
+        ["g_m,CG = I_CG / V_T", ns(tt["transconductance"], 2), test("test_loop_estimate_by_hand")],
+        [f"V_SG at c_lo = {tt['code']}, 3.3 V", volts(tt["vsg"]), test("test_landings_by_hand")],
+        ["g_m / I of the sense unit there", f"{tt['ratio']:.3f} /V", test("test_transconductance_ratio_by_hand")],
+        ["A_sense = V_DS g_m / I", f"{tt['gain']:.4f} at V_DS = {mv(tt['vds'])}", test("test_loop_estimate_by_hand")],
+        [f"C_C, one cap_cmim of {width:g} um x {length:g} um at typ", f"{tt['capacitance'] * 1e15:.2f} fF",
+         test("test_loop_estimate_by_hand")],
+        ["f_u = g_m,CG A_sense / (2 pi C_C)", hertz(tt["frequency"]), test("test_loop_estimate_by_hand")],
+        ["Crossover at c_lo, loop bench", hertz(crossover), ""],
+        ["Estimate over bench, f_u", f"{tt['frequency'] / crossover:.2f}", ""],
+        ["Settle = ln(10) / (2 pi f_u)", us(tt["settle"]), test("test_loop_estimate_by_hand")],
+        ["settle_us, loop bench", us(settle, 2), ""],
+        ["Estimate over bench, settle", f"{tt['settle'] / settle:.2f}", ""],
+        ["Settle of one pole at the bench's crossover", us(loop.settling_time(crossover)),
+         test("test_loop_estimate_by_hand")],
+    ]
+    return {"rows": rows, "facts": facts, "high_frequency": hertz(high["frequency"]), "high_code": str(high["code"]),
+            "frequency_ratio": f"{tt['frequency'] / crossover:.2f}", "settle_ratio": f"{tt['settle'] / settle:.2f}",
+            "single_pole": us(loop.settling_time(crossover)), "bench_settle": us(settle, 2),
+            "bench_vds": mv(nominal, 3), "table_vds": mv(tt["vds"]), "vds_ratio": f"{nominal / tt['vds']:.2f}"}
+
+
 def supply_section():
     rows = [[block, "0 (leakage only)" if value == 0 else na(value, 1)] for block, value in loop.BLOCK_BUDGET.items()]
     fast = passives.RHIGH_SHEET / passives.RHIGH_CORNER_SHEET["bcs"]
@@ -554,6 +635,7 @@ def gather(data=devices.DATA, limits=corners.SENSOR_LIMITS, study=ARMING_STUDY, 
         "study_path": "doc/arming_study.csv",
         "crossings": read_crossings(crossings),
         "crossings_path": "doc/bias_crossings.csv",
+        "loop": loop_section(corner_list, units, diodes),
         "hold": hold_section(),
         "integrator": integrator_section(corner_list, units, diodes, tables),
         "supply": supply_section(),
