@@ -6,6 +6,7 @@ from pathlib import Path
 
 import jinja2
 
+from daylight_sense_cells.blocks import amplifier as amplifier_block
 from daylight_sense_cells.primitives import find
 from daylight_sense_cells.sizing import bias, corners, devices, loop, offset, passives, sense
 
@@ -19,6 +20,10 @@ TESTS = "tests/test_sizing.py"
 
 # Current per square of the unit table at which n is read, in weak inversion
 WEAK_DENSITY = 1e-9
+
+# Hand figures and benches whose ratio lies further than this from 1, either
+# way round, are said to disagree
+AGREEMENT = 0.3
 
 ARMING_COLUMNS = ["attempt", "candidate", "realizable", "i_ss_cold_fA", "i_ff_hot_nA", "window_closes"]
 
@@ -47,6 +52,14 @@ def pf(value, digits=3):
 
 def ns(value, digits=1):
     return f"{value * 1e9:.{digits}f} nS"
+
+
+def hertz(value):
+    return f"{value / 1e3:.3f} kHz"
+
+
+def us(value, digits=1):
+    return f"{value * 1e6:.{digits}f} us"
 
 
 def volts(value, digits=3):
@@ -161,14 +174,20 @@ def offset_section(corner_list, units, diodes, mismatch, pdk_paths):
         own = offset.offset(ratio, celsius, slopes[celsius])
         temperatures.append([f"{celsius:g} C", mv(value), plan[celsius], mv(low), mv(high),
                              f"{mv(own)} (n = {slopes[celsius]:.2f})"])
-    least_margin = min(min(offset.window_margins(offset.offset(ratio, celsius))) for celsius in offset.OFFSET_TEMPERATURES)
+    least_margin, worse_end = offset.least_room(ratio)
 
-    # Mismatch
+    # Mismatch at the plan's mirror area
     areas = offset.pair_areas()
     pair_sigma = offset.pair_offset_sigma(mismatch, areas, slope)
-    mirror_sigma = offset.mirror_offset_sigma(mismatch, offset.MIRROR_AREA, nmos_slope)
-    amplifier = 3 * offset.amplifier_offset_sigma(mismatch, areas, offset.MIRROR_AREA, slope, nmos_slope)
-    plan_way = 3 * offset.plan_offset_sigma(mismatch, offset.MIRROR_AREA)
+    mirror_sigma = offset.mirror_offset_sigma(mismatch, offset.PLAN_MIRROR_AREA, nmos_slope)
+    amplifier = 3 * offset.amplifier_offset_sigma(mismatch, areas, offset.PLAN_MIRROR_AREA, slope, nmos_slope)
+    plan_way = 3 * offset.plan_offset_sigma(mismatch, offset.PLAN_MIRROR_AREA)
+
+    # Needed and drawn mirror load
+    needed = offset.mirror_area_for(mismatch, areas, least_margin, slope, nmos_slope)
+    width, length = amplifier_block.MIRROR_LOAD
+    drawn_sigma = offset.mirror_offset_sigma(mismatch, offset.MIRROR_AREA, nmos_slope)
+    drawn = 3 * offset.amplifier_offset_sigma(mismatch, areas, offset.MIRROR_AREA, slope, nmos_slope)
     kit = [
         ["sg13g2_hv_pmos_delvto_mm", mv(mismatch.pmos_threshold, 1) + " um", pdk_paths[0]],
         ["sg13g2_hv_pmos_factuo_mm", f"{mismatch.pmos_mobility:g} um", pdk_paths[0]],
@@ -181,17 +200,48 @@ def offset_section(corner_list, units, diodes, mismatch, pdk_paths):
         [f"Sigma of the pair alone, n = {slope:.2f}", mv(pair_sigma, 3), "", test("test_pair_sigma_by_hand")],
         ["Sigma of the pair, pair bench Monte Carlo, 30 samples, extracted", mv(offset.PAIR_MONTE_CARLO_SIGMA, 3),
          "", test("test_pair_sigma_against_monte_carlo")],
-        [f"Sigma of an NMOS mirror load of {offset.MIRROR_AREA:g} um2 per device, n = {nmos_slope:.2f}",
+        [f"Sigma of an NMOS mirror load of the plan's {offset.PLAN_MIRROR_AREA:g} um2 per device, n = {nmos_slope:.2f}",
          mv(mirror_sigma, 3), "", test("test_mirror_sigma_by_hand")],
-        ["3 sigma of pair and mirror load", mv(amplifier), "about 4.5 mV", test("test_amplifier_sigma_by_hand")],
+        ["3 sigma of pair and mirror load of the plan's area", mv(amplifier), "about 4.5 mV",
+         test("test_amplifier_sigma_by_hand")],
         ["3 sigma counted as the plan counts it", mv(plan_way), "about 4.5 mV", test("test_amplifier_sigma_by_hand")],
-        ["Least room in the window, over -40 C to 100 C", mv(least_margin), "5.4 mV",
+        [f"Least room in the window, over -40 C to 100 C (at {worse_end:g} C)", mv(least_margin), "5.4 mV",
          test("test_drawn_ratio_offsets_by_hand")],
+        ["Least mirror area for 3 sigma within that room", f"{needed:.1f} um2 per device", "30 um2 per device",
+         test("test_mirror_area_by_hand")],
+        ["Drawn mirror load M3 and M4", f"W {width:g} um, L {length:g} um, {offset.MIRROR_AREA:g} um2 per device", "",
+         test("test_drawn_mirror_load")],
+        [f"Sigma of the drawn mirror load, n = {nmos_slope:.2f}", mv(drawn_sigma, 3), "",
+         test("test_mirror_sigma_by_hand")],
+        ["3 sigma of the drawn amplifier, pair and mirror load", mv(drawn), "", test("test_mirror_area_by_hand")],
     ]
+
+    # Drawn amplifier against the offset bench
+    bench = []
+    ratios = []
+    for celsius in offset.OFFSET_TEMPERATURES:
+        hand = offset.amplifier_offset_sigma(mismatch, areas, offset.MIRROR_AREA, slope, nmos_slope, celsius)
+        nominal = offset.AMPLIFIER_NOMINAL_OFFSET[celsius]
+        simulated = offset.AMPLIFIER_MONTE_CARLO_SIGMA[celsius]
+        ratios.append(hand / simulated)
+        bench.append([f"{celsius:g} C", mv(offset.offset(ratio, celsius)), mv(nominal, 3),
+                      mv(min(offset.window_margins(nominal))), mv(hand, 3), mv(simulated), f"{hand / simulated:.2f}",
+                      mv(3 * simulated)])
+    bench_room, bench_end = min((min(offset.window_margins(offset.AMPLIFIER_NOMINAL_OFFSET[celsius])), celsius)
+                                for celsius in offset.OFFSET_TEMPERATURES)
+    departure = max(max(value, 1 / value) for value in ratios) - 1
+    shifts = [offset.offset(ratio, celsius) - offset.AMPLIFIER_NOMINAL_OFFSET[celsius]
+              for celsius in offset.OFFSET_TEMPERATURES]
     return {"law": law, "temperatures": temperatures, "kit": kit, "sigma": sigma, "slope": slope,
             "nmos_slope": nmos_slope, "pair_sigma": mv(pair_sigma, 3), "amplifier": mv(amplifier),
             "plan_way": mv(plan_way), "ratio": f"{ratio:.4f}", "monte_carlo": mv(offset.PAIR_MONTE_CARLO_SIGMA, 3),
-            "agreement": f"{pair_sigma / offset.PAIR_MONTE_CARLO_SIGMA:.2f}", "models": pdk_paths[1]}
+            "agreement": f"{pair_sigma / offset.PAIR_MONTE_CARLO_SIGMA:.2f}", "models": pdk_paths[1],
+            "needed": f"{needed:.1f} um2", "drawn_area": f"{offset.MIRROR_AREA:g} um2", "drawn": mv(drawn),
+            "least_margin": mv(least_margin), "bench": bench, "departure": percent(departure, 0),
+            "agrees": departure <= AGREEMENT, "bench_room": mv(bench_room), "bench_end": f"{bench_end:g} C",
+            "bench_spread": mv(3 * offset.AMPLIFIER_MONTE_CARLO_SIGMA[bench_end]),
+            "bench_fits": 3 * offset.AMPLIFIER_MONTE_CARLO_SIGMA[bench_end] < bench_room,
+            "shift": (mv(min(shifts)), mv(max(shifts))), "shift_below": min(shifts) > 0}
 
 
 def threshold_rows(corner_list, diodes):
@@ -436,6 +486,79 @@ def integrator_section(corner_list, units, diodes, codes):
     return {"facts": facts, "rows": rows}
 
 
+def loop_estimate(corner, units, diodes, code_choice=0):
+    """Hand estimate of the sense loop at a corner's own supply, at c_lo (0) or c_hi (1), or None where no code lands."""
+    current = bias.bias_point(corner.res, corner.temperature).current
+    unit = devices.curve_for(units, corner)
+    rows = sense.code_table(unit, window_of(corner, diodes, corner.vdd), corner.vdd)
+    code = sense.landings(rows)[code_choice]
+    if code is None:
+        return None
+    vsg = corner.vdd - rows[code].vg
+    ratio = unit.transconductance_ratio(vsg)
+    gain = loop.sense_gain(unit.vds, ratio)
+    transconductance = loop.common_gate_transconductance(loop.COMMON_GATE_RATIO * current, corner.temperature)
+    capacitance = passives.cmim_capacitance_at(*loop.COMPENSATION, 1, 1, corner=corner.cap)
+    frequency = loop.unity_gain_frequency(transconductance, gain, capacitance)
+    return {"code": code, "vsg": vsg, "ratio": ratio, "vds": unit.vds, "gain": gain, "current": current,
+            "transconductance": transconductance, "capacitance": capacitance, "frequency": frequency,
+            "settle": loop.settling_time(frequency)}
+
+
+def loop_section(corner_list, units, diodes):
+    rows = []
+    estimates = {}
+    for corner in corner_list:
+        estimate = loop_estimate(corner, units, diodes)
+        crossover = loop.LOOP_BENCH_CROSSOVER.get(corner.name)
+        settle = loop.LOOP_BENCH_SETTLE.get(corner.name)
+        if estimate is None:
+            rows.append([corner.name, f"{corner.vdd:.1f} V", "none"] + [""] * 10)
+            continue
+        estimates[corner.name] = estimate
+        rows.append([corner.name, f"{corner.vdd:.1f} V", str(estimate["code"]), volts(estimate["vsg"]),
+                     f"{estimate['ratio']:.3f} /V", f"{estimate['gain']:.4f}", ns(estimate["transconductance"], 2),
+                     f"{estimate['capacitance'] * 1e15:.2f} fF", hertz(estimate["frequency"]),
+                     "" if crossover is None else hertz(crossover), us(estimate["settle"]),
+                     "" if settle is None else us(settle, 2),
+                     "" if settle is None else f"{estimate['settle'] / settle:.2f}"])
+    missing = [name for name in loop.LOOP_BENCH_SETTLE if name not in estimates]
+    if missing or "tt" not in estimates:
+        raise ReportError(f"no loop estimate at {', '.join(missing or ['tt'])}, where the loop bench ran")
+
+    # tt step by step
+    typical = corners.corner_named(corner_list, "tt")
+    tt = estimates["tt"]
+    high = loop_estimate(typical, units, diodes, 1)
+    crossover = loop.LOOP_BENCH_CROSSOVER["tt"]
+    settle = loop.LOOP_BENCH_SETTLE["tt"]
+    width, length = loop.COMPENSATION
+    nominal = offset.AMPLIFIER_NOMINAL_OFFSET[typical.temperature]
+    facts = [
+        ["I_B at tt", na(tt["current"]), test("test_bias_resistor_over_corners_by_simulation")],
+        ["I_CG = ratio x I_B", f"{loop.COMMON_GATE_RATIO:g} x I_B, {na(tt['current'] * loop.COMMON_GATE_RATIO)}",
+         test("test_loop_estimate_by_hand")],
+        ["g_m,CG = I_CG / V_T", ns(tt["transconductance"], 2), test("test_loop_estimate_by_hand")],
+        [f"V_SG at c_lo = {tt['code']}, 3.3 V", volts(tt["vsg"]), test("test_landings_by_hand")],
+        ["g_m / I of the sense unit there", f"{tt['ratio']:.3f} /V", test("test_transconductance_ratio_by_hand")],
+        ["A_sense = V_DS g_m / I", f"{tt['gain']:.4f} at V_DS = {mv(tt['vds'])}", test("test_loop_estimate_by_hand")],
+        [f"C_C, one cap_cmim of {width:g} um x {length:g} um at typ", f"{tt['capacitance'] * 1e15:.2f} fF",
+         test("test_loop_estimate_by_hand")],
+        ["f_u = g_m,CG A_sense / (2 pi C_C)", hertz(tt["frequency"]), test("test_loop_estimate_by_hand")],
+        ["Crossover at c_lo, loop bench", hertz(crossover), ""],
+        ["Estimate over bench, f_u", f"{tt['frequency'] / crossover:.2f}", ""],
+        ["Settle = ln(10) / (2 pi f_u)", us(tt["settle"]), test("test_loop_estimate_by_hand")],
+        ["settle_us, loop bench", us(settle, 2), ""],
+        ["Estimate over bench, settle", f"{tt['settle'] / settle:.2f}", ""],
+        ["Settle of one pole at the bench's crossover", us(loop.settling_time(crossover)),
+         test("test_loop_estimate_by_hand")],
+    ]
+    return {"rows": rows, "facts": facts, "high_frequency": hertz(high["frequency"]), "high_code": str(high["code"]),
+            "frequency_ratio": f"{tt['frequency'] / crossover:.2f}", "settle_ratio": f"{tt['settle'] / settle:.2f}",
+            "single_pole": us(loop.settling_time(crossover)), "bench_settle": us(settle, 2),
+            "bench_vds": mv(nominal, 3), "table_vds": mv(tt["vds"]), "vds_ratio": f"{nominal / tt['vds']:.2f}"}
+
+
 def supply_section():
     rows = [[block, "0 (leakage only)" if value == 0 else na(value, 1)] for block, value in loop.BLOCK_BUDGET.items()]
     fast = passives.RHIGH_SHEET / passives.RHIGH_CORNER_SHEET["bcs"]
@@ -512,6 +635,7 @@ def gather(data=devices.DATA, limits=corners.SENSOR_LIMITS, study=ARMING_STUDY, 
         "study_path": "doc/arming_study.csv",
         "crossings": read_crossings(crossings),
         "crossings_path": "doc/bias_crossings.csv",
+        "loop": loop_section(corner_list, units, diodes),
         "hold": hold_section(),
         "integrator": integrator_section(corner_list, units, diodes, tables),
         "supply": supply_section(),
