@@ -210,7 +210,14 @@ def test_regulated_drop_and_gate_against_sizing(tmp_path):
               f".lib {pdk / MODELS}/cornerCAP.lib cap_typ", f".temp {corner.temperature:g}", f".param vdd={corner.vdd}"]
     deck = ngspice.write_deck(tmp_path, "loop", ["* loop bench at tt"] + header, [netlist], ngspice.deck_body(BENCH))
     result = ngspice.run_deck(deck)
-    assert result.failure is None, result.failure
+
+    # The closed loop's operating points reach their solution by true gmin
+    # stepping after dynamic stepping gives up, which the sign-off takes as a
+    # warning. Allow exactly those lines and nothing else.
+    assert result.returncode == 0, result.failure
+    stepped = [line for line in result.errors if line == "Warning: Dynamic gmin stepping failed"]
+    assert len(stepped) <= result.log.count("True gmin stepping completed")
+    assert [line for line in result.errors if line not in stepped] == [], result.failure
     figures = ngspice.figures(result.log, ["code_low", "drop_low_mv", "vg_low", "code_high", "drop_high_mv", "vg_high"])
     print(figures)
 
