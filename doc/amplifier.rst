@@ -188,6 +188,11 @@ step, and compares them with the exact figures.
 Results
 -------
 
+The figures below come from ``signoff run signoff/sensor.toml`` on a fresh
+clone of commit f9ca91a, on the schematic netlists. idd_na at 27 C comes
+from ``signoff sim signoff/sensor.toml offset --schematic`` on the same
+schematics, since the sign-off run keeps only the rows' figures.
+
 .. list-table:: Offset and loop on the schematic, sign-off corners
    :header-rows: 1
 
@@ -230,8 +235,8 @@ Results
      - 14.44, 18.41, 20.86
      - 13.48
      - 1, 7
-     - 167.4
-     - 0.18
+     - 167.3
+     - 0.20
      - 59.6
 
 The offset's Monte Carlo at tt (30 samples at each temperature) gives a
