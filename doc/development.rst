@@ -279,6 +279,8 @@ simulation tests run ngspice on the kit's models with one thread each.
      - The sense array block's netlist around its primitive, on good, garbled and missing netlists
    * - ``test_loop_bench``
      - The loop bench's own control lines against a loop of known gain and a first-order step, its choice of the worst landing in both orders, the landing table and its lookup, and (slow) the bench's regulated drop and VG at tt against the sizing code
+   * - ``test_reference``
+     - The window bench's own control lines on stand-in blocks, with ratios just past and just inside the row's limit, swapped thresholds and a missing block, and (slow) the bench's thresholds at tt against the sizing code's, with the landing codes recomputed from them
 
 Bench tests
 ~~~~~~~~~~~

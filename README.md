@@ -53,7 +53,7 @@ that ends in `SIGNOFF OPEN` has failed items, all of which stand in
 | `signoff/` | Sign-off configurations, the locked limits, and `pending` |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `faults/` for the planted faults |
 | `xschem/` | Schematics and symbols of the blocks |
-| `doc/` | Datasheet, guides of the sense array, the bias block, the amplifier and sense loop, the checks, the studies and the code, sizing report, PCell comparison report, design review table |
+| `doc/` | Datasheet, guides of the sense array, the bias block, the references, the amplifier and sense loop, the checks, the studies and the code, sizing report, PCell comparison report, design review table |
 
 ## Primitives
 
@@ -68,6 +68,7 @@ array has a guide of its own, `doc/sense_array.rst`.
 | Block | Schematic | Ports | Guide |
 |---|---|---|---|
 | Bias | `xschem/dsc_bias.sch` | VDD, VSS, IBP1, IBP4, IBN1, IBN4, VBP, VBN, VCP, VCN | `doc/bias.rst` |
+| References | `xschem/dsc_reference.sch` | VDD, VSS, VBP, VCP, VBN, VCN, VLOW, VHIGH, VMID | `doc/reference.rst` |
 | Input amplifier | `xschem/dsc_amplifier.sch` | VDD, VSS, VIN_S, VOUT_S, VBN, VBP, VG | `doc/amplifier.rst` |
 | Sense array | `xschem/dsc_sense_array.sym`, the primitive `dsc_sense_n13_w1u0_l4u0` | VIN, VOUT, VG, SEL1 to SEL12, SELN1 to SELN12, VSS, WELL, VIN_S, VOUT_S | `doc/sense_array.rst` |
 | Front end | `xschem/dsc_frontend.sch` | VIN, VOUT, VDD, VSS, VG, SEL1 to SEL12, SELN1 to SELN12 | `doc/amplifier.rst` |
