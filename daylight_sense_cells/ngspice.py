@@ -15,7 +15,9 @@ ONE_THREAD = "set num_threads=1"
 
 # A stepping warning voids a run too. After a failed operating point, a later
 # analysis of the same run was seen to settle where KCL failed by picoamperes.
-ERROR = re.compile(r"(^\s*error|^\s*fatal|failed|could not|aborted|singular|too many iterations)", re.IGNORECASE)
+# The words error and fatal count only as whole words, since a figure such
+# as "errors = 0" begins with one of them.
+ERROR = re.compile(r"(^\s*error\b|^\s*fatal\b|failed|could not|aborted|singular|too many iterations)", re.IGNORECASE)
 
 LINE = re.compile(r"^\s*(\w+)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")

@@ -88,6 +88,11 @@ def test_clean_log_has_no_errors():
     assert ngspice.errors(GOOD) == []
 
 
+@pytest.mark.parametrize("line", ["errors = 0", "errors_low = 2.000000e+00", "fatality = 1"])
+def test_figures_named_like_errors_are_no_errors(line):
+    assert ngspice.errors(GOOD + line + "\n") == []
+
+
 def test_failure_names_the_deck_and_the_first_errors(tmp_path):
     assert ngspice.Result(tmp_path / "a.sp", 0, GOOD, []).failure is None
     message = ngspice.Result(tmp_path / "a.sp", 1, "", ["Error: one", "Error: two"]).failure
