@@ -46,6 +46,27 @@ class Result:
         return f"ngspice failed ({self.returncode}) on {self.deck}: {'; '.join(self.errors[:3])}"
 
 
+STEPPING_GAVE_UP = "Warning: Dynamic gmin stepping failed"
+STEPPING_DONE = "True gmin stepping completed"
+
+
+def unresolved(result):
+    """The error lines of a run, less each dynamic gmin stepping that true gmin stepping then completed.
+
+    A closed loop whose operating point ngspice reaches only by true gmin
+    stepping logs the first warning, which the sign-off takes as a warning.
+    Every other line, and every warning without its completion, stays.
+    """
+    completed = result.log.count(STEPPING_DONE)
+    kept = []
+    for line in result.errors:
+        if line == STEPPING_GAVE_UP and completed > 0:
+            completed -= 1
+            continue
+        kept.append(line)
+    return kept
+
+
 def start_up_file():
     """The kit's ngspice start-up file, after checking that ngspice and the kit are there."""
     if shutil.which("ngspice") is None:

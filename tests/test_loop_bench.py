@@ -215,9 +215,7 @@ def test_regulated_drop_and_gate_against_sizing(tmp_path):
     # stepping after dynamic stepping gives up, which the sign-off takes as a
     # warning. Allow exactly those lines and nothing else.
     assert result.returncode == 0, result.failure
-    stepped = [line for line in result.errors if line == "Warning: Dynamic gmin stepping failed"]
-    assert len(stepped) <= result.log.count("True gmin stepping completed")
-    assert [line for line in result.errors if line not in stepped] == [], result.failure
+    assert ngspice.unresolved(result) == [], result.failure
     figures = ngspice.figures(result.log, ["code_low", "drop_low_mv", "vg_low", "code_high", "drop_high_mv", "vg_high"])
     print(figures)
 

@@ -1,5 +1,7 @@
 """Tests of the ngspice runner"""
 
+from pathlib import Path
+
 import pytest
 
 from daylight_sense_cells import ngspice
@@ -167,3 +169,28 @@ def test_deck_holds_header_includes_and_body(tmp_path):
     deck = ngspice.write_deck(tmp_path, "deck", ["* title"], [netlist], ["R1 a 0 1k"])
     lines = deck.read_text().splitlines()
     assert lines[0] == "* title" and lines[1] == f'.include "{netlist}"' and lines[-1] == ".end"
+
+
+def stepping_result(log):
+    return ngspice.Result(Path("run.sp"), 0, log, ngspice.errors(log))
+
+
+def test_completed_stepping_is_resolved():
+    log = GOOD + "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
+    assert ngspice.unresolved(stepping_result(log)) == []
+
+
+def test_stepping_without_completion_stays():
+    log = GOOD + "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+    assert ngspice.unresolved(stepping_result(log)) == ["Warning: Dynamic gmin stepping failed",
+                                                        "Warning: True gmin stepping failed"]
+
+
+def test_each_completion_resolves_one_warning():
+    log = GOOD + ("Warning: Dynamic gmin stepping failed\n" * 2) + "Note: True gmin stepping completed\n"
+    assert ngspice.unresolved(stepping_result(log)) == ["Warning: Dynamic gmin stepping failed"]
+
+
+def test_other_errors_stay_beside_resolved_stepping():
+    log = GOOD + "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nError: no such vector vout\n"
+    assert ngspice.unresolved(stepping_result(log)) == ["Error: no such vector vout"]

@@ -111,10 +111,15 @@ def read_run(bench, log, failure=None):
 
 
 def failure_reason(done):
-    """A short reason why an ngspice run failed, or None for a clean run."""
-    if done.failure is None:
+    """A short reason why an ngspice run failed, or None for a clean run.
+
+    An operating point that true gmin stepping reached after dynamic
+    stepping gave up counts as reached, as the sign-off counts it.
+    """
+    errors = ngspice.unresolved(done)
+    if done.returncode == 0 and not errors:
         return None
-    lines = list(dict.fromkeys(done.errors))[:3]
+    lines = list(dict.fromkeys(errors))[:3]
     if done.returncode != 0:
         lines.insert(0, f"ngspice exited with {done.returncode}")
     return "; ".join(lines)
