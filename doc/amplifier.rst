@@ -284,3 +284,6 @@ has a layout yet, so the rows stand in signoff/pending for the missing
 layout. The reset clamp that holds VG at VSS while RST_N is asserted is not
 drawn yet, so the loop bench's slew starts from a bench switch on VG instead.
 The crossing runs outside the sign-off are described in doc/studies.rst.
+Every offset run met its limit there, and every loop run that gave figures
+met all three rows, but ten loop runs gave no figure because the bench's
+start-up procedure did not converge, which stands in signoff/pending.
