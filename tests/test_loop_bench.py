@@ -16,15 +16,15 @@ BENCH = ROOT / "benches" / "loop.sp"
 MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
 
 
-def bench_lines(start, stop):
-    """The bench's control lines from the line that holds start up to the one that holds stop, both included."""
-    lines = BENCH.read_text().splitlines()
+def bench_lines(start, stop, bench=BENCH):
+    """A bench's lines from the first that holds start up to the next that holds stop, both included."""
+    lines = Path(bench).read_text().splitlines()
     first = next((index for index, line in enumerate(lines) if start in line), None)
     if first is None:
-        pytest.fail(f"{BENCH} holds no line with {start!r}")
+        pytest.fail(f"{bench} holds no line with {start!r}")
     last = next((index for index in range(first, len(lines)) if stop in lines[index]), None)
     if last is None:
-        pytest.fail(f"{BENCH} holds no line with {stop!r} after {start!r}")
+        pytest.fail(f"{bench} holds no line with {stop!r} after {start!r}")
     return [line.strip() for line in lines[first:last + 1]]
 
 

@@ -8,6 +8,7 @@ import pytest
 
 from daylight_sense_cells import ngspice
 from daylight_sense_cells.sizing import bias, corners, devices, sense
+from test_loop_bench import bench_lines as deck_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "window.sp"
@@ -25,15 +26,8 @@ BUDGET_NA = 3.0
 
 
 def bench_lines(start, stop):
-    """The bench's lines from the first that holds start up to the next that holds stop, both included."""
-    lines = BENCH.read_text().splitlines()
-    first = next((index for index, line in enumerate(lines) if start in line), None)
-    if first is None:
-        pytest.fail(f"{BENCH} holds no line with {start!r}")
-    last = next((index for index in range(first, len(lines)) if stop in lines[index]), None)
-    if last is None:
-        pytest.fail(f"{BENCH} holds no line with {stop!r} after {start!r}")
-    return [line.strip() for line in lines[first:last + 1]]
+    """The window bench's lines from the first that holds start up to the next that holds stop."""
+    return deck_lines(start, stop, BENCH)
 
 
 # Measuring code on stand-ins
