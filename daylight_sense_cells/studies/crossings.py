@@ -14,7 +14,8 @@ from daylight_sense_cells import ngspice
 
 # Each bench names the cells its deck instantiates, one row for each figure
 # with that figure's limits, its temperatures, figures it reports beside the
-# judged ones and the files that its deck includes by a relative path.
+# judged ones, the significant digits of those figures (3 unless given) and
+# the files that its deck includes by a relative path.
 BENCHES = {
     "bias": {"cells": ("dsc_bias",), "rows": {"ib_na": {"min": 0.5, "max": 2.0}},
              "temps": (-40, 27, 100), "extras": ("inj_pct",)},
@@ -24,6 +25,8 @@ BENCHES = {
     "loop": {"cells": ("dsc_frontend",),
              "rows": {"settle_us": {"max": 200.0}, "slew_ms": {"max": 2.0}, "pm_deg": {"min": 45.0}},
              "temps": (-40, 100), "files": ("loop_landings.inc",)},
+    "window": {"cells": ("dsc_reference", "dsc_bias", "dsc_sense_array"), "rows": {"ratio": {"min": 2.2}},
+               "temps": (-40, 27, 100), "extras": ("vlow_v", "vhigh_v", "vmid_v", "idd_na"), "digits": 4},
 }
 
 DEFAULT_BENCHES = ("bias", "startup")
@@ -134,12 +137,13 @@ def result_rows(bench, process, passives, temp, vdd, log, failure=None):
     """
     values, reason = read_run(bench, log, failure)
     extras = parse_figures(log)
+    digits = BENCHES[bench].get("digits", 3)
     rows = []
     for name, value in values.items():
         row = {"bench": bench, "process": process, "passives": passives, "temp": temp, "vdd": vdd,
                "figure": name, "value": "" if value is None else f"{value:.5g}"}
         for extra in BENCHES[bench].get("extras", ()):
-            row[extra] = f"{extras[extra]:.3g}" if extra in extras else ""
+            row[extra] = f"{extras[extra]:.{digits}g}" if extra in extras else ""
         row["verdict"] = judge(bench, value, name)
         if reason:
             row["reason"] = reason
