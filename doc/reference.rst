@@ -323,6 +323,56 @@ nearly twice as large, and the stack adds up to 1.3 nA at 3.3 V, so the
 block draws 5.19 nA at ff_hot and 3.3 V. The whole sensor's limit of
 100 nA and its supply row are not built yet.
 
+Crossings outside the sign-off corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off runs the window bench at its five corners only. The table
+``doc/reference_crossings.csv`` holds one further run of the bench at each
+of the ten crossings that those corners leave out (the studies guide,
+section Crossing runs), at 2.0 V and 3.3 V and at -40, 27 and 100 C. It
+comes from ``python3 -m daylight_sense_cells.studies.crossings --benches
+window --out doc/reference_crossings.csv --jobs 2``, run once outside CI
+with the project venv's python on the netlists that ``make build`` exported
+from the schematics of the commit that holds the table. The study judges
+ratio against the row window_ratio and records the three levels and idd_na
+beside it.
+
+All 60 runs reached their operating points and gave every figure, and all
+60 meet the row's 2.2. No case misses.
+
+.. list-table:: window bench at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - 2.0 V
+     - 3.3 V
+   * - ratio, least
+     - 60.4 (sf, bcs, 100 C)
+     - 112.4 (sf, bcs, 100 C)
+   * - ratio, greatest
+     - 146.0 (fs, wcs, -40 C)
+     - 295.7 (fs, wcs, -40 C)
+   * - VLOW
+     - 0.275 V to 0.546 V
+     - 0.276 V to 0.546 V
+   * - VHIGH
+     - 1.291 V to 1.570 V
+     - 2.591 V to 2.869 V
+   * - VMID
+     - 0.999 V to 1.001 V
+     - 1.650 V
+   * - idd_na
+     - 1.05 to 3.89
+     - 1.05 to 4.82
+
+The window is widest at ff with typical passives at 100 C, where VLOW is
+least and VHIGH greatest, and narrowest at ss with typical passives at
+-40 C. Both thresholds stay inside the span of the five sign-off corners
+at both supplies (section Results). The three least ratios, from 60.4 to
+63.1, all fall at 2.0 V and 100 C with bcs passives, and the least lies a
+little below the sign-off corners' least of 62.7. At 27 C the block draws
+2.79 nA at most (sf, bcs, 3.3 V), inside the 3 nA budget.
+
 Tests
 -----
 
@@ -363,5 +413,5 @@ integrator's reset switch moves, shifts it for a long time. The integrator
 must take VMID through a gate or a buffer. This is settled with the
 integrator, which comes later.
 
-The thresholds and VMID are not checked at the MOS crossings outside the
-sign-off corners (sf, fs), nor under mismatch by a row.
+The thresholds and VMID are checked at the crossings outside the sign-off
+corners only by the one study run above, and under mismatch by no row.

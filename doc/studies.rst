@@ -22,6 +22,9 @@ holds.
    * - Crossing runs of the amplifier benches
      - ``python3 -m daylight_sense_cells.studies.crossings --benches offset,loop --out doc/amplifier_crossings.csv``
      - ``doc/amplifier_crossings.csv``
+   * - Crossing runs of the window bench
+     - ``python3 -m daylight_sense_cells.studies.crossings --benches window --out doc/reference_crossings.csv``
+     - ``doc/reference_crossings.csv``
 
 Each study runs ngspice with one thread a deck and at most two decks at a
 time.
@@ -273,3 +276,17 @@ devices grew for matching and with every stepping warning counted as a
 failure, met 57 of 60 offset runs and none of the loop runs. The three
 offset runs it missed (sf at -40 C and 3.3 V) did not converge at the start
 of the sweep, and they converge in the run above.
+
+Window bench at the crossings
+-----------------------------
+
+The window bench of the reference block measures the stage window's two
+thresholds and the ratio of one code's current between them, on the
+netlists ``dsc_reference.spice``, ``dsc_bias.spice`` and
+``dsc_sense_array.spice``. The study runs it through the same ten
+crossings at 2.0 V and 3.3 V and at -40, 27 and 100 C, 60 runs in all, and
+judges ratio against the row window_ratio, 2.2 or more. The table also
+holds vlow_v, vhigh_v, vmid_v and idd_na of each run to four significant
+digits, for reading only. Rows and verdicts follow the rules above. The
+reference block's guide, section Crossings outside the sign-off corners,
+gives the results of ``doc/reference_crossings.csv``.
