@@ -135,6 +135,17 @@ one Metal3 gate column per stage between them and the stage rows. The NMOS
 switches sit right of the well, and the VG column and the select lines
 right of the substrate ring.
 
+The n-well ring carries a continuous row of contacts, which `make rings`
+reads to see that the ring is closed. Each tie stripe instead takes single
+contacts at a pitch of 2 µm, centre to centre, on the stripe's middle. The
+pitch keeps the extraction of the array short. Magic's resistance
+extraction treats the well and all its ties as one node and simplifies the
+contacts on it in a time that grows with about the 2.6th power of their
+count. The plan's section "Layout primitives" gives 34 minutes for 13,697
+single contacts and 46 s for 3,635, and keeps a well under about 4,000
+single contacts. If you add ties inside the well, give them the same pitch,
+or use contact arrays at least 1.7 µm wide in both directions.
+
 Ports
 -----
 

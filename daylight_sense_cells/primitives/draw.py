@@ -7,6 +7,13 @@ import klayout.db as db
 from daylight_sense_cells.tech import DBU, LAYERS, rule, snap
 
 
+# Tie stripes inside an n-well take single cuts at this pitch, centre to
+# centre. Magic's resistance extraction treats a well and its ties as one node
+# and takes a time that grows with about the 2.6th power of the cuts on it.
+# Guard rings keep their rows at the least space.
+WELL_TIE_PITCH = 2.0
+
+
 def units(value):
     """Microns as database units."""
     return int(round(snap(value) / DBU))
@@ -61,14 +68,17 @@ def contact_count(length, enclosure, size=None, space=None):
     return max(1, math.floor((length - 2 * enclosure + space) / (size + space) + 1e-6))
 
 
-def contact_row(canvas, x1, x2, y, enclosure=None, layer="Cont", size=None, space=None, vertical=False):
+def contact_row(canvas, x1, x2, y, enclosure=None, layer="Cont", size=None, space=None, vertical=False, pitch=None):
     """A centred row of square cuts between x1 and x2 with their lower edge at y.
 
     With vertical set, x and y swap roles: the row runs up a column whose
-    left edge is at y. Returns the centre coordinates of the cuts.
+    left edge is at y. A pitch, centre to centre, overrides the space.
+    Returns the centre coordinates of the cuts.
     """
     size = rule("Cnt.a") if size is None else size
     space = rule("Cnt.b") if space is None else space
+    if pitch is not None:
+        space = snap(pitch - size)
     enclosure = rule("Cnt.c") if enclosure is None else enclosure
     count = contact_count(x2 - x1, enclosure, size, space)
     span = count * size + (count - 1) * space

@@ -1,7 +1,7 @@
 """MOS device with fingers."""
 
 from daylight_sense_cells.primitives import guard, names
-from daylight_sense_cells.primitives.draw import Canvas, contact_row, grown, merged_box
+from daylight_sense_cells.primitives.draw import WELL_TIE_PITCH, Canvas, contact_row, grown, merged_box
 from daylight_sense_cells.primitives.row import Finger, draw_row, implants
 from daylight_sense_cells.tech import MOS_LIMITS, rule, snap, snap_up
 
@@ -27,14 +27,18 @@ def bulk_kind(kind):
 
 
 def draw_tap(canvas, kind, row):
-    """A contacted tap left of the row, P+ for NMOS and N+ for PMOS; returns its box."""
+    """A contacted tap left of the row, P+ for NMOS and N+ for PMOS; returns its box.
+
+    The N+ tap lies inside the n-well, so its cuts keep the well ties' pitch.
+    """
     width = guard.default_width()
     implant = width + 2 * rule("pSD.c1")
     height = snap_up(max(row.w, rule("Act.d") / width, rule("pSD.k") / implant - 2 * rule("pSD.c1")))
     right = row.device_activ[0] - rule("Act.b")
     tap = canvas.box("Activ", right - width, 0, right, height)
     canvas.box("Metal1", *tap)
-    contact_row(canvas, 0, height, right - width + rule("Cnt.c"), vertical=True)
+    pitch = WELL_TIE_PITCH if kind == "pmos" else None
+    contact_row(canvas, 0, height, right - width + rule("Cnt.c"), vertical=True, pitch=pitch)
     if kind == "nmos":
         canvas.box("pSD", *grown(tap, rule("pSD.c1")))
     return tap

@@ -1,10 +1,11 @@
 """Switched sense array with its bulk switch."""
 
 import math
+from dataclasses import dataclass
 
 from daylight_sense_cells.primitives import guard, mos, names, rhigh
-from daylight_sense_cells.primitives.draw import Canvas, contact_row, cut, cut_array, grown, merged_box
-from daylight_sense_cells.primitives.row import TRACK_WIDTH, Finger, draw_row, implants
+from daylight_sense_cells.primitives.draw import WELL_TIE_PITCH, Canvas, contact_row, cut, cut_array, grown, merged_box
+from daylight_sense_cells.primitives.row import TRACK_WIDTH, Finger, Row, draw_row, implants
 from daylight_sense_cells.tech import LAYERS, MOS_LIMITS, rule, snap
 
 ROW_FINGERS = 64
@@ -147,21 +148,125 @@ def stage_fingers(k, count, w, l):
     return [Finger(f"S{k}", "VIN", "VOUT", gate_net(k))] * count, []
 
 
+@dataclass(frozen=True)
+class RowCell:
+    """A row drawn once as a cell of its own."""
+
+    canvas: Canvas
+    row: Row
+
+
+@dataclass(frozen=True)
+class PlacedRow:
+    """A row cell placed in the array with its origin at (x, y)."""
+
+    role: str              # bulk, stage, pswitch or nswitch
+    stage: int | None      # k of a stage row or a switch
+    index: int | None      # row of the stage, from slot_order
+    canvas: Canvas
+    row: Row
+    y: float
+    x: float = 0.0
+
+    def moved(self, box):
+        return shift(box, self.x, self.y)
+
+    def track(self, net):
+        return self.moved(self.row.tracks[net])
+
+    def gate_strap(self, net):
+        return self.moved(self.row.gate_straps[net])
+
+    def content(self):
+        return self.moved(self.row.content)
+
+    def implant(self):
+        return self.moved(implant_box(self.row))
+
+
+@dataclass
+class Plan:
+    """What the parts of draw() pass on, each part filling in its own fields."""
+
+    # Set by place_rows
+    stages: int
+    rows: dict             # row cell name -> RowCell
+    placed: list           # PlacedRow of the bulk switch, then the stage rows from the bottom up
+    pmos_switches: dict    # k -> PlacedRow
+    pitch: float
+    high: float            # top of the tallest row content
+    below_feed: int        # stage rows below the feed
+    x_right: float
+    vin_straps: list
+    vout_straps: list
+    gate_x: dict           # k -> x of the gate column
+
+    # Set by draw_wells
+    ring_inner: tuple = None
+    ring_outer: tuple = None
+    ring_width: float = None
+    nmos_switches: dict = None
+    substrate_outer: tuple = None
+    x_vg: float = None
+
+    # Set by draw_straps
+    vin_bar: tuple = None  # (bottom, top) of the TopMetal1 feed bar
+    vout_bar: tuple = None
+    vin_s: tuple = None    # (x, y) where the sense resistor's far end leaves
+    vout_s: tuple = None
+
+    def slot_y(self, slot):
+        return snap(slot * self.pitch)
+
+    def gap_middle(self, slot):
+        """Middle of the gap above a slot, where a tie stripe or the feed runs."""
+        return snap(self.slot_y(slot) + self.high + ROW_GAP / 2)
+
+    @property
+    def field(self):
+        """The strap field: the rows' height from x 0 to x_right."""
+        return (0.0, min(entry.content()[1] for entry in self.placed), self.x_right,
+                max(entry.content()[3] for entry in self.placed))
+
+    @property
+    def tie_x(self):
+        """Middle of the n-well ring's right band."""
+        return self.ring_inner[2] + self.ring_width / 2
+
+
+@dataclass(frozen=True)
+class SelectGates:
+    """Gate straps of one stage's switches, driven by its select pair."""
+
+    select_pmos: tuple     # SEL on the pull-up
+    select_nmos: tuple     # SEL on the NMOS pass device
+    complement: tuple      # SELN on the PMOS pass device
+
+
 def draw(layout, stages, w, l):
     """Draw the sense array as a new cell of the layout; return the cell."""
     if stages < 2:
         raise ValueError("a sense array needs at least two stages")
-    unit_w, unit_l = unit(w, l)
     top = Canvas(layout, cell_name(stages, w, l))
+    plan = place_rows(top, stages, w, l)
+    draw_wells(top, plan)
+    draw_straps(top, plan)
+    route_selects(top, plan)
+    return top.cell
+
+
+def place_rows(top, stages, w, l):
+    """Draw each kind of row once and place the bulk switch, the stage rows and the PMOS switches."""
+    unit_w, unit_l = unit(w, l)
     rows = {}
 
     # Draw each kind of row once
     def row_cell(name, kind, length, fingers, lower, upper, local=()):
         if name not in rows:
-            canvas = Canvas(layout, f"{top.cell.name}_{name}")
+            canvas = Canvas(top.layout, f"{top.cell.name}_{name}")
             row = draw_row(canvas, kind, unit_w, length, fingers, lower, upper, local_nets=local)
             implants(canvas, row)
-            rows[name] = (canvas, row)
+            rows[name] = RowCell(canvas, row)
         return rows[name]
 
     count = bulk_fingers(stages, w, l)
@@ -169,37 +274,30 @@ def draw(layout, stages, w, l):
                  + [Finger("MK", "VIN", "WELL", "VG")] * count)
     bulk = row_cell("bulk", "pmos", SWITCH_LENGTH, bulk_list, ["VIN", "VOUT"], ["WELL"])
     order, below_feed = slot_order(stages, w, l)
-    stage_slots = []
+    stage_cells = []
     for k, index, fingers_in_row in order:
         fingers, local = stage_fingers(k, fingers_in_row, w, l)
-        stage_slots.append((k, index, row_cell(f"s{k}_f{fingers_in_row}", "pmos", unit_l, fingers,
-                                               ["VIN"], ["VOUT"], local)))
+        stage_cells.append(row_cell(f"s{k}_f{fingers_in_row}", "pmos", unit_l, fingers, ["VIN"], ["VOUT"], local))
     for k in range(1, stages):
         row_cell(f"switchp{k}", "pmos", SWITCH_LENGTH, [Finger("TGP", "VG", f"G{k}", f"SELN{k}"), Finger("PU", f"G{k}", "WELL", f"SEL{k}")],
                  ["VG", "WELL"], [f"G{k}"])
         row_cell(f"switchn{k}", "nmos", SWITCH_LENGTH, [Finger("TGN", "VG", f"G{k}", f"SEL{k}")], ["VG"], [f"G{k}"])
 
     # Find the common slot pitch
-    low = min(row.content[1] for _, row in rows.values())
-    high = max(row.content[3] for _, row in rows.values())
+    low = min(cell.row.content[1] for cell in rows.values())
+    high = max(cell.row.content[3] for cell in rows.values())
     pitch = snap(high - low + ROW_GAP)
-    base = lambda slot: snap(slot * pitch)
+    slot_y = lambda slot: snap(slot * pitch)
 
     # Lay the bulk switch and the stage rows
-    placed = [("bulk", None, bulk, 0.0)]
-    for slot, (k, index, entry) in enumerate(stage_slots, 1):
-        placed.append(("stage", (k, index), entry, base(slot)))
-    for _, _, (canvas, _), y in placed:
-        top.place(canvas.cell, 0.0, y)
-    row_right = max(entry[1].device_activ[2] for _, _, entry, _ in placed)
+    placed = [PlacedRow("bulk", None, None, bulk.canvas, bulk.row, 0.0)]
+    for slot, ((k, index, _), cell) in enumerate(zip(order, stage_cells), 1):
+        placed.append(PlacedRow("stage", k, index, cell.canvas, cell.row, slot_y(slot)))
+    for entry in placed:
+        top.place(entry.canvas.cell, 0.0, entry.y)
+    row_right = max(entry.row.device_activ[2] for entry in placed)
     x_right = snap(max(row_right, STRAP_START + STRAP_PITCH / 2 + STRAP_WIDTH))
     vin_straps, vout_straps = strap_positions(x_right)
-
-    # Run every row's VIN and VOUT tracks across the whole strap field
-    for _, _, (_, row), y in placed:
-        for net in ("VIN", "VOUT"):
-            track = shift(row.tracks[net], 0.0, y)
-            top.box("Metal2", track[0], track[1], x_right, track[3])
 
     # Fix the x positions of the gate columns and the switches
     gate_x = {k: snap(x_right + 1.0 + BUS_WIDTH / 2 + (k - 1) * GATE_PITCH) for k in range(1, stages)}
@@ -207,136 +305,171 @@ def draw(layout, stages, w, l):
 
     # Place the PMOS switches beside the first row of their stage
     first_slot = {}
-    for slot, (k, index, _) in enumerate(stage_slots, 1):
+    for slot, (k, _, _) in enumerate(order, 1):
         first_slot.setdefault(k, slot)
+    pmos_switches = {}
     for k in range(1, stages):
-        canvas, row = rows[f"switchp{k}"]
-        top.place(canvas.cell, x_switch, base(first_slot[k]))
-    switch_rows = [(rows[f"switchp{k}"][1], base(first_slot[k])) for k in range(1, stages)]
+        cell = rows[f"switchp{k}"]
+        top.place(cell.canvas.cell, x_switch, slot_y(first_slot[k]))
+        pmos_switches[k] = PlacedRow("pswitch", k, None, cell.canvas, cell.row, slot_y(first_slot[k]), x_switch)
+
+    return Plan(stages=stages, rows=rows, placed=placed, pmos_switches=pmos_switches, pitch=pitch, high=high,
+                below_feed=below_feed, x_right=x_right, vin_straps=vin_straps, vout_straps=vout_straps, gate_x=gate_x)
+
+
+def draw_wells(top, plan):
+    """Close the n-well ring with its tie stripes, place the NMOS switches and close the substrate ring."""
 
     # Close the n-well ring around every PMOS row
-    field = (0.0, min(y + row.content[1] for _, _, (_, row), y in placed), x_right,
-             max(y + row.content[3] for _, _, (_, row), y in placed))
-    pmos_box = merged_box(field, *[shift(row.content, 0.0, y) for _, _, (_, row), y in placed],
-                          *[shift(row.content, x_switch, y) for row, y in switch_rows])
-    pmos_box = merged_box(pmos_box, *[shift(implant_box(row), 0.0, y) for _, _, (_, row), y in placed],
-                          *[shift(implant_box(row), x_switch, y) for row, y in switch_rows])
-    ring_inner = grown(pmos_box, mos.RING_MARGIN)
-    ring_outer = guard.draw_ring(top, "nwell", ring_inner)
-    ring_width = guard.default_width()
+    pmos_rows = plan.placed + list(plan.pmos_switches.values())
+    pmos_box = merged_box(plan.field, *[entry.content() for entry in pmos_rows])
+    pmos_box = merged_box(pmos_box, *[entry.implant() for entry in pmos_rows])
+    plan.ring_inner = grown(pmos_box, mos.RING_MARGIN)
+    plan.ring_outer = guard.draw_ring(top, "nwell", plan.ring_inner)
+    plan.ring_width = guard.default_width()
 
     # Run tie stripes between the slots
-    stripe_half = ring_width / 2
-    for slot in range(len(placed) - 1):
-        middle = snap(base(slot) + high + ROW_GAP / 2)
-        stripe = (ring_inner[0], middle - stripe_half, ring_inner[2], middle + stripe_half)
+    stripe_half = plan.ring_width / 2
+    for slot in range(len(plan.placed) - 1):
+        middle = plan.gap_middle(slot)
+        stripe = (plan.ring_inner[0], middle - stripe_half, plan.ring_inner[2], middle + stripe_half)
         top.box("Activ", *stripe)
         top.box("Metal1", *stripe)
-        contact_row(top, stripe[0], stripe[2], stripe[1] + rule("Cnt.c"), enclosure=0.2)
+        contact_row(top, stripe[0], stripe[2], stripe[1] + rule("Cnt.c"), enclosure=0.2, pitch=WELL_TIE_PITCH)
 
     # Place the NMOS switches beside the well
-    well = grown(ring_outer, rule("NW.e1"))
-    x_nmos = snap(well[2] + rule("NW.f1") + ring_width + 0.05 + mos.RING_MARGIN + 0.05)
-    nmos_boxes = []
-    for k in range(1, stages):
-        canvas, row = rows[f"switchn{k}"]
-        top.place(canvas.cell, x_nmos, base(first_slot[k]))
-        nmos_boxes.append(shift(row.content, x_nmos, base(first_slot[k])))
+    well = grown(plan.ring_outer, rule("NW.e1"))
+    x_nmos = snap(well[2] + rule("NW.f1") + plan.ring_width + 0.05 + mos.RING_MARGIN + 0.05)
+    plan.nmos_switches = {}
+    for k, pswitch in plan.pmos_switches.items():
+        cell = plan.rows[f"switchn{k}"]
+        top.place(cell.canvas.cell, x_nmos, pswitch.y)
+        plan.nmos_switches[k] = PlacedRow("nswitch", k, None, cell.canvas, cell.row, pswitch.y, x_nmos)
 
     # Close one substrate ring around the well and the NMOS switches
-    substrate_inner = merged_box(grown(well, rule("NW.f1")), grown(merged_box(*nmos_boxes), mos.RING_MARGIN))
-    substrate_outer = guard.draw_ring(top, "substrate", substrate_inner)
-    top.port("VSS", "Metal1", substrate_outer[0], substrate_outer[1], substrate_outer[2], substrate_outer[1] + ring_width)
-    x_vg = snap(substrate_outer[2] + 1.0 + BUS_WIDTH / 2)
+    nmos_box = merged_box(*[entry.content() for entry in plan.nmos_switches.values()])
+    substrate_inner = merged_box(grown(well, rule("NW.f1")), grown(nmos_box, mos.RING_MARGIN))
+    outer = guard.draw_ring(top, "substrate", substrate_inner)
+    plan.substrate_outer = outer
+    top.port("VSS", "Metal1", outer[0], outer[1], outer[2], outer[1] + plan.ring_width)
+    plan.x_vg = snap(outer[2] + 1.0 + BUS_WIDTH / 2)
 
     # Cover every device with ThickGateOx
-    top.box("ThickGateOx", *grown(substrate_outer, max(rule("TGO.a"), rule("TGO.c"))))
+    top.box("ThickGateOx", *grown(outer, max(rule("TGO.a"), rule("TGO.c"))))
+
+
+def draw_straps(top, plan):
+    """Draw the VIN and VOUT straps, join the rows to them, feed them from TopMetal1 and hang the sense resistors off them."""
+    _, strap_low, _, strap_high = plan.field
+
+    # Run every row's VIN and VOUT tracks across the whole strap field
+    for entry in plan.placed:
+        for net in ("VIN", "VOUT"):
+            track = entry.track(net)
+            top.box("Metal2", track[0], track[1], plan.x_right, track[3])
 
     # Draw the straps over the rows
-    strap_low = field[1]
-    strap_high = field[3]
-    for x in vin_straps:
+    for x in plan.vin_straps:
         top.box("Metal3", x, strap_low, x + STRAP_WIDTH, strap_high)
-    for x in vout_straps:
+    for x in plan.vout_straps:
         top.box("Metal4", x, strap_low, x + STRAP_WIDTH, strap_high)
 
     # Join each row track to the straps of its net
-    for _, _, (_, row), y in placed:
-        for x in vin_straps:
-            join_track(top, shift(row.tracks["VIN"], 0.0, y), x, up_to="Metal3")
-        for x in vout_straps:
-            join_track(top, shift(row.tracks["VOUT"], 0.0, y), x, up_to="Metal4")
+    for entry in plan.placed:
+        for x in plan.vin_straps:
+            join_track(top, entry.track("VIN"), x, up_to="Metal3")
+        for x in plan.vout_straps:
+            join_track(top, entry.track("VOUT"), x, up_to="Metal4")
 
     # Feed both straps from TopMetal1 bars at the current centroid
-    feed_y = snap(base(below_feed) + high + ROW_GAP / 2)
-    vin_bar = (snap(feed_y - FEED_SPACE / 2 - FEED_HEIGHT), snap(feed_y - FEED_SPACE / 2))
-    vout_bar = (snap(feed_y + FEED_SPACE / 2), snap(feed_y + FEED_SPACE / 2 + FEED_HEIGHT))
-    for x in vin_straps:
-        feed_stack(top, (x, max(vin_bar[0], strap_low), x + STRAP_WIDTH, min(vin_bar[1], strap_high)), "Metal3")
-    for x in vout_straps:
-        feed_stack(top, (x, max(vout_bar[0], strap_low), x + STRAP_WIDTH, min(vout_bar[1], strap_high)), "Metal4")
+    feed_y = plan.gap_middle(plan.below_feed)
+    plan.vin_bar = (snap(feed_y - FEED_SPACE / 2 - FEED_HEIGHT), snap(feed_y - FEED_SPACE / 2))
+    plan.vout_bar = (snap(feed_y + FEED_SPACE / 2), snap(feed_y + FEED_SPACE / 2 + FEED_HEIGHT))
+    for x in plan.vin_straps:
+        feed_stack(top, (x, max(plan.vin_bar[0], strap_low), x + STRAP_WIDTH, min(plan.vin_bar[1], strap_high)), "Metal3")
+    for x in plan.vout_straps:
+        feed_stack(top, (x, max(plan.vout_bar[0], strap_low), x + STRAP_WIDTH, min(plan.vout_bar[1], strap_high)), "Metal4")
 
-    # Wire the rows' gates
-    gate_spans = {}
-    vg_low = None
-    for role, key, (canvas, row), y in placed:
-        if role == "bulk":
-            tie_to_ring(top, shift(row.tracks["WELL"], 0.0, y), ring_inner[2] + stripe_half)
-            gate_to_strap(top, shift(row.gate_straps["VIN"], 0.0, y), vin_straps, "Metal3")
-            gate_to_strap(top, shift(row.gate_straps["VOUT"], 0.0, y), vout_straps, "Metal4")
-            keeper = shift(row.gate_straps["VG"], 0.0, y)
-            strap_to(top, keeper, x_vg, "right")
-            vg_low = (keeper[1] + keeper[3]) / 2
-            continue
-        k = key[0]
-        strap = shift(row.gate_straps[gate_net(k)], 0.0, y)
-        if k == 0:
-            strap_to(top, strap, x_vg, "right")
-            continue
-        strap_to(top, strap, gate_x[k], "right")
-        centre = (strap[1] + strap[3]) / 2
-        low_y, high_y = gate_spans.get(k, (centre, centre))
-        gate_spans[k] = (min(low_y, centre), max(high_y, centre))
+    # Place the sense resistors above the substrate ring
+    middle = len(plan.vin_straps) // 2
+    sense = sense_resistor_cell(top.layout, top.cell.name)
+    y_resistor = snap(plan.substrate_outer[3] + 1.0 + SENSE_TIE_DEPTH)
+    plan.vin_s = place_sense(top, sense, plan.vin_straps[middle] + STRAP_WIDTH / 2, y_resistor, "Metal3", strap_high,
+                             plan.substrate_outer, plan.ring_width)
+    plan.vout_s = place_sense(top, sense, plan.vout_straps[middle] + STRAP_WIDTH / 2, y_resistor, "Metal4", strap_high,
+                              plan.substrate_outer, plan.ring_width)
 
-    # Wire the switches
-    select_lines = {}
-    for k in range(1, stages):
-        y = base(first_slot[k])
-        _, prow = rows[f"switchp{k}"]
-        _, nrow = rows[f"switchn{k}"]
-        gate_track = shift(nrow.tracks[f"G{k}"], x_nmos, y)
-        top.box("Metal2", gate_x[k] - 0.145, gate_track[1], gate_track[2], gate_track[3])
-        cut(top, "Via2", gate_x[k], (gate_track[1] + gate_track[3]) / 2)
-        centre = (gate_track[1] + gate_track[3]) / 2
-        low_y, high_y = gate_spans[k]
-        gate_spans[k] = (min(low_y, centre), max(high_y, centre))
-        vg_track = shift(prow.tracks["VG"], x_switch, y)
-        wire_to(top, vg_track, x_vg, "right")
-        tie_to_ring(top, shift(prow.tracks["WELL"], x_switch, y), ring_inner[2] + stripe_half)
-        select_lines[k] = (shift(prow.gate_straps[f"SEL{k}"], x_switch, y),
-                           shift(nrow.gate_straps[f"SEL{k}"], x_nmos, y),
-                           shift(prow.gate_straps[f"SELN{k}"], x_switch, y))
+
+def route_selects(top, plan):
+    """Wire the gates and the switches, route the select pairs and run the pins out to the cell's edges."""
+    gate_spans, vg_low = wire_gates(top, plan)
+    selects = wire_switches(top, plan, gate_spans)
 
     # Draw the gate column segments
     for k, (low_y, high_y) in gate_spans.items():
-        x = gate_x[k]
+        x = plan.gate_x[k]
         top.box("Metal3", x - BUS_WIDTH / 2, low_y - BUS_WIDTH / 2, x + BUS_WIDTH / 2, high_y + BUS_WIDTH / 2)
 
-    # Place the sense resistors above the substrate ring
-    middle = len(vin_straps) // 2
-    sense = sense_resistor_cell(layout, top.cell.name)
-    y_resistor = snap(substrate_outer[3] + 1.0 + SENSE_TIE_DEPTH)
-    vin_s = place_sense(top, sense, vin_straps[middle] + STRAP_WIDTH / 2, y_resistor, "Metal3", strap_high, substrate_outer, ring_width)
-    vout_s = place_sense(top, sense, vout_straps[middle] + STRAP_WIDTH / 2, y_resistor, "Metal4", strap_high, substrate_outer, ring_width)
+    line_x, line_tops = run_select_lines(top, plan, selects)
+    draw_pins(top, plan, line_x, line_tops, vg_low)
 
-    # Route the select pairs down to the bottom edge
-    x_channel = snap(x_vg + BUS_WIDTH / 2 + 1.0 + CHANNEL_WIDTH / 2)
+
+def widen_span(spans, k, y):
+    """Stretch the span of gate column k to reach y."""
+    low_y, high_y = spans.get(k, (y, y))
+    spans[k] = (min(low_y, y), max(high_y, y))
+
+
+def wire_gates(top, plan):
+    """Wire the rows' gates; return the gate columns' spans and the height of the keeper's VG strap."""
+    gate_spans = {}
+    vg_low = None
+    for entry in plan.placed:
+        if entry.role == "bulk":
+            tie_to_ring(top, entry.track("WELL"), plan.tie_x)
+            gate_to_strap(top, entry.gate_strap("VIN"), plan.vin_straps, "Metal3")
+            gate_to_strap(top, entry.gate_strap("VOUT"), plan.vout_straps, "Metal4")
+            keeper = entry.gate_strap("VG")
+            strap_to(top, keeper, plan.x_vg, "right")
+            vg_low = (keeper[1] + keeper[3]) / 2
+            continue
+        k = entry.stage
+        strap = entry.gate_strap(gate_net(k))
+        if k == 0:
+            strap_to(top, strap, plan.x_vg, "right")
+            continue
+        strap_to(top, strap, plan.gate_x[k], "right")
+        widen_span(gate_spans, k, (strap[1] + strap[3]) / 2)
+    return gate_spans, vg_low
+
+
+def wire_switches(top, plan, gate_spans):
+    """Wire each stage's switches to its gate column, VG and the well; return their select gates."""
+    selects = {}
+    for k in range(1, plan.stages):
+        pswitch = plan.pmos_switches[k]
+        nswitch = plan.nmos_switches[k]
+        gate_track = nswitch.track(f"G{k}")
+        top.box("Metal2", plan.gate_x[k] - 0.145, gate_track[1], gate_track[2], gate_track[3])
+        cut(top, "Via2", plan.gate_x[k], (gate_track[1] + gate_track[3]) / 2)
+        widen_span(gate_spans, k, (gate_track[1] + gate_track[3]) / 2)
+        wire_to(top, pswitch.track("VG"), plan.x_vg, "right")
+        tie_to_ring(top, pswitch.track("WELL"), plan.tie_x)
+        selects[k] = SelectGates(pswitch.gate_strap(f"SEL{k}"), nswitch.gate_strap(f"SEL{k}"),
+                                 pswitch.gate_strap(f"SELN{k}"))
+    return selects
+
+
+def run_select_lines(top, plan, selects):
+    """Route each select pair to its Metal3 channel; return the channels' x and the tops of their lines."""
+    x_channel = snap(plan.x_vg + BUS_WIDTH / 2 + 1.0 + CHANNEL_WIDTH / 2)
     line_x = {}
-    for k in range(1, stages):
+    for k in range(1, plan.stages):
         line_x[f"SEL{k}"] = snap(x_channel + (2 * k - 2) * CHANNEL_PITCH)
         line_x[f"SELN{k}"] = snap(x_channel + (2 * k - 1) * CHANNEL_PITCH)
     line_tops = {}
-    for k, (select_p, select_n, select_bar) in select_lines.items():
+    for k, gates in selects.items():
+        select_p, select_n, select_bar = gates.select_pmos, gates.select_nmos, gates.complement
         centre_y = snap((select_p[1] + select_p[3]) / 2)
         cut(top, "Via1", snap(select_p[2] - 0.2), centre_y)
         cut(top, "Via1", snap(select_n[0] + 0.2), centre_y)
@@ -353,31 +486,43 @@ def draw(layout, stages, w, l):
         top.box("Metal2", bar_x - 0.145, lifted - TRACK_WIDTH / 2, line_x[f"SELN{k}"] + 0.145, lifted + TRACK_WIDTH / 2)
         cut(top, "Via2", line_x[f"SELN{k}"], lifted)
         line_tops[f"SELN{k}"] = lifted + 0.145
+    return line_x, line_tops
 
-    # Fix the cell's extent, then run the pins out to its edges
+
+def draw_pins(top, plan, line_x, line_tops, vg_low):
+    """Fix the cell's extent, then run the select lines, VG, the sense pins, the feed bars and WELL out to its edges."""
     extent = top.bbox()
-    y_top = snap(max(vin_s[1], vout_s[1]) + 1.0)
+    y_top = snap(max(plan.vin_s[1], plan.vout_s[1]) + 1.0)
     y_bottom = extent[1]
     x_left = extent[0]
-    x_end = snap(line_x[f"SELN{stages - 1}"] + CHANNEL_WIDTH / 2 + 1.0)
+    x_end = snap(line_x[f"SELN{plan.stages - 1}"] + CHANNEL_WIDTH / 2 + 1.0)
     half = CHANNEL_WIDTH / 2
+    x_vg = plan.x_vg
+
+    # Run the select lines down to the bottom edge
     for name, x in line_x.items():
         top.box("Metal3", x - half, y_bottom, x + half, line_tops[name])
         top.port(name, "Metal3", x - half, y_bottom, x + half, y_bottom + PIN_DEPTH)
+
+    # Run VG and the sense pins up to the top edge
     top.box("Metal3", x_vg - BUS_WIDTH / 2, vg_low - BUS_WIDTH / 2, x_vg + BUS_WIDTH / 2, y_top)
     top.port("VG", "Metal3", x_vg - BUS_WIDTH / 2, y_top - PIN_DEPTH, x_vg + BUS_WIDTH / 2, y_top)
-    for name, (x, y) in (("VIN_S", vin_s), ("VOUT_S", vout_s)):
+    for name, (x, y) in (("VIN_S", plan.vin_s), ("VOUT_S", plan.vout_s)):
         top.box("Metal3", x - half, y, x + half, y_top)
         top.port(name, "Metal3", x - half, y_top - PIN_DEPTH, x + half, y_top)
-    top.box("TopMetal1", x_left, vin_bar[0], x_right, vin_bar[1])
+
+    # Draw the feed bars, VIN out to the left edge and VOUT to the right
+    vin_bar, vout_bar = plan.vin_bar, plan.vout_bar
+    top.box("TopMetal1", x_left, vin_bar[0], plan.x_right, vin_bar[1])
     top.port("VIN", "TopMetal1", x_left, vin_bar[0], x_left + PIN_DEPTH * 4, vin_bar[1])
     top.box("TopMetal1", 0.0, vout_bar[0], x_end, vout_bar[1])
     top.port("VOUT", "TopMetal1", x_end - PIN_DEPTH * 4, vout_bar[0], x_end, vout_bar[1])
-    well_track = shift(bulk[1].tracks["WELL"], 0.0, 0.0)
+
+    # Run the bulk switch's WELL track out to the left edge through the ring
+    well_track = plan.placed[0].track("WELL")
     well_tie = top.box("Metal2", x_left, well_track[1], well_track[0] + 0.1, well_track[3])
-    cut(top, "Via1", snap(ring_outer[0] + ring_width / 2), snap((well_track[1] + well_track[3]) / 2))
+    cut(top, "Via1", snap(plan.ring_outer[0] + plan.ring_width / 2), snap((well_track[1] + well_track[3]) / 2))
     top.port("WELL", "Metal2", x_left, well_tie[1], x_left + PIN_DEPTH, well_tie[3])
-    return top.cell
 
 
 # Depth of the sense resistor's substrate tie below its body, from the rhigh primitive
