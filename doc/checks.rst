@@ -23,6 +23,9 @@ understood, counts that cell as failed. It never passes it or skips it.
    * - Guard-ring closure
      - ``make rings``
      - Every guard ring is one closed loop around the devices it guards
+   * - Well ties
+     - ``make ties``
+     - Every n-well has at most 4,000 single contact cuts on its ties
    * - Mirror diffusion
      - ``make diffusion``
      - Every active mirror finger has the same diffusion on both sides
@@ -77,6 +80,36 @@ folder the check reads every ``*.gds`` file and skips those without a
 marker, but the folder must yield at least one ring. An open ring fails
 with the words "guard ring open", which the planted fault of an open ring
 expects.
+
+Well ties
+---------
+
+Magic's resistance extraction holds an n-well, its ties and the bulk of
+every PMOS in it as one node. The time it takes to simplify the contact
+resistors on that node grows with about the 2.6th power of the number of
+cuts on the well's ties. The well of the 13-stage sense array, with 13,697
+cuts, took 2,099 s, and a well of 3,635 cuts took 46 s. The check therefore
+keeps every well at or below 4,000 single cuts.
+
+A well is one merged NWell polygon of a layout's top cell, flattened. Its
+ties are the Activ inside that polygon that pSD does not cover, the N+
+Activ. Each Cont shape counts as one cut as drawn, so two abutting cuts
+count as two. A cut counts once when it shares any area with the well's
+ties, even if only part of it lies on them. A cut that only touches a
+tie's edge does not count, and neither do cuts on the P+ Activ of the PMOS
+sources and drains or on N+ Activ outside every well.
+
+You name GDS files or folders, and in a folder the check reads every
+``*.gds`` file::
+
+    python3 -m daylight_sense_cells.checks.well_ties build/gds
+
+It prints one line for each well with the file, the cell, the well's
+bounding box in microns, its count and the limit. The last line gives the
+number of wells and failures and the largest count. A well with more than
+4,000 cuts fails. A layout without NWell passes with a line that says it
+has no n-well. A missing file, a file that KLayout cannot read, a layout
+with more or fewer than one top cell and a folder without a GDS file fail.
 
 Mirror diffusion
 ----------------

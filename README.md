@@ -84,6 +84,7 @@ netlist that places the block.
 |---|---|
 | `make fingers` | Finger count of each extracted MOS group against the generated netlist, since signoff's LVS judges only the summed width |
 | `make rings` | Every guard ring is one closed loop of Activ, contacts and Metal1 around the devices it guards |
+| `make ties` | Every n-well has at most 4,000 single contact cuts on its ties, since Magic's resistance extraction of a well slows steeply with that count |
 | `make diffusion` | Every active finger of each mirror has the same diffusion on its left and its right, up to the next gate or the island's edge, since the kit's hv models have no SA and SB |
 | `make pcell-report` | W, L and finger count of every MOS device against the kit's SG13_dev PCell, extracted by the same extractor |
 | `make test` | The pytest suite |
