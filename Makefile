@@ -7,7 +7,7 @@ PRIMITIVES := signoff/primitives.toml
 SENSOR := signoff/sensor.toml
 TOOLS := signoff ngspice klayout magic netgen xschem patch
 
-.PHONY: all tools venv build schematics schematic-pictures sizing-report sizing-tables extract fingers rings diffusion pcell-report pictures datasheet wiring-record doc test signoff check clean
+.PHONY: all tools venv build schematics schematic-pictures sizing-report sizing-tables extract fingers rings ties diffusion pcell-report pictures datasheet wiring-record doc test signoff check clean $(addprefix part-,$(CHECK_PARTS))
 
 all: build
 
@@ -67,22 +67,33 @@ schematic-pictures: tools
 extract: build
 	signoff extract $(PRIMITIVES)
 
+# Commands of the project's own checks, shared by their targets and make check
+FINGERS := $(PY) -m daylight_sense_cells.checks.fingers $(PRIMITIVES)
+RINGS := $(PY) -m daylight_sense_cells.checks.ring_closure build/gds
+TIES := $(PY) -m daylight_sense_cells.checks.well_ties build/gds
+DIFFUSION := $(PY) -m daylight_sense_cells.checks.diffusion $(PRIMITIVES)
+PCELL_REPORT := $(PY) -m daylight_sense_cells.checks.pcell_compare $(PRIMITIVES) --report build/doc/pcell_comparison.rst
+
 # Compare finger counts of extracted and generated netlists
 fingers: build
-	$(PY) -m daylight_sense_cells.checks.fingers $(PRIMITIVES)
+	$(FINGERS)
 
 # Check that every guard ring is closed
 rings: build
-	$(PY) -m daylight_sense_cells.checks.ring_closure build/gds
+	$(RINGS)
+
+# Count the single contact cuts on every n-well's ties
+ties: build
+	$(TIES)
 
 # Check the diffusion on both sides of every active mirror finger
 diffusion: build
-	$(PY) -m daylight_sense_cells.checks.diffusion $(PRIMITIVES)
+	$(DIFFUSION)
 
 # Compare the MOS devices with the kit's PCells
 pcell-report: build
 	mkdir -p build/doc
-	$(PY) -m daylight_sense_cells.checks.pcell_compare $(PRIMITIVES) --report build/doc/pcell_comparison.rst
+	$(PCELL_REPORT)
 
 # Draw the pictures of the signed-off cells
 pictures: build
@@ -116,8 +127,49 @@ signoff: build pcell-report
 	signoff run $(PRIMITIVES)
 	signoff run $(SENSOR)
 
-check: test fingers rings diffusion signoff
-	@echo "signoff/pending:"; cat signoff/pending
+# Parts of make check, each on the finished build. They run at the same
+# time, each into a log of its own, so that no part's output interleaves
+# with another's; make check prints each log whole when all have ended.
+CHECK_PARTS := tests checks primitives sensor
+
+part-tests:
+	$(PY) -m pytest -v tests
+
+part-checks:
+	@status=0; \
+	for command in "$(FINGERS)" "$(RINGS)" "$(TIES)" "$(DIFFUSION)"; do \
+	  echo "== $$command"; $$command || status=1; \
+	done; exit $$status
+
+part-primitives:
+	mkdir -p build/doc
+	$(PCELL_REPORT)
+	signoff run $(PRIMITIVES)
+
+part-sensor:
+	signoff run $(SENSOR)
+
+check: build
+	@rm -rf build/check; mkdir -p build/check; \
+	for part in $(CHECK_PARTS); do \
+	  ( start=$$(date +%s); \
+	    $(MAKE) --no-print-directory part-$$part >build/check/$$part.out 2>&1; \
+	    echo $$? >build/check/$$part.status; \
+	    echo $$(( $$(date +%s) - start )) >build/check/$$part.seconds ) & \
+	  echo "started part $$part"; \
+	done; \
+	wait; \
+	failed=""; \
+	for part in $(CHECK_PARTS); do \
+	  echo "== part $$part"; cat build/check/$$part.out; \
+	  test "$$(cat build/check/$$part.status)" = 0 || failed="$$failed $$part"; \
+	done; \
+	echo "== wall time of each part"; \
+	for part in $(CHECK_PARTS); do \
+	  printf '%-12s %6s s  exit %s\n' $$part $$(cat build/check/$$part.seconds) $$(cat build/check/$$part.status); \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "failed parts:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build
