@@ -25,6 +25,9 @@ holds.
    * - Crossing runs of the window bench
      - ``python3 -m daylight_sense_cells.studies.crossings --benches window --out doc/reference_crossings.csv``
      - ``doc/reference_crossings.csv``
+   * - KLU against ngspice's default solver
+     - ``python3 -m daylight_sense_cells.studies.solver --out doc/solver_comparison.csv``
+     - ``doc/solver_comparison.csv``
 
 Each study runs ngspice with one thread a deck and at most two decks at a
 time.
@@ -290,3 +293,368 @@ holds vlow_v, vhigh_v, vmid_v and idd_na of each run to four significant
 digits, for reading only. Rows and verdicts follow the rules above. The
 reference block's guide, section Crossings outside the sign-off corners,
 gives the results of ``doc/reference_crossings.csv``.
+
+Solver comparison
+-----------------
+
+ngspice solves each step's matrix with its default Sparse solver unless
+the deck's options name KLU. KLU shortens long runs, as the loop bench
+below shows, yet the kit's ngspice start-up file warns that KLU does not
+work correctly for every simulation. This study therefore runs every bench of a sign-off
+configuration once with each solver and compares every figure the two runs
+print. A configuration may set ``options = "klu"`` in its ``[spice]`` table
+only where all of its benches agree. A bench that differs keeps the default
+solver.
+
+How it runs
+~~~~~~~~~~~
+
+For each configuration the study writes two copies under
+``build/solver/``, ``NAME_default.toml`` and ``NAME_klu.toml``. They differ
+from the original only in their ``[spice]`` options. The default copy drops
+every ``klu`` word, so the study still compares both solvers once the
+original sets KLU. The copy writer reads ``[spice]`` only as one table
+with ``options`` on one line as a plain double-quoted string. It stops with
+a message on any other form, on a ``[spice]`` table in an included file and
+on a configuration that sets its own name.
+
+Each run is one ``signoff sim`` call on one copy, with ``--samples 0`` and
+one core, for one bench, one corner and one combination of the conditions
+that the configuration's rows on that bench name with ``at``. The study
+gives every condition that any row of the bench names, taking the
+corner's own value where a row leaves one out, so that each call runs one
+deck. Monte Carlo rows count through their corner runs alone. Each call has
+its own folder under ``build/solver/runs/``, and what it printed lands
+beside that folder with the suffix ``.txt``. The study runs three calls at
+a time, the default and the KLU call of one run side by side.
+
+``signoff sim`` extracts only the cells that the bench's deck instantiates.
+A pair run, for instance, leaves only the two pair cells under its folder's
+``cells/``. The primitive benches therefore run on the configuration as it
+stands, and only the sense_array bench waits on the extraction of the
+13-stage array.
+
+The study reads every ``name = number`` line of each run's ngspice log
+through the project's figure parser. A figure printed more than once is
+compared occurrence by occurrence, as ``NAME#1``, ``NAME#2`` and so on.
+
+Resolution and verdict
+~~~~~~~~~~~~~~~~~~~~~~
+
+A figure agrees when its default and KLU values differ by no more than its
+resolution.
+
+.. list-table:: Resolution of a figure
+   :header-rows: 1
+
+   * - Figure
+     - Resolution
+   * - Judged by a row with min and max
+     - A thousandth of max minus min
+   * - Judged by a row with one bound
+     - A thousandth of that bound's magnitude
+   * - Judged by a row whose one bound is 0
+     - A thousandth of the larger magnitude of the two values
+   * - Judged by no row
+     - A thousandth of the larger magnitude of the two values, about four significant digits
+
+Rows come from the configuration and from the limits file it includes.
+Where several rows judge one figure, the finest resolution holds.
+
+A figure also disagrees, whatever its values, in these cases.
+
+* It is missing from one run.
+* It is printed a different number of times by the two runs.
+* Its line in either log holds no single finite number.
+* Either run failed, as signoff reports it, or its log names another solver than the copy asked for.
+* The two runs simulated different circuits, as when a layout was rebuilt between them. Magic's resistance extraction names the pieces of a net and orders the elements differently from one run to the next, so the study compares the elements' kinds, models and values with the node names left out.
+
+The command exits with 1 when a figure of the call disagrees.
+
+Command and table
+~~~~~~~~~~~~~~~~~
+
+You run the study from the project's root after ``make build``.
+
+.. code-block:: sh
+
+   python3 -m daylight_sense_cells.studies.solver [--configs signoff/sensor.toml,...] [--benches a,b] \
+       [--corners tt,ss_cold,ff_hot] [--jobs 3] --out doc/solver_comparison.csv
+
+Without ``--configs`` the study takes both sign-off configurations, without
+``--benches`` every bench of each, and without ``--corners`` tt, ss_cold
+and ff_hot. A call merges into an existing table. Its lines replace those
+of the same configuration, bench and corner, and every other line stays.
+The table's first lines say that it is generated and list each call that
+wrote into it. At the end the command prints a verdict and the summed wall
+times of each bench in the table.
+
+.. list-table:: Columns of the solver table
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - config, bench, corner, at
+     - The run, with at as signoff names the conditions, empty for the corner alone
+   * - figure
+     - The printed name, with ``#N`` for the Nth print of a repeated one
+   * - default, klu
+     - The two values, to ten significant digits
+   * - difference
+     - KLU value minus default value
+   * - resolution
+     - Largest difference that still agrees
+   * - agrees
+     - yes or no
+   * - reason
+     - Why the figure disagrees, empty where it agrees
+   * - default_s, klu_s
+     - Wall time of each ``signoff sim`` call, extraction included
+   * - default_ngspice_s, klu_ngspice_s
+     - ngspice's own time, from the file times of the run's command and log
+
+Results
+~~~~~~~
+
+The results below come from two calls on a shared machine, three calls at
+a time, on the netlists ``make build`` left in ``build/``. The sensor's
+benches ran on the schematics in ``build/xschem``. The primitive benches
+ran on the layouts that were in ``build/gds`` at the time.
+
+* ``python3 -m daylight_sense_cells.studies.solver --configs signoff/sensor.toml --jobs 3 --out doc/solver_comparison.csv``
+* ``python3 -m daylight_sense_cells.studies.solver --configs signoff/primitives.toml --benches pair,mirror,rhigh,cmim --jobs 3 --out doc/solver_comparison.csv``
+
+Times are sums over a bench's runs at tt, ss_cold and ff_hot, in seconds.
+
+.. list-table:: Solver verdict per bench
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs per solver
+     - Figures that agree
+     - Wall time, default
+     - Wall time, KLU
+     - ngspice, default
+     - ngspice, KLU
+   * - primitives
+     - pair
+     - 9
+     - 54 of 54
+     - 13.9
+     - 14.9
+     - 1.8
+     - 2.1
+   * - primitives
+     - mirror
+     - 3
+     - 48 of 48
+     - 6.7
+     - 6.8
+     - 1.0
+     - 0.9
+   * - primitives
+     - rhigh
+     - 3
+     - 18 of 18
+     - 5.2
+     - 5.3
+     - 0.6
+     - 0.6
+   * - primitives
+     - cmim
+     - 3
+     - 18 of 18
+     - 5.2
+     - 4.9
+     - 0.6
+     - 0.4
+   * - sensor
+     - bias
+     - 18
+     - 46 of 54
+     - 15.6
+     - 15.6
+     - 4.2
+     - 4.2
+   * - sensor
+     - startup
+     - 8
+     - 29 of 48
+     - 8.8
+     - 8.9
+     - 4.1
+     - 4.3
+   * - sensor
+     - offset
+     - 9
+     - 45 of 45
+     - 11.9
+     - 11.8
+     - 6.2
+     - 6.3
+   * - sensor
+     - loop
+     - 3
+     - 54 of 54
+     - 164.4
+     - 74.9
+     - 162.1
+     - 72.8
+   * - sensor
+     - window
+     - 6
+     - 28 of 30
+     - 7.1
+     - 7.3
+     - 3.3
+     - 3.8
+
+The pair, mirror, rhigh, cmim, offset and loop benches agree in every
+figure. Only the loop bench runs long enough for the solver to matter, and
+KLU takes it from 164.4 s to 74.9 s. The other benches run for seconds,
+mostly in signoff's own start-up and netlist preparation and, for the
+primitives, in extraction, so their wall times show no gain.
+
+The bias, startup and window benches differ, so the sensor configuration
+keeps the default solver. Every figure that differs is listed below. No
+run failed, and none differs through a missing or garbled figure.
+
+.. list-table:: Figures that differ between the solvers
+   :header-rows: 1
+
+   * - Bench
+     - Corner and conditions
+     - Figure
+     - Default
+     - KLU
+     - Resolution
+   * - bias
+     - tt, -40 C, 2.0 V
+     - arm_na
+     - 0.0006982
+     - 0.0007052
+     - 7.1e-07
+   * - bias
+     - tt, -40 C, 3.3 V
+     - arm_na
+     - 0.001571
+     - 0.001627
+     - 1.6e-06
+   * - bias
+     - ss_cold, -40 C, 2.0 V
+     - arm_na
+     - 0.0006088
+     - 0.0005996
+     - 6.1e-07
+   * - bias
+     - ss_cold, -40 C, 3.3 V
+     - arm_na
+     - 0.002068
+     - 0.002084
+     - 2.1e-06
+   * - bias
+     - ss_cold, 27 C, 3.3 V
+     - arm_na
+     - 0.02116
+     - 0.02118
+     - 2.1e-05
+   * - bias
+     - ff_hot, -40 C, 2.0 V
+     - arm_na
+     - 0.0008297
+     - 0.0008468
+     - 8.5e-07
+   * - bias
+     - ff_hot, -40 C, 3.3 V
+     - arm_na
+     - 0.004583
+     - 0.004561
+     - 4.6e-06
+   * - bias
+     - ff_hot, 27 C, 2.0 V
+     - arm_na
+     - 0.008517
+     - 0.008487
+     - 8.5e-06
+   * - startup
+     - tt, -40 C, 2.0 V
+     - t_ms
+     - 8.583
+     - 8.701
+     - 0.02
+   * - startup
+     - tt, -40 C, 3.3 V
+     - t_ms
+     - 5.303
+     - 5.327
+     - 0.02
+   * - startup
+     - ss_cold, -40 C, 2.0 V
+     - t_ms
+     - 9.744
+     - 9.822
+     - 0.02
+   * - startup
+     - ss_cold, -40 C, 3.3 V
+     - t_ms
+     - 4.927
+     - 4.952
+     - 0.02
+   * - startup
+     - ff_hot, -40 C, 2.0 V
+     - t_ms
+     - 7.143
+     - 7.186
+     - 0.02
+   * - startup
+     - ff_hot, -40 C, 3.3 V
+     - t_ms
+     - 2.957
+     - 2.935
+     - 0.02
+   * - startup
+     - tt, 27 C, 2.0 V
+     - t_floor
+     - 0.0004029
+     - 0.0004035
+     - 4.0e-07
+   * - window
+     - tt, 3.3 V
+     - ratio
+     - 195.0301
+     - 195.0323
+     - 0.0022
+   * - window
+     - ss_cold, 2.0 V
+     - vmid_v
+     - 1.00138
+     - 0.99973
+     - 0.001
+
+At each startup run at -40 C, t_start and t_floor differ along with t_ms,
+in seconds where t_ms is in milliseconds. The table gives t_ms for those
+runs and lists them once. arm_na is the arming current in nanoamperes. Its
+differing values lie between 0.6 pA and 4.6 pA at -40 C and between
+8.5 pA and 21 pA at 27 C, within a few times ngspice's default abstol of
+1 pA. No row judges arm_na, so its resolution is a thousandth of its own
+value. t_ms differs by up to 1.4 % at tt, -40 C and
+2.0 V, within the 3 % by which the same figure moves with abstol and with
+the start values of the arming nodes in the open item on the start-up
+order.
+
+Not run yet
+~~~~~~~~~~~
+
+The sense_array bench of the primitives has not run in this study, since
+each of its six runs extracts the 13-stage array with wire resistance. You
+add its lines with
+
+.. code-block:: sh
+
+   python3 -m daylight_sense_cells.studies.solver --configs signoff/primitives.toml --benches sense_array --out doc/solver_comparison.csv
+
+which replaces no other bench's lines. Until then the primitives
+configuration cannot take KLU as a whole. The corners ss_cold_fast_passives
+and ff_hot_slow_passives of the sensor configuration are not in the table
+either.
