@@ -643,18 +643,63 @@ value. t_ms differs by up to 1.4 % at tt, -40 C and
 the start values of the arming nodes in the open item on the start-up
 order.
 
-Not run yet
-~~~~~~~~~~~
+The sense_array bench
+~~~~~~~~~~~~~~~~~~~~~
 
-The sense_array bench of the primitives has not run in this study, since
-each of its six runs extracts the 13-stage array with wire resistance. You
-add its lines with
+The third call ran the sense_array bench on the arrays with their tie
+stripes at a 2 µm pitch, each run extracting both arrays with wire
+resistance.
 
-.. code-block:: sh
+* ``python3 -m daylight_sense_cells.studies.solver --configs signoff/primitives.toml --benches sense_array --jobs 3 --out doc/solver_comparison.csv``
 
-   python3 -m daylight_sense_cells.studies.solver --configs signoff/primitives.toml --benches sense_array --out doc/solver_comparison.csv
+.. list-table:: Solver verdict of the sense_array bench
+   :header-rows: 1
 
-which replaces no other bench's lines. Until then the primitives
-configuration cannot take KLU as a whole. The corners ss_cold_fast_passives
-and ff_hot_slow_passives of the sensor configuration are not in the table
-either.
+   * - Corner
+     - Figures that agree
+     - Wall time, default
+     - Wall time, KLU
+   * - tt
+     - 14 of 20
+     - 267.5
+     - 90.6
+   * - ss_cold
+     - 14 of 20
+     - 293.9
+     - 387.7
+   * - ff_hot
+     - 14 of 20
+     - 232.3
+     - 82.8
+
+The figures that rows judge, ratio_error_pct and wiring_mv, agree within
+a millionth of their values at every corner. The well drops at points A
+and B and the worst ratio error at point B differ by more than their four
+significant digits. The largest moves are well_drop_b_n13_mv, 0.021 µV
+against -6.46 µV at ss_cold, and worst_b_n13_pct, -0.0573 % against
+-0.0641 % at ff_hot. KLU was faster at tt and ff_hot and slower at
+ss_cold.
+
+The two runs of a pair extract the array each on their own, and Magic
+names and orders the extracted elements differently each time. To see
+whether the differences come from the solver or from that order, the deck
+of the default run at ss_cold was run again by ngspice alone, once as it
+was, once with ``klu`` added to its ``.option`` line, and once with the
+default solver on the KLU run's netlist. With the default solver, the
+other netlist moved well_drop_b_n13_mv from -0.020 µV to -0.040 µV and
+worst_b_n13_pct from -0.05224 % to -0.05198 %. KLU on the same netlist
+moved them to -6.45 µV and -0.05295 %. The solver therefore causes the
+larger part of the difference. These three runs were made by hand and are
+not part of the study's command.
+
+The sense_array bench differs, so the primitives configuration keeps the
+default solver. Both configurations keep it, and the differences stand in
+``signoff/pending`` as ``miss:solver:sense_array_klu`` and
+``miss:solver:sensor_klu``.
+
+Not run
+~~~~~~~
+
+The corners ss_cold_fast_passives and ff_hot_slow_passives of the sensor
+configuration, and the samples of the Monte Carlo rows, are not in the
+table.
