@@ -343,3 +343,79 @@ generator writes now.
    * - Device tables against a fresh characterisation
      - 1e-4
      - A stale table after a kit or deck change
+
+CI time
+-------
+
+CI must end within 60 minutes on a machine with two cores. ``.ci/run``
+calls ``make check``, which builds once and then runs four parts at the
+same time, each into its own log under ``build/check/``. When all have
+ended it prints each log whole, then the wall time and exit code of each
+part. A part's wall time on two cores is longer than on eight, since the
+four parts share the cores.
+
+.. list-table:: Parts of make check
+   :header-rows: 1
+
+   * - Part
+     - Runs
+   * - tests
+     - The pytest suite
+   * - checks
+     - The finger count, the guard-ring closure, the well-tie count and the mirror diffusion
+   * - primitives
+     - The PCell comparison, then ``signoff run signoff/primitives.toml``
+   * - sensor
+     - ``signoff run signoff/sensor.toml``
+
+The table gives the wall times of two runs of ``.ci/run`` on a clean
+clone with an empty HOME, one with all eight cores of the machine and one
+pinned to two of them with ``taskset -c 0,1``. Both exited with 0, with 953
+tests passed and 9 xfailed, ``SIGNOFF PASS`` for the primitives and
+``SIGNOFF OPEN`` for the sensor. The two-core run was made on commit
+9f7e6d7 and the eight-core run on 7ec8c66, which adds only documents and
+pictures.
+
+.. list-table:: CI wall time in seconds
+   :header-rows: 1
+
+   * - Part
+     - Eight cores
+     - Two cores
+   * - tests
+     - 103
+     - 248
+   * - checks
+     - 11
+     - 21
+   * - primitives
+     - 351
+     - 783
+   * - sensor
+     - 93
+     - 496
+   * - whole ``.ci/run``, the build included
+     - 363
+     - 796
+
+Inside the primitives' sign-off, the two-core run took 44 s for DRC, 30 s
+for LVS, 112 s for extraction, 713 s for the benches and 25 s for the
+planted faults. The benches are mostly the sense_array bench on the
+13-stage array extracted with wire resistance, about 250 s to 300 s at
+each corner on one core. Before the n-well tie stripes took their 2 µm
+contact pitch, the same CI run took 61 minutes on two cores, with 2,211 s
+of extraction, almost all of it the 13-stage array's well.
+
+Time left for the sensor
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two-core run leaves about 47 minutes of the 60, or about 94
+core-minutes when both cores are busy. The plan's section "Simulation
+budget" asks for about 690 ms of the whole sensor and 240 ms of the front
+end in roughly 80 core-minutes, after about 20 minutes of DRC, LVS and
+extraction of the blocks and the sensor. If those 20 minutes take both
+cores, about 54 core-minutes remain for the 930 ms of simulation, which
+is about 3.5 s of one core per simulated millisecond against the plan's
+5 s. Either the sensor's benches run that fast, or the primitives' sign-off
+gets shorter. Time the CI again on two cores after you add a bench or a
+layout, and add the run to this table.
