@@ -37,8 +37,9 @@ Run these two commands from the repository's root.
 `make` creates the Python venv `.venv` with numpy, scipy, jinja2, klayout and
 pytest, then draws every layout and writes every netlist into `build/`.
 `make check` runs the tests, the project's own checks (finger count, guard-ring
-closure, mirror diffusion, PCell comparison) and both sign-off runs, then
-prints the pending list.
+closure, well-tie count, mirror diffusion, PCell comparison) and both sign-off
+runs at the same time, each into its own log under `build/check/`. It then
+prints each log whole, the wall time of each part and the pending list.
 
 Only a sign-off run whose last line reads `SIGNOFF PASS` is signed off. A run
 that ends in `SIGNOFF OPEN` has failed items, all of which stand in
