@@ -35,13 +35,17 @@ class Verdict:
     ring: str = None
     place: tuple = None
 
+    def subject(self):
+        """What the verdict judges inside the cell, or an empty string for the whole file."""
+        return f"{self.ring} ring" if self.ring else ""
+
     def line(self):
         status = "PASS" if self.passed else "FAIL"
         words = [status, self.path]
         if self.cell:
             words.append(self.cell)
-        if self.ring:
-            words.append(f"{self.ring} ring")
+        if self.subject():
+            words.append(self.subject())
         if self.place:
             x1, y1, x2, y2 = self.place
             words.append(f"at ({x1:.3f}, {y1:.3f})..({x2:.3f}, {y2:.3f}) um")
@@ -59,6 +63,13 @@ class Flat:
         self.layout = layout
         self.top = tops[0]
         self.regions = {}
+
+    def shapes(self, number, datatype):
+        """The shapes of one layer as drawn, each a shape of its own."""
+        index = self.layout.find_layer(number, datatype)
+        region = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
+        region.merged_semantics = False
+        return region
 
     def region(self, number, datatype):
         """Merged shapes of one layer; shapes that only touch at a corner stay apart."""

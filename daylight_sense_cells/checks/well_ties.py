@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from daylight_sense_cells.checks import ring_closure
 from daylight_sense_cells.tech import LAYERS
 
 # Most single contact cuts on the ties of one n-well. Magic's resistance
@@ -17,55 +18,13 @@ LIMIT = 4000
 
 
 @dataclass
-class Verdict:
+class Verdict(ring_closure.Verdict):
     """Outcome for one n-well, or for a whole file when count is None."""
 
-    path: str
-    passed: bool
-    reason: str = ""
-    cell: str = ""
-    place: tuple = None
     count: int = None
 
-    def line(self):
-        status = "PASS" if self.passed else "FAIL"
-        words = [status, self.path]
-        if self.cell:
-            words.append(self.cell)
-        if self.place:
-            x1, y1, x2, y2 = self.place
-            words.append(f"n-well at ({x1:.3f}, {y1:.3f})..({x2:.3f}, {y2:.3f}) um")
-        text = " ".join(words)
-        return f"{text}: {self.reason}" if self.reason else text
-
-
-class Flat:
-    """The top cell of a layout, flattened, by layer name."""
-
-    def __init__(self, layout):
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise ValueError(f"the layout has {len(tops)} top cells, not one")
-        self.layout = layout
-        self.top = tops[0]
-
-    def shapes(self, name):
-        """The shapes of one layer as drawn, each a shape of its own."""
-        index = self.layout.find_layer(*LAYERS[name])
-        region = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
-        region.merged_semantics = False
-        return region
-
-    def merged(self, name):
-        """Merged shapes of one layer; shapes that only touch at a corner stay apart."""
-        index = self.layout.find_layer(*LAYERS[name])
-        region = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
-        region.min_coherence = True
-        return region.merged()
-
-    def microns(self, box):
-        dbu = self.layout.dbu
-        return (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
+    def subject(self):
+        return "n-well" if self.place else ""
 
 
 def count_wells(layout):
@@ -75,13 +34,13 @@ def count_wells(layout):
     however much of it lies there. A cut that only touches a tie's edge does
     not count.
     """
-    flat = Flat(layout)
-    wells = flat.merged("NWell")
-    ties = flat.merged("Activ") - flat.merged("pSD")
+    flat = ring_closure.Flat(layout)
+    wells = flat.region(*LAYERS["NWell"])
+    ties = flat.region(*LAYERS["Activ"]) - flat.region(*LAYERS["pSD"])
 
     # Keep the cuts as drawn. A region's merged semantics would join abutting
     # cuts into one shape before the selection and count them once.
-    cuts = flat.shapes("Cont")
+    cuts = flat.shapes(*LAYERS["Cont"])
     counts = []
     for well in wells.each():
         on_ties = cuts.overlapping(ties & db.Region(well))
@@ -101,23 +60,14 @@ def check_layout(layout, path="layout"):
             reason = f"{count} of at most {LIMIT} single cuts on its ties"
         else:
             reason = f"{count} single cuts on its ties, above the limit of {LIMIT}"
-        verdicts.append(Verdict(path, passed, reason, cell, place, count))
+        verdicts.append(Verdict(path, passed, reason, cell, place=place, count=count))
     return verdicts
-
-
-def read(path):
-    """A layout read from a file; raises on a missing or unreadable file."""
-    if not Path(path).is_file():
-        raise FileNotFoundError(f"no such file {path}")
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
 
 
 def check_file(path):
     """Verdicts of one file. A file that can't be read or checked gives one failing verdict."""
     try:
-        return check_layout(read(path), str(path))
+        return check_layout(ring_closure.read(path), str(path))
     except Exception as error:
         return [Verdict(str(path), False, f"can't check the file, {type(error).__name__}: {error}")]
 
