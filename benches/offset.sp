@@ -11,16 +11,10 @@ Input amplifier built-in offset
 .csparam sweep_start = {vdd - sweep_below}
 .csparam sweep_stop = {vdd + sweep_above}
 
-* Bias block and its output holders, as in the bias bench
+* Bias block with its outputs held, as in the bias bench
 Vbias vddb 0 {vdd}
-Vibp1 ibp1 0 0.5
-Vibp4 ibp4 0 0.5
-Vibn1 ibn1 0 {vdd - 0.5}
-Vibn4 ibn4 0 {vdd - 0.5}
-Xbias vddb 0 ibp1 ibp4 ibn1 ibn4 vbp vbn vcp vcn dsc_bias
-.nodeset v(vbp)={vdd - 0.6} v(vbn)=0.5 v(vcn)=1.15 v(vcp)={vdd - 1.55} v(xbias.x)={vdd}
-+ v(xbias.ref)={vdd - 0.35} v(xbias.pd)={vdd - 0.015} v(xbias.arm)=0.42 v(xbias.nb)={vdd - 0.65}
-+ v(xbias.na)=0.53 v(xbias.nw)=0.5 v(xbias.nv)={vdd - 0.6}
+.include bias_held.inc
+.include transient.inc
 
 * Amplifier with its inputs on sources
 Vdd vdd 0 {vdd}
@@ -29,11 +23,8 @@ Vout vout_s 0 {vdd - sweep_below}
 Xdut vdd 0 vin_s vout_s vbn vbp vg dsc_amplifier
 
 * Sweep and figures
-* Turn off the transient fallback of op (optran, on by default in ngspice 45),
-* whose short run can end far from the DC solution and still report success.
 * The first sweep finds the crossing to 0.1 mV, the second one to 1 uV.
 .control
-optran 1 1 1 0 10u 0
 dc vout $&sweep_start $&sweep_stop 0.1m
 let drop = v(vin_s) - v(vout_s)
 let half = supply / 2

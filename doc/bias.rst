@@ -202,6 +202,135 @@ ib_na = 0.00063 and signoff reported bias_startup as met. The bench now
 fails the measure and signoff reports the row as not measured. With MA's
 gate tied to VSS both benches fail, since the output current never rises.
 
+Shared bench parts
+~~~~~~~~~~~~~~~~~~
+
+The bias, startup, offset and window benches place the bias block from one
+file, so its holders and start values are written once. Two more files hold
+the stage-code sources and the solver options. Each bench includes them by
+a relative path, as ``.include bias_held.inc``. signoff reads an include
+from the deck's folder, and the crossing study and the tests copy the files
+into their run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - What it places
+     - What the bench must set first
+   * - ``benches/bias_held.inc``
+     - dsc_bias as Xbias, the holders Vibp1, Vibp4, Vibn1 and Vibn4, and the start values of the running state
+     - .param vdd, and a source on vddb
+   * - ``benches/stage_code.inc``
+     - The 24 sources of SEL1 to SEL12 and SELN1 to SELN12 for the stage code
+     - .param code and .param vdd
+   * - ``benches/transient.inc``
+     - .option itl1=500 and the control line ``optran 1 1 1 0 10u 0``
+     - Nothing. Include it before the bench's own control section
+
+The held bias block has these nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Direction
+     - Level or use
+   * - vddb
+     - supply
+     - The block's VDD, driven by the bench
+   * - ibp1, ibp4
+     - output
+     - PMOS current outputs, held at 0.5 V, the gate of a consumer's NMOS diode
+   * - ibn1, ibn4
+     - output
+     - NMOS current outputs, held at VDD - 0.5 V
+   * - vbp, vcp
+     - output
+     - Gate and cascode-gate lines of the PMOS mirrors
+   * - vbn, vcn
+     - output
+     - Gate and cascode-gate lines of the NMOS mirrors
+
+i(vibp1) is the 1:1 output current, and the device probes of the benches
+name the core as ``@n.xbias.DEVICE``. The start values lead the operating
+point to the running state, with REF at VDD - 0.3 V and ARM at 0.35 V
+(section Start-up under mismatch).
+
+The startup bench takes the same file and forces the off state with .ic
+on top of it. The .ic values hold their nodes through the whole operating
+point and override the start values there, so only REF, PD and ARM start
+from the file's values.
+
+The option ``itl1=500`` allows 500 Newton iterations of an operating point
+before gmin stepping, where ngspice allows 100. The optran line turns off
+the transient fallback of op, which is on by default in ngspice 45, since
+its short run can end far from the DC solution and still report success.
+
+The four benches were run once before and once after the change to the
+shared parts with
+``signoff sim signoff/sensor.toml bias startup offset window --corner
+tt,ss_cold,ff_hot,ss_cold_fast_passives,ff_hot_slow_passives --at
+vdd=2.0,3.3 --at temp=-40,27,100 -j 2``, with each row's samples, 2190 runs
+each time. Every run reached its operating point and printed every figure
+both times. The startup and offset benches moved, since REF and ARM now
+start there at VDD - 0.3 V and 0.35 V instead of VDD - 0.35 V and 0.42 V.
+The bias and window benches keep their start values and moved only in runs
+where ``itl1=500`` let Newton iteration reach an operating point that
+needed gmin stepping before. Reruns of six of the decks with each change
+alone, which are not kept, separated the two causes.
+
+.. list-table:: Worst figures that moved with the shared bench parts
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - bias_startup, ss_cold, -40 C, 2.0 V
+     - 9.744 ms
+     - 9.921 ms
+   * - t_ms at -40 C, ss_cold at 3.3 V
+     - 4.927 ms
+     - 4.943 ms
+   * - t_ms at -40 C, ss_cold_fast_passives at 2.0 V and 3.3 V
+     - 8.176 ms and 3.717 ms
+     - 8.234 ms and 3.719 ms
+   * - bias_startup_mc, ss_cold, -40 C, 2.0 V, sample 17
+     - 11.421 ms
+     - 11.441 ms
+   * - t_ms without mismatch, largest move (tt, 100 C, 2.0 V)
+     - 1.970 ms
+     - 2.045 ms
+   * - ratio of the window bench, largest move (ff_hot_slow_passives, -40 C, 2.0 V)
+     - 142.83
+     - 142.68
+   * - vmid_op_v of the window bench, largest move (ss_cold, -40 C, 2.0 V)
+     - 1.0014 V
+     - 1.0006 V
+   * - arm_na of the bias bench, largest move (ss_cold, -40 C, 3.3 V, sample 16)
+     - 2.472 pA
+     - 2.496 pA
+
+Each of the 200 start-up samples at -40 C stayed within 1.7 % of its
+earlier t_ms. At 27 C and 100 C, 22 of the 400 samples moved by more than
+10 %, in both directions, and 14 of them changed between a start within
+0.2 ms and one of 1.2 ms to 7.0 ms. Which of the two a sample takes there
+depends on where the first operating point leaves the femtoampere nodes of
+the arming circuit, and the rerun of one such sample moved with the start
+values of REF and ARM alone. No row samples the start-up at those
+temperatures, and both kinds of start stay far inside 20 ms. The startup
+bench's ib_na at the end of the run moved by 3.6 % at most, vos_mv and
+idd_na of the offset bench by 0.013 % at most, and ib_na of the bias bench
+by less than 0.001 %. bias_current, bias_current_mc, amp_offset,
+amp_offset_mc and window_ratio kept their worst figures to the digits that
+signoff prints.
+
+``tests/test_bench_parts.py`` checks that each of the four benches
+includes its parts, before its own control section for the solver
+options, and holds no copy of them. It runs the stage-code part at codes 0,
+5, 6 and 12 and without its parameter, which must fail, and a deck whose
+held bias block is missing, which must fail as well.
+
 Results
 -------
 
@@ -214,7 +343,10 @@ and the bias_startup table from ``signoff sim signoff/sensor.toml startup
 signoff/sensor.toml --only spec`` on the same schematic gave the same
 figures, with bias_current from 0.5233 nA to 1.9507 nA, bias_startup at
 9.74 ms at most, bias_current_mc from 0.5096 nA to 1.9917 nA and
-bias_startup_mc at 11.42 ms at most, each met on the schematic.
+bias_startup_mc at 11.42 ms at most, each met on the schematic. Those
+start-up figures come from the startup bench's earlier start values of REF
+and ARM. With the shared bench parts the bench gives 9.92 ms and
+11.44 ms (section Shared bench parts).
 
 .. list-table:: bias_current, ib_na at 2.0 V and 3.3 V and -40, 27, 100 C
    :header-rows: 1
@@ -249,11 +381,15 @@ devices, 3.3 V).
      - 2.0 V (ms)
      - 3.3 V (ms)
    * - ss_cold
-     - 9.74
-     - 4.93
+     - 9.92
+     - 4.94
    * - ss_cold_fast_passives
-     - 8.18
+     - 8.23
      - 3.72
+
+The table comes from the run of section Shared bench parts. The bench's
+earlier start values of REF and ARM gave 9.74 ms, 4.93 ms, 8.18 ms and
+3.72 ms.
 
 The first drawing started in 7.83 ms at ss_cold and 2.0 V. The larger gate
 area on VBP of the resized mirrors slowed the start-up to 13.34 ms, because
@@ -768,7 +904,9 @@ process, rhigh and temperature points and both supplies, which are not
 kept, the larger devices held REF from VDD - 0.07 V to VDD - 0.39 V and ARM
 from 0.19 V to 0.42 V. With the earlier start values the operating point
 at sf, typ and wcs rhigh, -40 C and 3.3 V needed true gmin stepping, whose
-warning voids a crossing run. The startup bench keeps its start values.
+warning voids a crossing run. The startup bench kept its start values
+until the benches took the held bias block from one file (section Shared
+bench parts), and it now starts REF and ARM at the same values.
 
 An exploratory power-up run at ss_cold, which is not kept, ramped VDD from
 0 V to 2.0 V in 1 ms with every node at 0 V. The core reached 0.45 nA after
@@ -810,7 +948,8 @@ femtoampere nodes of the arming circuit, since ngspice's default abstol of
 1 pA stops short of balancing them. Exploratory runs at ss_cold and 2.0 V
 with other start values of REF and ARM and with an abstol of 1e-17, which
 are not kept, gave 9.74 ms to 10.04 ms, against 9.74 ms with the bench's
-start values.
+earlier start values. The present start values give 9.92 ms (section
+Shared bench parts).
 
 The bench starts the arming circuit at its operating point. A slower
 power-up of VDD, or one that leaves REF above its level, is simulated only

@@ -253,7 +253,7 @@ simulation tests run ngspice on the kit's models with one thread each.
      - Each unit is one MIM with its Vmim cuts MIM.d inside it under both plates, the netlist holds one cap_cmim a unit, the Metal4 shield covers the bottom plate in strips that Slt.c allows, and units the rules refuse fail
    * - ``test_tech_rules``
      - Every rule, the grid, the database unit and every layer of ``tech`` against the kit under $PDK_ROOT, then the kit file reader on small files written in the test
-   * - ``test_ring_closure``, ``test_diffusion``, ``test_fingers``, ``test_current_path``, ``test_edge_ports``, ``test_pcell_compare``
+   * - ``test_ring_closure``, ``test_well_ties``, ``test_diffusion``, ``test_fingers``, ``test_current_path``, ``test_edge_ports``, ``test_pcell_compare``
      - Each check on inputs that must pass and on damaged or garbled inputs that must fail
    * - ``test_ngspice``
      - The figure readers on good and broken output, one real run of a resistor divider against its hand value, and a deck with an unknown dot command, which must fail
@@ -269,6 +269,8 @@ simulation tests run ngspice on the kit's models with one thread each.
      - Each sizing function against numbers worked out by hand in the test and against kit simulations
    * - ``test_arming``
      - Two candidates of the arming study against simulations written in the test, the window judge, the summary and the reading of ngspice's output
+   * - ``test_solver``
+     - The solver study's resolution rule, its verdicts in both orders and on missing, garbled and failed runs, its configuration copies, and its circuit comparison of extracted netlists with renamed nodes
    * - ``test_bias_schematic``, ``test_crossings``, ``test_sizing_crossings``
      - The bias schematic against its reference netlist, the netlist comparison, the crossing runner and its summary in the sizing report
    * - ``test_startup_bench``
@@ -279,6 +281,8 @@ simulation tests run ngspice on the kit's models with one thread each.
      - The sense array block's netlist around its primitive, on good, garbled and missing netlists
    * - ``test_loop_bench``
      - The loop bench's own control lines against a loop of known gain and a first-order step, its choice of the worst landing in both orders, the landing table and its lookup, and (slow) the bench's regulated drop and VG at tt against the sizing code
+   * - ``test_bench_parts``
+     - Each bench includes the shared held bias block, stage-code sources and transient options and holds no copy of them, the stage-code sources turn on the stages up to the code, and a deck without its part fails
    * - ``test_reference``
      - The window bench's own control lines on stand-in blocks, with ratios just past and just inside the row's limit, swapped thresholds and a missing block, and (slow) the bench's thresholds at tt against the sizing code's, with the landing codes recomputed from them
 

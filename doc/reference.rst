@@ -126,19 +126,32 @@ Benches
 The window bench ``benches/window.sp`` places the reference block with the
 bias block and the sense array. The bias block has its own supply and its
 outputs are held as in the bias bench, so idd_na is the current that the
-references alone draw from VDD. The bench prints these figures.
+references alone draw from VDD. The bench takes the held bias block, the
+stage-code sources and the solver options from the shared bench parts
+``benches/bias_held.inc``, ``benches/stage_code.inc`` and
+``benches/transient.inc`` (the bias guide, section Shared bench parts).
+The bench prints these figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Definition
-   * - vlow_v, vhigh_v, vmid_v
-     - The three outputs at the operating point
+   * - vlow_v, vhigh_v
+     - The two thresholds at the operating point
+   * - vmid_op_v
+     - VMID at the operating point, with no load. It shows no drive
    * - idd_na
      - Current into the block's VDD pin, in nA
    * - ratio
      - Current of code 4 of the sense array with VG at VLOW over its current with VG at VHIGH
+
+VMID comes from a symmetric stack of diodes, so its operating point sits at
+VDD/2 whatever current the stack can pass. vmid_op_v tells you only that
+the stack is balanced, not that VMID can charge anything. The bench printed
+it as vmid_v before, a name that read like a figure of the output. The
+drive of VMID is judged by the row integrator_reset, with the integrator as
+its load (section What is not covered yet).
 
 For ratio the array's VIN sits at VDD and its VOUT 20 mV lower, and a
 behavioural source drives VG to VLOW and then to VHIGH. It reads both
@@ -182,8 +195,10 @@ Results
 
 The figures below come from ``signoff sim signoff/sensor.toml window
 --schematic``, which ran all five corners at 2.0 V and 3.3 V on the
-schematic netlist. The row window_ratio is met on the schematic at every
-corner, with 62.7 at least (ff_hot, 2.0 V).
+schematic netlist. The bench of that run printed the VMID column as
+vmid_v, the operating point that it now prints as vmid_op_v. The row
+window_ratio is met on the schematic at every corner, with 62.7 at least
+(ff_hot, 2.0 V).
 
 .. list-table:: window bench, every corner
    :header-rows: 1
@@ -335,7 +350,8 @@ window --out doc/reference_crossings.csv --jobs 2``, run once outside CI
 with the project venv's python on the netlists that ``make build`` exported
 from the schematics of the commit that holds the table. The study judges
 ratio against the row window_ratio and records the three levels and idd_na
-beside it.
+beside it. The table's column vmid_v holds the operating point of VMID,
+which the bench now prints as vmid_op_v.
 
 All 60 runs reached their operating points and gave every figure, and all
 60 meet the row's 2.2. No case misses.
@@ -385,6 +401,8 @@ Tests
      - What it compares
    * - ``test_ratio_either_side_of_the_limit``
      - The bench's control lines on stand-in blocks whose ratio is 2.19 and 2.21, just past and just inside the row's limit, and whose supply current is known
+   * - ``test_vmid_is_printed_as_an_operating_point_only``
+     - The bench's control lines on the same stand-ins, which must print vmid_op_v and no vmid_v
    * - ``test_ratio_takes_the_low_threshold_over_the_high``
      - The same stand-ins with the thresholds swapped, which must give the reciprocal
    * - ``test_array_without_current_at_the_high_threshold_fails``
@@ -412,6 +430,14 @@ femtoamperes, so any current drawn from VMID, such as the charge that the
 integrator's reset switch moves, shifts it for a long time. The integrator
 must take VMID through a gate or a buffer. This is settled with the
 integrator, which comes later.
+
+No bench measures the drive of VMID yet. The plan (Peak current sensor and
+layout primitives on SG13G2, section Benches and figures) defines it in
+the row integrator_reset, where integrator.reset_mv must be 50 mV or less
+at every corner. reset_mv is the largest distance of the integration node
+from VMID at the end of a reset pulse, started from either end of the
+output range. The row stands in signoff/pending as
+unbuilt:row:integrator_reset until the integrator and its bench exist.
 
 The thresholds and VMID are checked at the crossings outside the sign-off
 corners only by the one study run above, and under mismatch by no row.

@@ -290,7 +290,9 @@ netlists ``dsc_reference.spice``, ``dsc_bias.spice`` and
 crossings at 2.0 V and 3.3 V and at -40, 27 and 100 C, 60 runs in all, and
 judges ratio against the row window_ratio, 2.2 or more. The table also
 holds vlow_v, vhigh_v, vmid_v and idd_na of each run to four significant
-digits, for reading only. Rows and verdicts follow the rules above. The
+digits, for reading only. Its vmid_v is the operating point of the VMID
+stack, which the window bench now prints as vmid_op_v, since it shows
+nothing of the stack's drive. Rows and verdicts follow the rules above. The
 reference block's guide, section Crossings outside the sign-off corners,
 gives the results of ``doc/reference_crossings.csv``.
 
@@ -631,6 +633,9 @@ run failed, and none differs through a missing or garbled figure.
      - 1.00138
      - 0.99973
      - 0.001
+
+The window bench printed the operating point of VMID as vmid_v when this
+study ran. It now prints it as vmid_op_v.
 
 At each startup run at -40 C, t_start and t_floor differ along with t_ms,
 in seconds where t_ms is in milliseconds. The table gives t_ms for those

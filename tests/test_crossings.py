@@ -1,5 +1,6 @@
 """Tests of the crossing runner"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -171,6 +172,24 @@ def test_loop_run_folder_holds_the_landing_table(monkeypatch, tmp_path):
     assert [row["verdict"] for row in rows] == ["pass", "pass", "pass"]
 
 
+@pytest.mark.parametrize("bench", sorted(crossings.BENCHES))
+def test_run_folder_gets_every_file_the_deck_includes(bench):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    included = sorted(re.findall(r"(?im)^\.include\s+(\S+\.inc)\s*$", text))
+    print(f"{bench}: includes {included}, copies {sorted(crossings.BENCHES[bench].get('files', ()))}")
+    assert included == sorted(crossings.BENCHES[bench].get("files", ()))
+
+
+def test_missing_include_file_fails(monkeypatch, tmp_path):
+    # Copy a bench folder without its held bias block
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "transient.inc").write_text("* options\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(crossings.ngspice, "run", lambda text, folder: pytest.fail("ran without its include"))
+    with pytest.raises(FileNotFoundError, match="bias_held.inc"):
+        crossings.run_one("bias", "sf", "typ", 27, 2.0, [tmp_path / "dsc_bias.spice"], tmp_path / "work")
+
+
 def test_other_benches_need_a_table_name(tmp_path):
     with pytest.raises(SystemExit, match="--out"):
         crossings.main(["--benches", "offset,loop"])
@@ -191,7 +210,7 @@ def test_missing_amplifier_netlist_fails(tmp_path):
 
 # Window bench
 
-WINDOW_LOG = "vlow_v = 4.21321e-01\nvhigh_v = 1.42284e+00\nvmid_v = 1.00012e+00\nidd_na = 1.96345e+00\n{ratio}"
+WINDOW_LOG = "vlow_v = 4.21321e-01\nvhigh_v = 1.42284e+00\nvmid_op_v = 1.00012e+00\nidd_na = 1.96345e+00\n{ratio}"
 
 
 @pytest.mark.parametrize("value, verdict", [(2.199, "fail"), (2.2, "pass"), (2.201, "pass"), (None, "fail")])
@@ -204,7 +223,7 @@ def test_window_run_gives_the_ratio_row_with_the_levels():
     print(rows)
     assert rows == [{"bench": "window", "process": "sf", "passives": "wcs", "temp": 27, "vdd": 2.0,
                      "figure": "ratio", "value": "99.661", "vlow_v": "0.4213", "vhigh_v": "1.423",
-                     "vmid_v": "1", "idd_na": "1.963", "verdict": "pass"}]
+                     "vmid_op_v": "1", "idd_na": "1.963", "verdict": "pass"}]
 
 
 @pytest.mark.parametrize("ratio, verdict", [("2.19999", "fail"), ("2.2", "pass")])

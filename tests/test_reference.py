@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "window.sp"
 MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
 NETLISTS = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in ("dsc_reference", "dsc_bias", "dsc_sense_array")]
-FIGURES = ["vlow_v", "vhigh_v", "vmid_v", "idd_na", "ratio"]
+FIGURES = ["vlow_v", "vhigh_v", "vmid_op_v", "idd_na", "ratio"]
+INCLUDES = ["bias_held.inc", "transient.inc", "stage_code.inc"]
 
 # Measured thresholds against the sizing code's. A factor of 2 in a diode's
 # current moves its threshold by 24 mV or more at tt (doc/sizing.rst,
@@ -60,8 +61,17 @@ def test_ratio_either_side_of_the_limit(tmp_path, expected):
     figures = run(tmp_path, stand_in_deck(vdd, low, high))
     print(f"expected ratio {expected}, printed {figures['ratio']:.6g}")
     assert figures["ratio"] == pytest.approx(expected, rel=1e-5)
-    assert (figures["vlow_v"], figures["vhigh_v"], figures["vmid_v"]) == pytest.approx((low, high, vdd / 2), rel=1e-5)
+    assert (figures["vlow_v"], figures["vhigh_v"], figures["vmid_op_v"]) == pytest.approx((low, high, vdd / 2), rel=1e-5)
     assert figures["idd_na"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_vmid_is_printed_as_an_operating_point_only(tmp_path):
+    # VMID's figure must not read like a figure of its drive
+    result = ngspice.run("\n".join(["* window bench test"] + stand_in_deck(2.0, 0.4, 1.4) + [".end"]) + "\n", tmp_path)
+    assert result.failure is None, result.failure
+    printed = ngspice.figures(result.log)
+    print(f"printed figures: {sorted(printed)}")
+    assert "vmid_op_v" in printed and "vmid_v" not in printed
 
 
 def test_ratio_takes_the_low_threshold_over_the_high(tmp_path):
@@ -102,6 +112,11 @@ def run_bench(tmp_path, corner, vdd):
     header = [f".lib {pdk / MODELS}/cornerMOShv.lib mos_{corner.process}",
               f".lib {pdk / MODELS}/cornerRES.lib res_{corner.res}", f".lib {pdk / MODELS}/cornerCAP.lib cap_{corner.cap}",
               f".temp {corner.temperature:g}", f".param vdd={vdd}"]
+
+    # Copy the bench parts that the deck includes by a relative path
+    for name in INCLUDES:
+        shutil.copy(ROOT / "benches" / name, tmp_path / name)
+
     deck = ngspice.write_deck(tmp_path, "window", [f"* window bench at {corner.name}, {vdd} V"] + header, NETLISTS,
                               ngspice.deck_body(BENCH))
     result = ngspice.run_deck(deck)
@@ -149,5 +164,5 @@ def test_codes_from_measured_thresholds_against_sizing(tmp_path, vdd):
 
     # Compare the ratio, VMID and the supply current
     assert figures["ratio"] == pytest.approx(sense.window_ratio(unit, (low, high), vdd), rel=0.1)
-    assert figures["vmid_v"] == pytest.approx(vdd / 2, rel=0.01)
+    assert figures["vmid_op_v"] == pytest.approx(vdd / 2, rel=0.01)
     assert figures["idd_na"] <= BUDGET_NA

@@ -1,5 +1,6 @@
 """Start-up time of the bias block's startup bench"""
 
+import shutil
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ from daylight_sense_cells.ngspice import FigureError
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "startup.sp"
+INCLUDES = ["bias_held.inc", "transient.inc"]
 
 # Output ramp of the stand-in: flat until RAMP_START, linear to its end
 # current at RAMP_END, then flat to the end of the 25 ms run
@@ -57,6 +59,11 @@ def run_stand_in(folder, current):
     netlist.write_text(STAND_IN.format(start=RAMP_START, end=RAMP_END, current=current))
     header = [f"* Startup bench on a stand-in ending at {current * 1e9:g} nA",
               ".lib cornerMOShv.lib mos_tt", ".temp 27", ".param vdd=2.0"]
+
+    # Copy the bench parts that the deck includes by a relative path
+    for name in INCLUDES:
+        shutil.copy(ROOT / "benches" / name, Path(folder) / name)
+
     deck = ngspice.write_deck(folder, "startup_stand_in", header, [netlist], ngspice.deck_body(BENCH))
     return ngspice.run_deck(deck)
 

@@ -18,15 +18,17 @@ from daylight_sense_cells import ngspice
 # the files that its deck includes by a relative path.
 BENCHES = {
     "bias": {"cells": ("dsc_bias",), "rows": {"ib_na": {"min": 0.5, "max": 2.0}},
-             "temps": (-40, 27, 100), "extras": ("inj_pct",)},
-    "startup": {"cells": ("dsc_bias",), "rows": {"t_ms": {"max": 20.0}}, "temps": (-40, 100)},
+             "temps": (-40, 27, 100), "extras": ("inj_pct",), "files": ("bias_held.inc", "transient.inc")},
+    "startup": {"cells": ("dsc_bias",), "rows": {"t_ms": {"max": 20.0}}, "temps": (-40, 100),
+                "files": ("bias_held.inc", "transient.inc")},
     "offset": {"cells": ("dsc_amplifier", "dsc_bias"), "rows": {"vos_mv": {"min": 10.0, "max": 30.0}},
-               "temps": (-40, 27, 100)},
+               "temps": (-40, 27, 100), "files": ("bias_held.inc", "transient.inc")},
     "loop": {"cells": ("dsc_frontend",),
              "rows": {"settle_us": {"max": 200.0}, "slew_ms": {"max": 2.0}, "pm_deg": {"min": 45.0}},
              "temps": (-40, 100), "files": ("loop_landings.inc",)},
     "window": {"cells": ("dsc_reference", "dsc_bias", "dsc_sense_array"), "rows": {"ratio": {"min": 2.2}},
-               "temps": (-40, 27, 100), "extras": ("vlow_v", "vhigh_v", "vmid_v", "idd_na"), "digits": 4},
+               "temps": (-40, 27, 100), "extras": ("vlow_v", "vhigh_v", "vmid_op_v", "idd_na"), "digits": 4,
+               "files": ("bias_held.inc", "transient.inc", "stage_code.inc")},
 }
 
 DEFAULT_BENCHES = ("bias", "startup")
