@@ -276,6 +276,251 @@ these runs is kept.
      - Resized bias block (its NMOS unit 48/48 um), which lowers the mirror load's current
      - Settling 206 us at tt; CC then went to 3.1 um x 3.1 um, the figures above
 
+Compensation
+------------
+
+The plan's section "Sense loop" asks 45 degrees of phase margin at every
+landing the loop can reach, with 0 pF and 20 pF on VIN. The drawn amplifier
+has a single Miller capacitor CC, sized for the settling at c_lo, while the
+array's gate capacitance grows about 30 times from code 7 to code 12. Its
+margin therefore falls to 16 to 34 degrees at codes 11 and 12. The three
+attempts below add Miller capacitance that the upper select lines switch in,
+so that the compensation follows the array, and a slew boost of the output
+stage. None of them is adopted yet, and ``xschem/dsc_amplifier.sch`` stays as
+drawn. Attempt 3 raised every phase margin at codes 11 and 12 above 57
+degrees. It still misses the slew to the high threshold and the c_hi
+landing at 1 uA with 20 pF on VIN, it settles up to 7.5 us slower at the
+c_lo landings, and its offset was not run under mismatch. It is the
+starting point for the next drawing, which the loop bench over all sixteen
+cases must judge.
+
+How the figures were made
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt's schematics were exported with the Makefile's xschem command
+into a folder outside the build, and
+``python -m daylight_sense_cells.blocks.sense_array build/spice FOLDER``
+added the sense array. A copy of the loop bench of commit fefe272 ran one
+case per ngspice run (``ngspice -b run.sp``, one thread) under the corner's
+model header as the sign-off writes it. Each run pins the code and the
+sensed current and places the case's capacitance from VIN to VSS on the
+front end and on the probe copy. The hold start, Tian's probe and the 10 %
+step are the bench's own, and settle_us is taken after the step at the
+case's own code and current. The slew run holds VG at VSS until 10 us with
+code 12 at 100 nA and times VG until it passes the corner's VHIGH from the
+window bench (reference guide, section Results). idd_na and vos_mv come from
+the offset bench of the same commit, with the new select pins at VSS.
+
+A case is a code and a current. The runs cover c_lo and c_hi at 1 uA,
+code 12 and code 11 at 100 uA and code 12 at 10 uA, each with 0 pF and
+20 pF on VIN, at 2.0 V and 3.3 V. The drawn amplifier and attempt 3 ran at
+all five corners, and attempt 1 at tt, ss_cold and ff_hot.
+
+Attempts
+~~~~~~~~
+
+.. list-table:: Attempts, worst figures over the corners that ran
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Phase margin, codes 11 and 12
+     - Phase margin, c_hi at 1 uA, 0 pF and 20 pF
+     - settle_us, c_lo at 1 uA
+     - slew_ms
+     - idd_na, vos_mv at tt, 27 C
+   * - Drawn
+     - CC 3.1 um x 3.1 um
+     - 15.8 (ff_hot, 2.0 V, code 12, 100 uA)
+     - 49.5 and 25.3 (ff_hot, 2.0 V)
+     - 167.3 (ff_hot_slow_passives, 3.3 V)
+     - 2.67 (ss_cold, 3.3 V)
+     - 15.66, 18.82
+   * - 1
+     - Bank of CB9 to CB12, 1, 2, 4 and 8 units of CC, each through an NMOS switch of W 1 um, L 1 um from X, gated by SEL9 to SEL12. Slew boost as in the table below, with MD of W 1 um
+     - 55.8 (ff_hot, 2.0 V, code 12, 100 uA)
+     - 45.7 and 22.1 (ff_hot, 2.0 V)
+     - 163.3 (tt, 3.3 V)
+     - 2.25 (ss_cold, 3.3 V)
+     - 15.81, 18.82
+   * - 2
+     - Switches of W 0.3 um, L 0.45 um and MD of W 0.3 um, to take load off X. Runs at c_hi only
+     - not run
+     - 55.9 at tt and 48.1 at ff_hot (2.0 V, 0 pF)
+     - not run
+     - not run
+     - not run
+   * - 3
+     - Attempt 2 with M5 of W 0.3 um and CC 3.2 um x 3.2 um, so that c_hi keeps its margin
+     - 57.2 (ff_hot, 2.0 V, code 12, 100 uA)
+     - 49.6 and 26.2 (ff_hot, 2.0 V)
+     - 170.7 (tt, 3.3 V)
+     - 2.24 (ss_cold, 3.3 V)
+     - 15.81, 18.85
+
+In attempt 1 the added devices on X cost 3.3 to 3.8 degrees at c_hi, and
+attempt 2 found that the bank alone and the boost alone each cost about 0.8
+degrees there at tt and 2.0 V. CC at 3.15 um instead of 3.2 um in attempt 3
+left c_hi 0.15 degrees short at tt and 2.0 V with 165.5 us of settling at c_lo
+at tt and 3.3 V. Each degree of margin at c_hi costs settling at c_lo, since
+CC sets both.
+
+Attempt 3 against the drawn amplifier, in all 105 cases that gave a figure
+in both, raised the phase margin in every case but one (c_lo at ff_hot and
+2.0 V, 85.8 to 85.7 degrees) and shortened the slew at every corner. It
+settles slower in 32 cases, among them 163.2 us to 170.7 us at c_lo at tt and 3.3 V,
+101.2 us to 105.9 us at c_lo at ss_cold and 3.3 V, and 30.1 us to 38.8 us at
+code 12 and 10 uA at ff_hot and 2.0 V. All of these stay under the 200 us of
+loop_settle. The offset bench gave attempt 3 between 14.47 mV and
+24.24 mV over the five corners at -40 C, 27 C and 100 C.
+
+.. list-table:: Devices that attempt 3 adds to dsc_amplifier
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Function
+   * - CB9, CB10, CB11, CB12
+     - cap_cmim, 3.1 um, 4.38 um, 6.2 um and 8.77 um square
+     - Miller capacitors from VG, 1, 2, 4 and 8 units of CC
+   * - MS9 to MS12
+     - sg13_hv_nmos, W 0.3 um, L 0.45 um
+     - Switch from each capacitor's lower plate to X, gate on SEL9 to SEL12
+   * - MD, ML
+     - sg13_hv_nmos W 0.3 um, L 1 um, and sg13_hv_pmos W 1 um, L 8 um on VBP
+     - Detector of X at VSS. ML's 0.12 nA pulls BOOST high once MD, gated by X, sinks less
+   * - M7, M8
+     - sg13_hv_nmos W 1 um, L 1 um, and sg13_hv_pmos 8 fingers of W 4 um, L 1 um on VBP
+     - Follower from BOOST onto VG, fed by a current limit of about four times M6
+   * - M5, CC
+     - W 0.3 um, L 1 um, and 3.2 um x 3.2 um
+     - Resized from the drawn W 1 um and 3.1 um x 3.1 um
+
+The follower stops about one threshold below BOOST, so it cannot lift VG past
+the high threshold on its own. A reset clamp that holds VG at VSS would meet
+the boost's current, up to the limit of M8, unless it also holds BOOST low.
+
+.. list-table:: Ports of dsc_amplifier in attempts 1 to 3
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS, VIN_S, VOUT_S, VBN, VBP, VG
+     - as drawn
+     - In this order, as in the drawn amplifier
+   * - SEL9, SEL10, SEL11, SEL12
+     - input
+     - Upper select lines, appended after VG. dsc_frontend wires its own SEL9 to SEL12 to them, so its ports stay as they are
+
+Slew
+~~~~
+
+The boost does not reach the 2 ms of loop_slew at ss_cold and 3.3 V. In
+attempt 1 at that corner the follower lifted VG to 0.92 V in the first
+0.36 ms and then let go, because VG's rise feeds the bank's Miller current
+into X and holds X near M5's threshold (0.53 V, against 0.60 V when
+settled). From there VG rose at 0.86 V/ms, which is the first stage's spare
+current into about 17 times CC. Without the boost the bank alone took
+2.73 ms. A boost that detects the pair's input at its rail, instead of X,
+and also pulls X down would avoid this, but it was not drawn.
+
+Phase margin against VIN capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump drives VIN as a current source, so capacitance on VIN adds a pole
+at the array's conductance, which the c_hi landing at 1 uA feels most among
+the cases above. The table gives the drawn amplifier's margin and settling
+at that landing against the capacitance, from the same one-case runs of the
+loop bench. At tt the landing is code 7 at 3.3 V, and at ss_cold code 8 at
+2.0 V. The runs are in ``doc/images/phase_margin_vin.csv``, and
+``.venv/bin/python doc/images/phase_margin_vin.py`` draws the figure from
+them. A pump with more than about 20 pF on VIN leaves less than 45 degrees.
+
+.. list-table:: Drawn amplifier, c_hi at 1 uA
+   :header-rows: 1
+
+   * - Capacitance on VIN
+     - Phase margin at tt, 3.3 V
+     - settle_us at tt, 3.3 V
+     - Phase margin at ss_cold, 2.0 V
+     - settle_us at ss_cold, 2.0 V
+   * - 0 pF
+     - 58.0
+     - 6.4
+     - 56.6
+     - 9.3
+   * - 2 pF
+     - 56.7
+     - 6.6
+     - 55.9
+     - 9.5
+   * - 5 pF
+     - 54.9
+     - 6.8
+     - 54.8
+     - 9.6
+   * - 10 pF
+     - 51.8
+     - 7.0
+     - 53.1
+     - 9.7
+   * - 20 pF
+     - 46.0
+     - 7.5
+     - 49.6
+     - 10.0
+   * - 50 pF
+     - 32.3
+     - 13.3
+     - 39.9
+     - 16.0
+   * - 100 pF
+     - 20.1
+     - 27.7
+     - 27.9
+     - 25.8
+   * - 200 pF
+     - 11.1
+     - 59.2
+     - 15.6
+     - 57.4
+   * - 500 pF
+     - 4.7
+     - 202.8
+     - 5.5
+     - 199.4
+   * - 1 nF
+     - 2.4
+     - 506.7
+     - 1.9
+     - 744.1
+
+.. figure:: images/phase_margin_vin.png
+   :width: 100%
+
+   Phase margin of the drawn amplifier at c_hi and 1 uA against the
+   capacitance on VIN.
+
+The code-following bank does not help here, since the c_hi landing at 1 uA
+sits at code 7 or 8. With 20 pF the drawn amplifier keeps 46.0 and 49.6
+degrees at tt and ss_cold, but only 25.3 degrees at ff_hot and 2.0 V, and
+attempt 3 gives 26.2 degrees there.
+
+Not run
+~~~~~~~
+
+The attempts ran on schematics only, without Monte Carlo of the offset, and
+not at 100 nA or at codes 9 and 10. These runs gave no figure because the
+bench's start-up did not converge: the drawn amplifier at code 11 and
+100 uA with 20 pF at ss_cold and 2.0 V, attempt 3 at c_lo and 0 pF at
+ss_cold and 2.0 V, and attempt 1 at code 11 and 100 uA at ss_cold and 3.3 V.
+Five other runs of code 11 at 100 uA gave figures only when the start was
+allowed 3 ms instead of 1.5 ms, and they are not in the counts above. The
+drawn amplifier had 26.2 degrees at tt and 2.0 V with 0 pF and 33.7 degrees
+at ss_cold and 3.3 V with 0 pF and 20 pF, and attempt 3 had 76.4 degrees at
+ss_cold and 3.3 V with both.
+
 What was not run
 ----------------
 
