@@ -372,39 +372,47 @@ four parts share the cores.
    * - sensor
      - ``signoff run signoff/sensor.toml``
 
-The table gives the wall times of two runs of ``.ci/run`` on a clean
-clone with an empty HOME, one with all eight cores of the machine and one
-pinned to two of them with ``taskset -c 0,1``. Both exited with 0, with 953
-tests passed and 9 xfailed, ``SIGNOFF PASS`` for the primitives and
-``SIGNOFF OPEN`` for the sensor. The two-core run was made on commit
-9f7e6d7 and the eight-core run on 7ec8c66, which adds only documents and
-pictures.
+The table gives the wall times of three runs of ``.ci/run`` on a clean
+clone with an empty HOME, one with all eight cores of the machine and two
+pinned to two of them with ``taskset -c 0,1``. All exited with 0, with
+``SIGNOFF PASS`` for the primitives and ``SIGNOFF OPEN`` for the sensor.
+The eight-core run was made on commit 7ec8c66 and the first two-core run on
+9f7e6d7, which differs from it only in documents and pictures. Both passed
+953 tests with 9 xfailed. The second two-core run was made on ce43d6f,
+after the benches took their shared include files, and passed 971 tests
+with 9 xfailed.
 
 .. list-table:: CI wall time in seconds
    :header-rows: 1
 
    * - Part
-     - Eight cores
-     - Two cores
+     - Eight cores, 7ec8c66
+     - Two cores, 9f7e6d7
+     - Two cores, ce43d6f
    * - tests
      - 103
      - 248
+     - 240
    * - checks
      - 11
      - 21
+     - 25
    * - primitives
      - 351
      - 783
+     - 850
    * - sensor
      - 93
      - 496
+     - 526
    * - whole ``.ci/run``, the build included
      - 363
      - 796
+     - 866
 
-Inside the primitives' sign-off, the two-core run took 44 s for DRC, 30 s
-for LVS, 112 s for extraction, 713 s for the benches and 25 s for the
-planted faults. The benches are mostly the sense_array bench on the
+Inside the primitives' sign-off, the first two-core run took 44 s for DRC,
+30 s for LVS, 112 s for extraction, 713 s for the benches and 25 s for the
+planted faults, and the second 42 s, 31 s, 90 s, 777 s and 27 s. The benches are mostly the sense_array bench on the
 13-stage array extracted with wire resistance, about 250 s to 300 s at
 each corner on one core. Before the n-well tie stripes took their 2 µm
 contact pitch, the same CI run took 61 minutes on two cores, with 2,211 s
@@ -413,13 +421,13 @@ of extraction, almost all of it the 13-stage array's well.
 Time left for the sensor
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The two-core run leaves about 47 minutes of the 60, or about 94
+The second two-core run leaves about 45 minutes of the 60, or about 90
 core-minutes when both cores are busy. The plan's section "Simulation
 budget" asks for about 690 ms of the whole sensor and 240 ms of the front
 end in roughly 80 core-minutes, after about 20 minutes of DRC, LVS and
 extraction of the blocks and the sensor. If those 20 minutes take both
-cores, about 54 core-minutes remain for the 930 ms of simulation, which
-is about 3.5 s of one core per simulated millisecond against the plan's
+cores, about 50 core-minutes remain for the 930 ms of simulation, which
+is about 3.2 s of one core per simulated millisecond against the plan's
 5 s. Either the sensor's benches run that fast, or the primitives' sign-off
 gets shorter. Time the CI again on two cores after you add a bench or a
 layout, and add the run to this table.
