@@ -108,10 +108,11 @@ change that moves their figures.
 | `python3 -m daylight_sense_cells.studies.crossings --out doc/bias_crossings.csv` | the bias benches at the crossings outside the sign-off |
 | `python3 -m daylight_sense_cells.studies.crossings --benches offset,loop --out doc/amplifier_crossings.csv` | the amplifier's offset and loop benches at the crossings |
 | `python3 -m daylight_sense_cells.studies.crossings --benches window --out doc/reference_crossings.csv` | the references' window bench at the crossings |
+| `python3 -m daylight_sense_cells.studies.solver --out doc/solver_comparison.csv` | every bench under KLU and ngspice's default solver at tt, ss_cold and ff_hot, figure by figure |
 | `make sizing-report` | `doc/sizing.rst`, from the committed device tables |
 | `python3 -m daylight_sense_cells.sizing --loop-landings benches/loop_landings.inc` | the loop bench's landing codes at every temperature and supply, from the sizing code |
 
-`doc/studies.rst` describes the two studies.
+`doc/studies.rst` describes the studies.
 
 ## Sign-off
 
