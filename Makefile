@@ -7,7 +7,7 @@ PRIMITIVES := signoff/primitives.toml
 SENSOR := signoff/sensor.toml
 TOOLS := signoff ngspice klayout magic netgen xschem patch
 
-.PHONY: all tools venv build schematics schematic-pictures sizing-report sizing-tables extract fingers rings ties diffusion pcell-report pictures datasheet wiring-record doc test signoff check clean $(addprefix part-,$(CHECK_PARTS))
+.PHONY: all tools venv build schematics schematic-pictures sizing-report sizing-tables extract fingers rings ties diffusion pcell-report pictures datasheet wiring-record doc test signoff check clean
 
 all: build
 
@@ -131,6 +131,7 @@ signoff: build pcell-report
 # time, each into a log of its own, so that no part's output interleaves
 # with another's; make check prints each log whole when all have ended.
 CHECK_PARTS := tests checks primitives sensor
+.PHONY: $(addprefix part-,$(CHECK_PARTS))
 
 part-tests:
 	$(PY) -m pytest -v tests
