@@ -110,7 +110,8 @@ Ports
      - Function
    * - VIN, VOUT
      - inout
-     - The sense path, from the pump to the battery
+     - The sense path, from the pump to the battery. Keep the capacitance
+       from VIN to VSS at 20 pF or less.
    * - VDD, VSS
      - supply
      - Supply, tied to VIN in the application, and ground
@@ -435,7 +436,10 @@ at that landing against the capacitance, from the same one-case runs of the
 loop bench. At tt the landing is code 7 at 3.3 V, and at ss_cold code 8 at
 2.0 V. The runs are in ``doc/images/phase_margin_vin.csv``, and
 ``.venv/bin/python doc/images/phase_margin_vin.py`` draws the figure from
-them. A pump with more than about 20 pF on VIN leaves less than 45 degrees.
+them. The table holds at c_hi and 1 uA at tt and ss_cold only. The front
+end is specified for 0 pF to 20 pF on VIN. With more, the loop at the high
+landing of 100 nA at ff_hot and 2.0 V oscillates in some mismatch samples
+with the array's extracted netlist.
 
 .. list-table:: Drawn amplifier, c_hi at 1 uA
    :header-rows: 1
