@@ -249,6 +249,8 @@ simulation tests run ngspice on the kit's models with one thread each.
      - The datasheet's worst values in both orders, its run tag, and the template's port tables against the generators
    * - ``test_rhigh``
      - The serpentine's body is one polygon whose centre line is (b + 1) l + b (2 w + ps), the length the extractor turns back into the model's l, and sizes the rules refuse fail
+   * - ``test_mos_taps``
+     - Every part of each tapped MOS cell's Activ within 20 µm of a tie of its bulk, measured on a disc around each tie, with rows just inside and just past the one-tap and two-tap lengths, and hand-drawn Activ just inside and just past the reach, off a tie's corner and with no tie
    * - ``test_cmim``
      - Each unit is one MIM with its Vmim cuts MIM.d inside it under both plates, the netlist holds one cap_cmim a unit, the Metal4 shield covers the bottom plate in strips that Slt.c allows, and units the rules refuse fail
    * - ``test_tech_rules``

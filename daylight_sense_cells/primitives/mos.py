@@ -26,15 +26,26 @@ def bulk_kind(kind):
     return "substrate" if kind == "nmos" else "nwell"
 
 
-def draw_tap(canvas, kind, row):
-    """A contacted tap left of the row, P+ for NMOS and N+ for PMOS; returns its box.
+def tie_reach(kind):
+    """Farthest a device's Activ may lie from a tie of its bulk, LU.b for NMOS and LU.a for PMOS."""
+    return rule("LU.b") if kind == "nmos" else rule("LU.a")
 
+
+def draw_tap(canvas, kind, row, side="left"):
+    """A contacted tap beside the row, P+ for NMOS and N+ for PMOS; returns its box.
+
+    The tap lies left of the row, or right of it with side set to "right".
     The N+ tap lies inside the n-well, so its cuts keep the well ties' pitch.
     """
     width = guard.default_width()
     implant = width + 2 * rule("pSD.c1")
     height = snap_up(max(row.w, rule("Act.d") / width, rule("pSD.k") / implant - 2 * rule("pSD.c1")))
-    right = row.device_activ[0] - rule("Act.b")
+    if side == "left":
+        right = row.device_activ[0] - rule("Act.b")
+    elif side == "right":
+        right = row.device_activ[2] + rule("Act.b") + width
+    else:
+        raise ValueError(f"unknown tap side {side!r}; use left or right")
     tap = canvas.box("Activ", right - width, 0, right, height)
     canvas.box("Metal1", *tap)
     pitch = WELL_TIE_PITCH if kind == "pmos" else None
@@ -42,6 +53,25 @@ def draw_tap(canvas, kind, row):
     if kind == "nmos":
         canvas.box("pSD", *grown(tap, rule("pSD.c1")))
     return tap
+
+
+def draw_taps(canvas, kind, row):
+    """Tie the row's bulk with a tap on the left, and one on the right where the row is too long for one.
+
+    Every part of the row's Activ must lie within the latch-up reach of a
+    tie. Returns the left tap, which carries the bulk port, and the box
+    around all taps. A row too long for two taps needs a guard ring.
+    """
+    reach = tie_reach(kind)
+    span = row.device_activ[2] - row.device_activ[0] + rule("Act.b")
+    left = draw_tap(canvas, kind, row, "left")
+    if span <= reach + 1e-9:
+        return left, left
+    if span + rule("Act.b") > 2 * reach + 1e-9:
+        raise ValueError(f"the row's Activ is {snap(span - rule('Act.b'))} um long, too long for a tap at "
+                         f"each end to keep every part within {reach} um; draw it with a guard ring")
+    right = draw_tap(canvas, kind, row, "right")
+    return left, merged_box(left, right)
 
 
 def enclose(canvas, kind, row, ring, label_bulk=True):
@@ -55,8 +85,8 @@ def enclose(canvas, kind, row, ring, label_bulk=True):
         bulk = (outer[0], outer[1], outer[2], outer[1] + width)
         activ = outer
     else:
-        bulk = draw_tap(canvas, kind, row)
-        activ = merged_box(row.device_activ, bulk)
+        bulk, taps = draw_taps(canvas, kind, row)
+        activ = merged_box(row.device_activ, taps)
         if kind == "pmos":
             well = grown(activ, rule("NW.c1"))
             canvas.box("NWell", *well)
