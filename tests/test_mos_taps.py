@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from daylight_sense_cells.primitives import mos
-from daylight_sense_cells.primitives.draw import Canvas
+from daylight_sense_cells.primitives.draw import Canvas, units
 from daylight_sense_cells.tech import DBU, LAYERS, rule
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,10 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 # Corners of the disc that grows each tie. A vertex lies on each axis, so the
 # reach along x and y is exact, and it is 1.5 nm short at worst elsewhere.
 DISC_CORNERS = 256
-
-
-def units(microns):
-    return int(round(microns / DBU))
 
 
 def new_layout():
