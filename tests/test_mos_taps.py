@@ -64,10 +64,6 @@ def tap_count(layout, cell, kind):
     return ties.count()
 
 
-def reach_of(kind):
-    return rule("LU.b") if kind == "nmos" else rule("LU.a")
-
-
 def plain_cells():
     """The MOS cells of the library that have taps and no guard ring, as (name, parameters)."""
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
@@ -143,7 +139,7 @@ def test_library_cells_keep_every_part_within_reach():
         layout = new_layout()
         kind = parameters["kind"]
         cell = mos.draw(layout, kind, parameters["w"], parameters["l"], parameters["fingers"])
-        left = out_of_reach(layout, cell, kind, reach_of(kind))
+        left = out_of_reach(layout, cell, kind, mos.tie_reach(kind))
         print(f"{name}: {tap_count(layout, cell, kind)} taps, {left.count()} parts out of reach")
         assert left.is_empty(), f"{name} has Activ out of reach at {left.bbox()}"
 
@@ -153,7 +149,7 @@ def test_library_cells_keep_every_part_within_reach():
 def test_second_tap_comes_once_one_is_too_far(kind, length, taps):
     layout = new_layout()
     cell = mos.draw(layout, kind, 1.0, length, 1)
-    left = out_of_reach(layout, cell, kind, reach_of(kind))
+    left = out_of_reach(layout, cell, kind, mos.tie_reach(kind))
     found = tap_count(layout, cell, kind)
     print(f"{kind} of L {length} um: {found} taps, {left.count()} parts out of reach")
     assert found == taps
